@@ -1,0 +1,55 @@
+# duty-drift. `make` runs the main job: characterise every pad at every corner (one target a
+# kit, pad and corner, each ending in a committed Liberty fragment), merge, and the kit-median
+# gate. `make test` runs the tests and the checks that CI runs, on the committed fragments.
+VENV   ?= .venv
+PYTHON  = $(VENV)/bin/python
+DD      = $(PYTHON) -m duty_drift.cli
+KIT     = ihp-sg13g2
+CELLS   = sg13g2_IOPadOut4mA sg13g2_IOPadIn
+CORNERS = ref eol
+SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.toml) agepoints/default.toml
+FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
+NETLISTS  = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/netlists/$(c)/$(x).sp))
+KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
+
+.PHONY: all characterise netlists merge kit-median test signoff clean
+all:
+	$(MAKE) characterise
+	$(MAKE) merge kit-median
+
+# The project's Python and the packages it imports (pyproject.toml), in a venv of its own.
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# One target a (kit, pad, corner), remade when a source or the age point changes.
+characterise: $(FRAGMENTS)
+liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
+	$(DD) characterise --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+
+netlists: $(NETLISTS)
+build/netlists/%.sp: $(SOURCES) | $(PYTHON)
+	$(DD) netlist --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+
+# Merged per corner from the committed fragments; cells that signoff/pending lists as left
+# out of a corner (NAME:liberty:CELL/CORNER/present) are not merged.
+merge: | $(PYTHON)
+	for c in $(CORNERS); do \
+	  $(DD) merge --kit $(KIT) --corner $$c --name sg13g2_pads \
+	    --out build/lib/$(KIT)/$$c/ihp_sg13g2_pads_$$c.lib || exit 2; done
+
+kit-median: merge
+	mkdir -p build/report
+	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(KIT)/ref/ihp_sg13g2_pads_ref.lib \
+	  --kit '$(KIT_LIB)' --cells $$($(DD) included --corner ref --name sg13g2_pads $(CELLS)) \
+	  --limit-pct 25 --csv build/report/kit-median.csv
+
+test: netlists kit-median
+	$(PYTHON) -m pytest -q
+
+signoff: netlists merge
+	signoff run signoff/sg13g2_pads.toml
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,5 @@
+alter @vin[pulse] = [ 0 $vin $td $ramp $ramp $width $period ]
+alter cload = $load
+tran $tstep $tstop 0 $tmax
+wrdata $wave v($related_pin) v($pin)
+destroy all

@@ -1,0 +1,1 @@
+"""duty-drift: NBTI-aged Liberty models of I/O pad macros from the project's own ngspice runs."""

@@ -1,0 +1,148 @@
+"""duty-drift command line: netlist, characterise, merge, duty. make calls these."""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import characterise as char_mod
+from . import header, liberty
+from .agepoint import load_agepoint
+from .kit import ROOT, ConfigError, load_kit, load_pad
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+def _args(argv):
+    ap = argparse.ArgumentParser(prog="duty-drift")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("netlist", "characterise"):
+        p = sub.add_parser(name)
+        p.add_argument("--kit", required=True)
+        p.add_argument("--corner", required=True)
+        p.add_argument("--cell", required=True, action="append",
+                       help="pad cell; give it once per cell")
+        p.add_argument("--agepoint", default=str(ROOT / "agepoints" / "default.toml"))
+        p.add_argument("--prob", default="",
+                       help="pin probabilities by pin name, e.g. c2p=0.3,pad=0.3")
+        p.add_argument("--jobs", type=int, default=1, help="worker processes (a count)")
+    m = sub.add_parser("merge")
+    m.add_argument("--kit", required=True)
+    m.add_argument("--corner", required=True)
+    m.add_argument("--name", required=True, help="signoff configuration name, for left-out rows")
+    m.add_argument("--out", required=True)
+    i = sub.add_parser("included", help="the cells not left out of a corner's library")
+    i.add_argument("--corner", required=True)
+    i.add_argument("--name", required=True)
+    i.add_argument("cells", nargs="+")
+    return ap.parse_args(argv)
+
+
+def _overrides(text: str) -> dict:
+    probs = {}
+    for item in filter(None, text.split(",")):
+        pin, _, value = item.partition("=")
+        try:
+            probs[pin.strip()] = float(value)
+        except ValueError:
+            raise ConfigError(f"--prob: {item!r} is not pin=number") from None
+    return {"probabilities": probs} if probs else {}
+
+
+def _one(job):
+    kit_name, cell, corner_name, agepoint, prob, what = job
+    kit = load_kit(kit_name)
+    pad = load_pad(kit_name, cell)
+    overrides = _overrides(prob)
+    age = load_agepoint(agepoint, overrides)
+    for pin in overrides.get("probabilities", {}):
+        if pin not in _all_pins(kit_name):
+            raise ConfigError(f"--prob: no pad of kit {kit_name} has a pin {pin!r}")
+    corner = age.corner(corner_name)
+    rid = char_mod.run_id(kit_name, cell, corner_name, what)
+    if what == "netlist":
+        path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid)
+        return f"{path.relative_to(ROOT)}"
+    kit_header = header.read_header(kit.liberty_ref, [cell])
+    char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid)
+    saved = char_mod.save(char, figures)
+    frag = ROOT / "liberty" / kit_name / corner_name / f"{cell}.lib"
+    frag.parent.mkdir(parents=True, exist_ok=True)
+    frag.write_text(liberty.write_cell_fragment(char, kit_header))
+    cost = figures_cost(figures)
+    return (f"{frag.relative_to(ROOT)} (run {rid}; {saved.relative_to(ROOT)}; ngspice "
+            f"{cost['user_s']:.0f} s user / {cost['wall_s']:.0f} s wall)")
+
+
+def figures_cost(figures: dict) -> dict:
+    user = wall = 0.0
+    for key, fig in figures.items():
+        if isinstance(fig, dict) and "cost" in fig:
+            for c in fig["cost"]:
+                user += c["user_s"]
+                wall += c["wall_s"]
+    return {"user_s": user, "wall_s": wall}
+
+
+def _all_pins(kit_name: str) -> set[str]:
+    pins = set()
+    for f in (ROOT / "pads" / kit_name).glob("*.toml"):
+        pins |= set(load_pad(kit_name, f.stem).pins)
+    return pins
+
+
+def left_out(name: str, corner: str) -> dict[str, str]:
+    """Cells that signoff/pending lists as NAME:liberty:CELL/CORNER/present: their model missed
+    and they are left out of that corner's library."""
+    out = {}
+    if not PENDING.is_file():
+        return out
+    pat = re.compile(rf"^{re.escape(name)}:liberty:(\S+)/{re.escape(corner)}/present\s+(.*)$")
+    for line in PENDING.read_text().splitlines():
+        m = pat.match(line.strip())
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+def main(argv=None) -> int:
+    a = _args(argv)
+    try:
+        if a.cmd in ("netlist", "characterise"):
+            jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd) for c in a.cell]
+            if a.jobs < 1:
+                raise ConfigError("--jobs is a count of at least 1")
+            with ProcessPoolExecutor(max_workers=min(a.jobs, len(jobs))) as pool:
+                for line in pool.map(_one, jobs):
+                    print(line)
+        elif a.cmd == "included":
+            skip = left_out(a.name, a.corner)
+            kept = [c for c in a.cells if c not in skip]
+            if not kept:
+                raise ConfigError(f"every cell of {a.corner} is left out")
+            print(",".join(kept))
+        elif a.cmd == "merge":
+            folder = ROOT / "liberty" / a.kit / a.corner
+            frags = sorted(folder.glob("*.lib"))
+            if not frags:
+                raise ConfigError(f"no fragments in {folder.relative_to(ROOT)}")
+            skip = left_out(a.name, a.corner)
+            texts = [f.read_text() for f in frags if f.stem not in skip]
+            for cell, why in skip.items():
+                print(f"left out of {a.corner}: {cell} ({why})")
+            if not texts:
+                raise ConfigError(f"every fragment of {a.corner} is left out")
+            out = Path(a.out)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(liberty.merge(texts, f"{a.kit.replace('-', '_')}_pads_{a.corner}"))
+            print(out)
+    except Exception as err:            # every failure is an error with its message
+        print(f"duty-drift {a.cmd}: {type(err).__name__}: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

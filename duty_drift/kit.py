@@ -1,0 +1,136 @@
+"""Kit and pad descriptions: kits/<kit>.toml and pads/<kit>/<cell>.toml. Unknown keys are refused."""
+from __future__ import annotations
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class ConfigError(Exception):
+    pass
+
+
+def expand(path: str) -> str:
+    if "$PDK_ROOT" in path and not os.environ.get("PDK_ROOT"):
+        raise ConfigError("PDK_ROOT is not set; the kits live under $PDK_ROOT")
+    return os.path.expandvars(path)
+
+
+def _check_keys(table: dict, allowed: set[str], where: str, required: set[str] | None = None):
+    unknown = set(table) - allowed
+    if unknown:
+        raise ConfigError(f"{where}: unknown key(s) {sorted(unknown)}")
+    missing = (required if required is not None else allowed) - set(table)
+    if missing:
+        raise ConfigError(f"{where}: missing key(s) {sorted(missing)}")
+
+
+KIT_KEYS = {"name", "cell_spice", "liberty_ref", "liberty_ref_corner", "diode_models",
+            "model_dir", "models", "process", "supplies", "devices", "osdi",
+            "oxide", "nbti", "spice_options"}
+KIT_REQUIRED = {"name", "cell_spice", "liberty_ref", "model_dir", "models", "process", "supplies", "devices"}
+
+
+@dataclass
+class Kit:
+    name: str
+    raw: dict
+    cell_spice: str
+    liberty_ref: str
+    diode_models: str
+    model_dir: str
+    models: list[tuple[str, str]]
+    osdi: list[str]
+    process: str
+    supplies: dict[str, float]
+    substrate: str
+    devices: dict[str, dict]
+    spice_options: str
+
+
+def load_kit(name: str) -> Kit:
+    path = ROOT / "kits" / f"{name}.toml"
+    if not path.is_file():
+        raise ConfigError(f"unknown kit {name!r}: no {path.relative_to(ROOT)}")
+    raw = tomllib.loads(path.read_text())
+    _check_keys(raw, KIT_KEYS, str(path.relative_to(ROOT)), KIT_REQUIRED)
+    if raw["name"] != name:
+        raise ConfigError(f"{path.name}: name {raw['name']!r} is not {name!r}")
+    supplies = dict(raw["supplies"])
+    substrate = supplies.pop("substrate", "")
+    for dev, spec in raw["devices"].items():
+        _check_keys(spec, {"kind", "oxide", "inner"}, f"{path.name} devices.{dev}")
+        if spec["kind"] not in ("pmos", "nmos"):
+            raise ConfigError(f"{path.name} devices.{dev}: kind {spec['kind']!r}")
+    models = [tuple(m) for m in raw["models"]]
+    for m in models:
+        if len(m) != 2:
+            raise ConfigError(f"{path.name}: a models row is [file, section], got {m!r}")
+    return Kit(
+        name=name, raw=raw,
+        cell_spice=expand(raw["cell_spice"]),
+        liberty_ref=expand(raw["liberty_ref"]),
+        diode_models=expand(raw.get("diode_models", "")),
+        model_dir=expand(raw["model_dir"]),
+        models=models,
+        osdi=[expand(p) for p in raw.get("osdi", [])],
+        process=raw["process"],
+        supplies={k: float(v) for k, v in supplies.items()},
+        substrate=substrate,
+        devices=raw["devices"],
+        spice_options=raw.get("spice_options", ""),
+    )
+
+
+PAD_KEYS = {"cell", "ports", "pins", "arcs"}
+PIN_KEYS = {"direction", "domain", "active", "function", "follows"}
+ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "settle_ns_per_pf",
+            "settle_base_ns"}
+
+
+@dataclass
+class Pad:
+    kit: str
+    cell: str
+    ports: list[str]
+    pins: dict[str, dict]
+    arcs: list[dict]
+
+    def inputs(self) -> list[str]:
+        return [p for p, s in self.pins.items() if s["direction"] == "input"]
+
+    def outputs(self) -> list[str]:
+        return [p for p, s in self.pins.items() if s["direction"] == "output"]
+
+
+def load_pad(kit: str, cell: str) -> Pad:
+    path = ROOT / "pads" / kit / f"{cell}.toml"
+    if not path.is_file():
+        raise ConfigError(f"unknown pad {cell!r} of kit {kit!r}: no {path.relative_to(ROOT)}")
+    raw = tomllib.loads(path.read_text())
+    where = str(path.relative_to(ROOT))
+    _check_keys(raw, PAD_KEYS, where)
+    if raw["cell"] != cell:
+        raise ConfigError(f"{where}: cell {raw['cell']!r} is not {cell!r}")
+    for pin, spec in raw["pins"].items():
+        unknown = set(spec) - PIN_KEYS
+        if unknown:
+            raise ConfigError(f"{where} pins.{pin}: unknown key(s) {sorted(unknown)}")
+        if spec.get("direction") not in ("input", "output"):
+            raise ConfigError(f"{where} pins.{pin}: direction must be input or output")
+        if "domain" not in spec:
+            raise ConfigError(f"{where} pins.{pin}: no domain")
+        if spec["direction"] == "input" and spec.get("active") not in ("high", "low"):
+            raise ConfigError(f"{where} pins.{pin}: an input pin states its active level "
+                              "(active = \"high\" or \"low\")")
+        if pin not in raw["ports"]:
+            raise ConfigError(f"{where} pins.{pin}: not a port of the cell")
+    for arc in raw["arcs"]:
+        _check_keys(arc, ARC_KEYS, f"{where} arcs")
+        for end in ("related_pin", "pin"):
+            if arc[end] not in raw["pins"]:
+                raise ConfigError(f"{where} arcs: {end} {arc[end]!r} is not a pin")
+    return Pad(kit, cell, list(raw["ports"]), raw["pins"], raw["arcs"])

@@ -1,0 +1,256 @@
+"""Kit-median accuracy gate: own fresh `ref` tables against the kit's shipped tables.
+
+For every cell, timing arc and table (cell_rise, cell_fall, rise_transition,
+fall_transition) the own table is evaluated at the kit's grid points (looked up with
+tables.lookup where the grids differ) and the relative error |own - kit| / kit is taken.
+The gate is on medians: per table, and per arc class pooled over cells (delay =
+cell_rise + cell_fall, transition = rise_transition + fall_transition). Every median must
+be <= the limit (reference_plain_pct of the specification; the Makefile passes 25).
+
+Anything that keeps the comparison from being made in full is an error (exit 2), never a
+pass: an own or kit file missing or garbled, a cell, arc or table missing on either
+side, a kit value <= 0, or nothing to compare.
+
+    python -m duty_drift.kitmedian --own FILE --kit FILE --cells A,B --limit-pct 25 [--csv OUT]
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .header import TABLE_NAMES, CellInfo, LibertyReadError, read_header
+from .tables import lookup
+
+ARC_CLASSES = {"delay": ("cell_rise", "cell_fall"),
+               "transition": ("rise_transition", "fall_transition")}
+
+
+class KitMedianError(Exception):
+    """The comparison cannot be made in full."""
+
+
+@dataclass
+class TableResult:
+    cell: str
+    arc: str            # "related_pin->pin" (with timing_type when not combinational)
+    table: str
+    errors: np.ndarray  # relative errors at the kit's grid points
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.arc} {self.table}"
+
+    @property
+    def n(self) -> int:
+        return int(self.errors.size)
+
+    @property
+    def median(self) -> float:
+        return float(np.median(self.errors))
+
+    @property
+    def max(self) -> float:
+        return float(np.max(self.errors))
+
+
+@dataclass
+class ClassResult:
+    arc_class: str
+    errors: np.ndarray
+
+    @property
+    def name(self) -> str:
+        return f"{self.arc_class} (pooled)"
+
+    @property
+    def n(self) -> int:
+        return int(self.errors.size)
+
+    @property
+    def median(self) -> float:
+        return float(np.median(self.errors))
+
+    @property
+    def max(self) -> float:
+        return float(np.max(self.errors))
+
+
+@dataclass
+class KitMedianResult:
+    limit_pct: float
+    tables: list[TableResult] = field(default_factory=list)
+    classes: list[ClassResult] = field(default_factory=list)
+
+    @property
+    def worst(self) -> TableResult | ClassResult:
+        """Largest median; ties go to a table before a class, then to the first name."""
+        rows = [(r.median, 0, r.name, r) for r in self.tables]
+        rows += [(r.median, 1, r.name, r) for r in self.classes]
+        return min(rows, key=lambda t: (-t[0], t[1], t[2]))[3]
+
+    @property
+    def passed(self) -> bool:
+        return all(r.median * 100.0 <= self.limit_pct for r in [*self.tables, *self.classes])
+
+    def verdict_line(self) -> str:
+        worst = self.worst
+        word = "PASS" if self.passed else "FAIL"
+        return f"kit median: {word} (worst {worst.name} {worst.median * 100:.2f}%)"
+
+
+def _arc_label(related_pin: str, pin: str, timing_type: str | None, when: str | None) -> str:
+    label = f"{related_pin}->{pin}"
+    if timing_type not in (None, "combinational"):
+        label += f" {timing_type}"
+    if when:
+        label += f" when {when}"
+    return label
+
+
+def _arc_map(cell: CellInfo) -> dict[tuple, object]:
+    out = {}
+    for arc in cell.arcs:
+        key = (arc.related_pin, arc.pin, arc.timing_type or "combinational", arc.when)
+        if key in out:
+            raise KitMedianError(f"{cell.source}: cell {cell.name} has arc "
+                                 f"{_arc_label(*key)} twice")
+        out[key] = arc
+    return out
+
+
+def _table_errors(own, kit, where: str) -> np.ndarray:
+    if np.any(kit.values <= 0):
+        i, j = np.argwhere(kit.values <= 0)[0]
+        raise KitMedianError(f"{where}: kit value {kit.values[i, j]} <= 0 at "
+                             f"({kit.index_1[i]}, {kit.index_2[j]}); relative error undefined")
+    same_grid = (own.index_1.shape == kit.index_1.shape and own.index_2.shape == kit.index_2.shape
+                 and np.allclose(own.index_1, kit.index_1, rtol=1e-9, atol=0)
+                 and np.allclose(own.index_2, kit.index_2, rtol=1e-9, atol=0))
+    if same_grid:
+        own_at_kit = own.values
+    else:
+        own_at_kit = np.array([[lookup(own.index_1, own.index_2, own.values, x1, x2)
+                                for x2 in kit.index_2] for x1 in kit.index_1])
+    errors = np.abs(own_at_kit - kit.values) / kit.values
+    if not np.all(np.isfinite(errors)):
+        raise KitMedianError(f"{where}: non-finite relative error")
+    return errors.reshape(-1)
+
+
+def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0) -> KitMedianResult:
+    """Compare own tables with the kit's for the named cells; raises KitMedianError."""
+    cells = [c for c in cells]
+    if not cells:
+        raise KitMedianError("no cell named")
+    if len(set(cells)) != len(cells):
+        raise KitMedianError(f"a cell is named twice: {cells}")
+    if not (isinstance(limit_pct, (int, float)) and math.isfinite(limit_pct) and limit_pct > 0):
+        raise KitMedianError(f"limit {limit_pct!r} % is not a positive number")
+    try:
+        own_lib = read_header(own_lib_path, cells)
+        kit_lib = read_header(kit_lib_path, cells)
+    except LibertyReadError as exc:
+        raise KitMedianError(str(exc)) from exc
+    try:
+        same_units = (own_lib.time_unit_s == kit_lib.time_unit_s
+                      and own_lib.capacitance_unit_f == kit_lib.capacitance_unit_f)
+    except LibertyReadError as exc:
+        raise KitMedianError(str(exc)) from exc
+    if not same_units:
+        raise KitMedianError(f"{own_lib_path} and {kit_lib_path} differ in time or capacitance unit")
+
+    result = KitMedianResult(limit_pct=float(limit_pct))
+    for cell_name in cells:
+        own_arcs = _arc_map(own_lib.cell(cell_name))
+        kit_arcs = _arc_map(kit_lib.cell(cell_name))
+        for key in sorted(kit_arcs.keys() | own_arcs.keys(), key=str):
+            label = _arc_label(*key)
+            for table_name in TABLE_NAMES:
+                where = f"cell {cell_name} arc {label} {table_name}"
+                kit_arc, own_arc = kit_arcs.get(key), own_arcs.get(key)
+                kit_table = kit_arc.tables.get(table_name) if kit_arc else None
+                own_table = own_arc.tables.get(table_name) if own_arc else None
+                if kit_table is None and own_table is None:
+                    continue
+                if kit_table is None:
+                    raise KitMedianError(f"{where}: missing in the kit's Liberty {kit_lib_path}")
+                if own_table is None:
+                    raise KitMedianError(f"{where}: missing in the own Liberty {own_lib_path}")
+                result.tables.append(TableResult(cell=cell_name, arc=label, table=table_name,
+                                                 errors=_table_errors(own_table, kit_table, where)))
+    if not result.tables:
+        raise KitMedianError(f"no table to compare for cells {cells}")
+    order = {c: k for k, c in enumerate(cells)}
+    result.tables.sort(key=lambda r: (order[r.cell], r.arc, TABLE_NAMES.index(r.table)))
+    for arc_class, names in ARC_CLASSES.items():
+        pooled = [r.errors for r in result.tables if r.table in names]
+        if not pooled:
+            raise KitMedianError(f"no {arc_class} table ({' + '.join(names)}) to compare")
+        result.classes.append(ClassResult(arc_class=arc_class, errors=np.concatenate(pooled)))
+    return result
+
+
+def report_lines(result: KitMedianResult) -> list[str]:
+    rows = [(r.cell, r.arc, r.table, r.n, r.median, r.max) for r in result.tables]
+    rows += [("(all)", "(all)", r.name, r.n, r.median, r.max) for r in result.classes]
+    widths = [max(len(str(row[k])) for row in rows + [("cell", "arc", "table")]) for k in range(3)]
+    head = (f"{'cell':<{widths[0]}}  {'arc':<{widths[1]}}  {'table':<{widths[2]}}  "
+            f"{'n':>4}  {'median %':>9}  {'max %':>9}")
+    lines = [head]
+    for cell, arc, table, n, median, worst in rows:
+        lines.append(f"{cell:<{widths[0]}}  {arc:<{widths[1]}}  {table:<{widths[2]}}  "
+                     f"{n:>4}  {median * 100:>9.2f}  {worst * 100:>9.2f}")
+    lines.append(f"limit: every median <= {result.limit_pct:g}%")
+    lines.append(result.verdict_line())
+    return lines
+
+
+def write_csv(result: KitMedianResult, path: str) -> None:
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "arc", "table", "n", "median_pct", "max_pct", "limit_pct", "pass"])
+        for r in result.tables:
+            writer.writerow([r.cell, r.arc, r.table, r.n, f"{r.median * 100:.4f}",
+                             f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
+                             r.median * 100 <= result.limit_pct])
+        for r in result.classes:
+            writer.writerow(["(all)", "(all)", r.name, r.n, f"{r.median * 100:.4f}",
+                             f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
+                             r.median * 100 <= result.limit_pct])
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m duty_drift.kitmedian",
+                                     description="Kit-median accuracy gate of own fresh ref tables.")
+    parser.add_argument("--own", required=True, help="own fresh ref Liberty")
+    parser.add_argument("--kit", required=True, help="the kit's shipped Liberty")
+    parser.add_argument("--cells", required=True, help="comma-separated cell names")
+    parser.add_argument("--limit-pct", required=True, type=float,
+                        help="limit on every median, percent (reference_plain_pct)")
+    parser.add_argument("--csv", help="write the table of medians to this CSV file")
+    args = parser.parse_args(argv)   # a usage error exits 2
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()]
+    try:
+        result = compare(args.own, args.kit, cells, args.limit_pct)
+    except KitMedianError as exc:
+        print(f"kit median: ERROR {exc}")
+        return 2
+    for line in report_lines(result):
+        print(line)
+    if args.csv:
+        try:
+            write_csv(result, args.csv)
+        except OSError as exc:
+            print(f"kit median: ERROR cannot write {args.csv}: {exc}")
+            return 2
+    return 0 if result.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

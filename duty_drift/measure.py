@@ -1,0 +1,102 @@
+"""Measurements on ngspice waveforms: threshold crossings, delay and slew at the library's
+thresholds, charge over swing. A missing crossing is an error naming the point."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path: Path, ncols: int) -> tuple[np.ndarray, ...]:
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time, then vectors."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise MeasureError(f"{path}: unreadable waveform ({err})") from None
+    if data.shape[1] != ncols or data.shape[0] < 3:
+        raise MeasureError(f"{path}: expected {ncols} columns and rows, got {data.shape}")
+    if not np.all(np.diff(data[:, 0]) >= 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return tuple(data[:, i] for i in range(ncols))
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float,
+             what: str) -> float:
+    """First time after `after` at which v crosses level in the given direction (linear
+    interpolation between time points)."""
+    if rising:
+        hit = (v[:-1] < level) & (v[1:] >= level)
+    else:
+        hit = (v[:-1] > level) & (v[1:] <= level)
+    idx = np.nonzero(hit & (t[1:] > after))[0]
+    if idx.size == 0:
+        raise MeasureError(f"{what}: no {'rising' if rising else 'falling'} crossing of "
+                           f"{level:.4g} V after {after:.4g} s")
+    i = idx[0]
+    t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+@dataclass
+class Thresholds:
+    input_pct: float = 50.0        # input_threshold_pct (rise and fall equal in both kits)
+    output_pct: float = 50.0
+    slew_lower_pct: float = 10.0
+    slew_upper_pct: float = 90.0
+    slew_derate: float = 1.0       # slew_derate_from_library
+
+
+def ramp_time(slew: float, th: Thresholds) -> float:
+    """Full 0-100% time of a straight ramp whose threshold-to-threshold time, scaled by
+    slew_derate_from_library, is the index slew."""
+    return slew * th.slew_derate / ((th.slew_upper_pct - th.slew_lower_pct) / 100.0)
+
+
+@dataclass
+class Edge:
+    delay: float
+    transition: float
+
+
+def edge(t, vin, vout, in_swing: float, out_swing: float, in_rising: bool, out_rising: bool,
+         after: float, th: Thresholds, what: str) -> Edge:
+    """Delay (input threshold to output threshold, each in its own domain) and transition
+    (slew thresholds, divided by slew_derate_from_library) of one output edge. `after` is the
+    start of the input edge: the output may cross before the input does (a negative delay,
+    as where a 3.3 V pad drives a 1.2 V input stage)."""
+    t_in = crossing(t, vin, in_swing * th.input_pct / 100, in_rising, after, what + " input")
+    t_out = crossing(t, vout, out_swing * th.output_pct / 100, out_rising, after, what + " output")
+    lo = out_swing * th.slew_lower_pct / 100
+    hi = out_swing * th.slew_upper_pct / 100
+    if out_rising:
+        t_lo = crossing(t, vout, lo, True, after, what + " output lower")
+        t_hi = crossing(t, vout, hi, True, t_lo, what + " output upper")
+        slew = t_hi - t_lo
+    else:
+        t_hi = crossing(t, vout, hi, False, after, what + " output upper")
+        t_lo = crossing(t, vout, lo, False, t_hi, what + " output lower")
+        slew = t_lo - t_hi
+    return Edge(t_out - t_in, slew / th.slew_derate)
+
+
+def settled(t, v, at: float, target: float, swing: float, what: str, tol: float = 0.02) -> None:
+    """The waveform is within tol * swing of target at time `at` (before the next edge)."""
+    value = float(np.interp(at, t, v))
+    if abs(value - target) > tol * swing:
+        raise MeasureError(f"{what}: {value:.4g} V at {at:.4g} s, not within "
+                           f"{tol * 100:.0f}% of {target:.4g} V: the half period is too short")
+
+
+def charge(t, i, start: float, stop: float) -> float:
+    """Integral of a current over [start, stop] (trapezoids on the simulator's time points)."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"charge window {start:.4g}..{stop:.4g} s outside the waveform")
+    mask = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[mask], [stop]))
+    ii = np.concatenate(([np.interp(start, t, i)], i[mask], [np.interp(stop, t, i)]))
+    return float(np.trapezoid(ii, tt))

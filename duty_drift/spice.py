@@ -1,0 +1,104 @@
+"""ngspice runner: renders a deck template, runs it in its own folder on one thread, and refuses
+any run that failed. A failed run is an error naming the deck and the line; nothing is defaulted."""
+from __future__ import annotations
+
+import os
+import re
+import resource
+import shutil
+import string
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import ROOT, Kit
+
+DECKS = ROOT / "decks"
+
+# Lines of ngspice's output that void a run.
+FAILURE = re.compile(
+    r"(timestep too small|singular matrix|no convergence|simulation\(s\) aborted|"
+    r"could not find a valid modelname|error|fatal|unknown subckt|unknown model|"
+    r"not available or has zero length|there is no|no such vector|"
+    r"undefined|cannot|can't|failed)", re.I)
+# Lines that contain one of the words above but are not failures.
+BENIGN = re.compile(r"(^\s*$|no compatibility mode|reltol|errors? *= *0|"
+                    r"using .*solver|^\s*warning: .*osdi.* already loaded)", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class RunResult:
+    folder: Path
+    log: str
+    user_s: float
+    wall_s: float
+
+
+def model_lines(kit: Kit) -> str:
+    lines = [f".lib {Path(kit.model_dir) / f} {section}" for f, section in kit.models]
+    return "\n".join(lines)
+
+
+def spiceinit_text(kit: Kit) -> str:
+    """ngspice's start-up file for a run folder: the kit's compiled models and one thread."""
+    lines = ["* written by duty-drift for this run folder", "set num_threads=1"]
+    lines += [f"osdi '{p}'" for p in kit.osdi]
+    return "\n".join(lines) + "\n"
+
+
+def render(template: str, **values) -> str:
+    text = (DECKS / template).read_text()
+    try:
+        return string.Template(text).substitute(values)
+    except KeyError as err:
+        raise SpiceError(f"deck {template}: no value for ${err.args[0]}") from None
+
+
+def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
+        timeout_s: float | None = None) -> RunResult:
+    """Run one deck in folder (emptied first). Raises SpiceError on any failure line,
+    a non-zero exit, or no output at all."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SpiceError("ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit_text(kit))
+    (folder / deck_name).write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.monotonic()
+    try:
+        proc = subprocess.run([exe, "-b", deck_name], cwd=folder, env=env, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=timeout_s, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as err:
+        raise SpiceError(f"{folder}/{deck_name}: ngspice timed out") from err
+    wall = time.monotonic() - t0
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = proc.stdout
+    (folder / "run.log").write_text(log)
+    for line in log.splitlines():
+        if FAILURE.search(line) and not BENIGN.search(line):
+            raise SpiceError(f"{folder}/{deck_name}: {line.strip()}")
+    if proc.returncode != 0:
+        raise SpiceError(f"{folder}/{deck_name}: ngspice exited {proc.returncode}")
+    if "DONE" not in log:
+        raise SpiceError(f"{folder}/{deck_name}: the deck did not reach its end (no DONE line)")
+    return RunResult(folder, log, after.ru_utime - before.ru_utime, wall)
+
+
+def printed_values(log: str) -> dict[str, float]:
+    """'name = number' lines of ngspice's print and echo output."""
+    values = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return values

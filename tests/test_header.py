@@ -1,0 +1,107 @@
+"""Reading the kit's shipped pad Liberty (ihp-sg13g2, typical 1.2 V / 3.3 V / 25 C)."""
+
+import os
+
+import numpy as np
+import pytest
+
+from duty_drift.header import (LibertyCellMissing, LibertyFileMissing, LibertyGarbled,
+                               LibertyReadError, read_header)
+
+KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
+CELLS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_header(KIT_LIB, CELLS)
+
+
+def test_units(kit):
+    assert kit.units["time_unit"] == "1ns"
+    assert kit.units["capacitive_load_unit"] == (1.0, "pf")
+    assert kit.units["voltage_unit"] == "1V"
+    assert kit.units["current_unit"] == "1uA"
+    assert kit.units["leakage_power_unit"] == "1pW"
+    assert kit.units["pulling_resistance_unit"] == "1kohm"
+    assert kit.time_unit_s == 1e-9
+    assert kit.capacitance_unit_f == 1e-12
+
+
+def test_thresholds(kit):
+    for edge in ("rise", "fall"):
+        assert kit.thresholds[f"input_threshold_pct_{edge}"] == 50
+        assert kit.thresholds[f"output_threshold_pct_{edge}"] == 50
+        assert kit.thresholds[f"slew_lower_threshold_pct_{edge}"] == 10
+        assert kit.thresholds[f"slew_upper_threshold_pct_{edge}"] == 90
+    assert kit.thresholds["slew_derate_from_library"] == 1
+
+
+def test_voltages_and_conditions(kit):
+    assert kit.voltage_map["vdd"] == 1.2
+    assert kit.voltage_map["iovdd"] == 3.3
+    assert kit.voltage_map["iovss"] == 0
+    assert kit.nom_temperature == 25
+    assert kit.operating_conditions[kit.default_operating_conditions]["temperature"] == 25
+    assert kit.input_voltage["pad"]["vih"] == 3.3
+    assert kit.output_voltage["core"]["voh"] == 1.2
+    assert ("bond_pads", "pad_slots") in kit.define_cell_area
+
+
+def test_out4ma_cell_and_pins(kit):
+    cell = kit.cell("sg13g2_IOPadOut4mA")
+    assert cell.attributes["pad_cell"] is True
+    assert cell.attributes["area"] == 14400
+    assert cell.attributes["cell_footprint"] == "inout"
+    assert list(cell.pg_pins) == ["iovdd", "iovss", "vdd", "vss"]
+    assert cell.pg_pins["iovss"]["pg_type"] == "primary_ground"
+    pad = cell.pins["pad"].attributes
+    assert pad["direction"] == "output"
+    assert pad["is_pad"] is True
+    assert pad["function"] == "c2p"
+    assert pad["drive_current"] == 4
+    assert pad["related_power_pin"] == "iovdd"
+    assert cell.pins["c2p"].attributes["input_voltage"] == "core"
+
+
+def test_out4ma_cell_rise_table(kit):
+    table = kit.cell("sg13g2_IOPadOut4mA").table("c2p", "pad", "cell_rise")
+    # the table's own index overrides its template's (template index_2 is 1, 3, 7, 9, 12, 15)
+    np.testing.assert_array_equal(table.index_1, [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5])
+    np.testing.assert_array_equal(table.index_2, [1, 2, 3, 4, 7, 10])
+    assert table.values.shape == (7, 6)
+    assert table.values[0, 0] == 1.48454
+    assert table.values[6, 5] == 6.5631
+
+
+def test_in_cell_arc(kit):
+    arc = kit.cell("sg13g2_IOPadIn").arc("pad", "p2c")
+    assert arc.timing_sense == "positive_unate"
+    assert arc.timing_type == "combinational"
+    assert sorted(arc.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert arc.tables["fall_transition"].index_1[-1] == 3.5
+
+
+def test_missing_file_names_it(tmp_path):
+    missing = tmp_path / "nokit_io.lib"
+    with pytest.raises(LibertyFileMissing, match="nokit_io.lib"):
+        read_header(str(missing), CELLS)
+
+
+def test_garbled_file_names_it(tmp_path):
+    text = open(os.path.expandvars(KIT_LIB), encoding="utf-8").read()
+    for fraction in (0.5, 0.9):
+        truncated = tmp_path / f"truncated_{fraction}.lib"
+        truncated.write_text(text[: int(len(text) * fraction)], encoding="utf-8")
+        with pytest.raises(LibertyGarbled, match=truncated.name):
+            read_header(str(truncated), CELLS)
+
+
+def test_missing_cell_names_it():
+    with pytest.raises(LibertyCellMissing, match="nokit_IOPadOut"):
+        read_header(KIT_LIB, ["nokit_IOPadOut"])
+
+
+def test_missing_arc_and_table(kit):
+    with pytest.raises(LibertyReadError, match="p2c -> pad"):
+        kit.cell("sg13g2_IOPadOut4mA").arc("p2c", "pad")
