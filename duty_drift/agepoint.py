@@ -47,7 +47,7 @@ class AgePoint:
         d = {"corner": corner.name, "temp_k": corner.temp_k, "lifetime_s": corner.lifetime_s}
         if corner.lifetime_s > 0:
             d["probabilities"] = dict(sorted(self.probabilities.items()))
-            d["eta"] = dict(sorted(self.eta_raw.items()))
+            d["eta"] = {k: v for k, v in sorted(self.eta_raw.items()) if k != "source"}
         return d
 
     def hash(self, corner: Corner, kit_raw: dict | None = None) -> str:

@@ -222,8 +222,8 @@ def pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
     t, vp, i = measure.read_wrdata(folder / "cap.txt", 3)
     ns = 1e-9
     # ngspice's i(vpin) flows into the source's + terminal: the pin draws -i
-    q_rise = -measure.charge(t, i, td * ns, (td + ramp + width) * ns)
-    q_fall = measure.charge(t, i, (td + ramp + width) * ns, float(t[-1]))
+    q_rise = -measure.charge_conserved(t, i, td * ns, (td + ramp + width) * ns)
+    q_fall = measure.charge_conserved(t, i, (td + ramp + width) * ns, float(t[-1]))
     c_rise, c_fall = q_rise / v / 1e-12, q_fall / v / 1e-12
     for name, c in (("rise", c_rise), ("fall", c_fall)):
         if not c > 0:

@@ -100,3 +100,20 @@ def charge(t, i, start: float, stop: float) -> float:
     tt = np.concatenate(([start], t[mask], [stop]))
     ii = np.concatenate(([np.interp(start, t, i)], i[mask], [np.interp(stop, t, i)]))
     return float(np.trapezoid(ii, tt))
+
+
+def charge_conserved(t, i, start: float, stop: float) -> float:
+    """Charge that the simulator moved over [start, stop]: ngspice's current at a time point is
+    the backward difference over the step that ends there, so each sample counts over the step
+    before it (clipped at start). Trapezoids would add i * h / 2 at a ramp's sharp end."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"charge window {start:.4g}..{stop:.4g} s outside the waveform")
+    n = np.nonzero((t > start) & (t <= stop))[0]
+    if n.size == 0 or n[0] == 0:
+        raise MeasureError(f"charge window {start:.4g}..{stop:.4g} s holds no time step")
+    left = np.maximum(t[n - 1], start)
+    q = float(np.sum(i[n] * (t[n] - left)))
+    if t[n[-1]] < stop:                  # the step that ends past stop, clipped
+        k = n[-1] + 1
+        q += float(i[k] * (stop - t[n[-1]]))
+    return q

@@ -26,18 +26,23 @@ ADAPTATIONS = [
                   "with 'Timestep too small' at the internal node of a darea diode; a bisection "
                   "on one dantenna showed the darea card fails alone and that removing tt cures "
                   "it (architecture section 5, design review R7, R11)",
-        "effect": "tests/test_adaptations.py: DC current from -3.6 V to +0.3 V and small-signal "
-                  "capacitance at 0 to 3.6 V reverse bias unchanged within 1e-6 relative",
+        "effect": "tests/test_adaptations.py: DC current from -3.6 V to +0.3 V unchanged within "
+                  "1e-6 relative for both diodes, and dpantenna's reverse-bias capacitance too; "
+                  "the kit's dantenna has more reverse-bias capacitance than dantenna_tt0, by "
+                  "tt * dI/dV of its soft-breakdown reverse current: 0.43% more at 0 V and "
+                  "2.57 times as much at 3.6 V (25 C), 0.48% and 7.27 times (400 K), a listed "
+                  "miss of that test",
     },
     {
         "name": "rppd_bulk",
         "kit": "ihp-sg13g2",
         "what": "the bulk node sub! of the rppd resistor in sg13g2_SecondaryProtection, "
                 "floating in the kit's netlist, is tied to the substrate net iovss",
-        "reason": "without it sg13g2_IOPadIn meets a singular matrix at sub! at 400 K "
-                  "(architecture section 5)",
-        "effect": "tests/test_adaptations.py: pad -> p2c delay of sg13g2_IOPadIn at 25 C with "
-                  "and without the tie (reports/first-cells.md)",
+        "reason": "without it sg13g2_IOPadIn meets a singular matrix at sub! at 25 C and at "
+                  "400 K (architecture section 5; tests/test_adaptations.py)",
+        "effect": "tests/test_adaptations.py: pad -> p2c of sg13g2_IOPadIn at 25 C, 0.12 ns, "
+                  "0.024 pF, against the untied netlist where ngspice's transient operating "
+                  "point still finds a solution: cell_rise +0.18%, cell_fall +0.04%",
     },
 ]
 
