@@ -145,8 +145,9 @@ def _mid(a: float, b: float) -> float:
 
 def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, index_2):
     """Grid plus refinement: simulate the grid and the midpoints of every cell; where bilinear
-    interpolation misses a midpoint by more than REFINE_PCT, add that midpoint to both axes'
-    intervals concerned and simulate the new points. Returns the arc dict and its figures."""
+    interpolation misses a midpoint by more than REFINE_PCT and REFINE_FLOOR_NS, add that
+    midpoint to both axes and simulate the new points, for REFINE_PASSES passes at most.
+    Returns the arc dict and its figures (the worst midpoint of the final grid among them)."""
     i1, i2 = list(index_1), list(index_2)
     known: dict[tuple[float, float], dict[str, float]] = {}
     cost = []
@@ -164,12 +165,13 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
             known.update(vals)
         worst = {"ratio": 0.0}
         add1, add2 = set(), set()
+        grids = {name: np.array([[known[(s, c)][name] for c in i2] for s in i1])
+                 for name in TABLES}
         for s0, s1 in zip(i1[:-1], i1[1:]):
             for c0, c1 in zip(i2[:-1], i2[1:]):
                 sm, cm = _mid(s0, s1), _mid(c0, c1)
                 for name in TABLES:
-                    grid = np.array([[known[(s, c)][name] for c in i2] for s in i1])
-                    est = tables.lookup(i1, i2, grid, sm, cm)
+                    est = tables.lookup(i1, i2, grids[name], sm, cm)
                     sim = known[(sm, cm)][name]
                     miss = abs(est - sim)
                     # in units of signoff's bound between points: 5% or 2 ps, the larger

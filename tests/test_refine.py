@@ -1,0 +1,91 @@
+"""Grid refinement of characterise_arc, on made-up tables in place of ngspice (no simulator):
+which midpoints are added, and which midpoint is reported as the worst."""
+import pytest
+
+from duty_drift import characterise
+from duty_drift.agepoint import Corner
+
+
+class Named:
+    def __init__(self, **kw):
+        self.__dict__.update(kw)
+
+
+ARC = {"related_pin": "a", "pin": "y", "timing_sense": "positive_unate",
+       "timing_type": "combinational", "settle_ns_per_pf": 1.0, "settle_base_ns": 1.0}
+KIT, PAD, CORNER = Named(name="nokit"), Named(cell="cell"), Corner("ref", 298.15, 0.0)
+
+
+def fake_sweep(tables, calls):
+    def sweep(kit, pad, arc, prep, netlist_file, corner, th, points, folder):
+        calls.append([(p.slew, p.load) for p in points])
+        out = {(p.slew, p.load): {name: f(p.slew, p.load) for name, f in tables.items()}
+               for p in points}
+        out["_cost"] = {"user_s": 0.0, "wall_s": 0.0, "points": len(points)}
+        return out
+    return sweep
+
+
+def run(monkeypatch, tables, i1=(0.0, 1.0, 2.0), i2=(1.0, 3.0)):
+    calls = []
+    monkeypatch.setattr(characterise, "sweep", fake_sweep(tables, calls))
+    arc, fig = characterise.characterise_arc(KIT, PAD, ARC, None, None, CORNER, None,
+                                             list(i1), list(i2))
+    return arc, fig, calls
+
+
+def bilinear(s, c):
+    return 1.0 + 0.5 * s + 0.2 * c + 0.1 * s * c
+
+
+def curved(k):
+    # along slew: 1 + k s^2; bilinear interpolation at s = 0.5 misses by k/4 against 1 + k/4,
+    # at s = 1.5 by k/4 against 1 + 2.25 k
+    return lambda s, c: 1.0 + k * s * s
+
+
+def tables_with(f_rise, f_fall=bilinear):
+    return {"cell_rise": f_rise, "cell_fall": f_fall,
+            "rise_transition": bilinear, "fall_transition": bilinear}
+
+
+def test_bilinear_tables_need_no_refinement(monkeypatch):
+    arc, fig, calls = run(monkeypatch, tables_with(bilinear))
+    assert arc["index_1"] == [0.0, 1.0, 2.0] and arc["index_2"] == [1.0, 3.0]
+    assert len(calls) == 1 and len(fig["refinement"]) == 1
+    assert fig["refinement"][0]["worst_midpoint"]["ratio"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_midpoint_just_past_2_percent_is_added(monkeypatch):
+    # k = 0.0858: miss 0.02145 ns against 1.02145 ns at s = 0.5, 2.1% (and 1.8% at s = 1.5)
+    arc, fig, calls = run(monkeypatch, tables_with(curved(0.0858)))
+    assert arc["index_1"] == [0.0, 0.5, 1.0, 2.0]
+    assert arc["index_2"] == [1.0, 2.0, 3.0]
+    # every point of the final grid was simulated and written
+    assert len(arc["tables"]["cell_rise"]) == 4 and len(arc["tables"]["cell_rise"][0]) == 3
+
+
+def test_a_midpoint_just_inside_2_percent_is_not_added(monkeypatch):
+    # k = 0.0775: miss 0.019375 ns against 1.019375 ns, 1.9%
+    arc, fig, calls = run(monkeypatch, tables_with(curved(0.0775)))
+    assert arc["index_1"] == [0.0, 1.0, 2.0]
+    assert len(calls) == 1
+
+
+def test_a_miss_under_one_ps_is_not_added(monkeypatch):
+    # a delay near zero: 3% of 0.02 ns is 0.6 ps, under the 1 ps floor
+    arc, fig, calls = run(monkeypatch, tables_with(lambda s, c: 0.02 + 0.0024 * s * s))
+    assert arc["index_1"] == [0.0, 1.0, 2.0]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_midpoint_names_the_larger_miss_in_both_orders(monkeypatch, swap):
+    big, small = curved(0.3), curved(0.1)
+    rise, fall = (small, big) if swap else (big, small)
+    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
+    arc, fig, calls = run(monkeypatch, tables_with(rise, fall))
+    worst = fig["refinement"][-1]["worst_midpoint"]
+    assert worst["table"] == ("cell_fall" if swap else "cell_rise")
+    assert worst["slew"] == 0.5
+    # miss 0.075 ns against 1.075 ns; 5% of 1.075 ns is the bound: ratio 0.075 / 0.05375
+    assert worst["ratio"] == pytest.approx(0.075 / 0.05375, rel=1e-3)
