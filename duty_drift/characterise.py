@@ -268,7 +268,10 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
         "age_point_hash": age.hash(corner, kit.raw), "age_point": age.describe(corner),
         "supplies": dict(kit.supplies), "pins": pins, "arcs": arcs,
     }
-    figures["duty"] = [asdict(d) | {"dvth_mv": round(shifted.shifts_v[d.path] * 1e3, 4)}
+    devices = {p.path: p for p in prep.pmos}
+    figures["duty"] = [asdict(d) | {"w_um": devices[d.path].w_um, "l_um": devices[d.path].l_um,
+                                    "m": devices[d.path].m, "gate": devices[d.path].gate,
+                                    "dvth_mv": round(shifted.shifts_v[d.path] * 1e3, 4)}
                        for d in shifted.duties]
     figures["netlist_sha256"] = hashlib.sha256(netlist_file.read_bytes()).hexdigest()[:16]
     return char, figures

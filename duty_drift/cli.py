@@ -118,8 +118,8 @@ def main(argv=None) -> int:
                 for line in pool.map(_one, jobs):
                     print(line)
         elif a.cmd == "included":
-            skip = left_out(a.name, a.corner)
-            kept = [c for c in a.cells if c not in skip]
+            left = left_out(a.name, a.corner)
+            kept = [c for c in a.cells if c not in left]
             if not kept:
                 raise ConfigError(f"every cell of {a.corner} is left out")
             print(",".join(kept))
@@ -128,9 +128,9 @@ def main(argv=None) -> int:
             frags = sorted(folder.glob("*.lib"))
             if not frags:
                 raise ConfigError(f"no fragments in {folder.relative_to(ROOT)}")
-            skip = left_out(a.name, a.corner)
-            texts = [f.read_text() for f in frags if f.stem not in skip]
-            for cell, why in skip.items():
+            left = left_out(a.name, a.corner)
+            texts = [f.read_text() for f in frags if f.stem not in left]
+            for cell, why in left.items():
                 print(f"left out of {a.corner}: {cell} ({why})")
             if not texts:
                 raise ConfigError(f"every fragment of {a.corner} is left out")

@@ -93,15 +93,23 @@ def lines() -> list[str]:
             for t in ("cell_rise", "cell_fall"):
                 out.append(f"| {x} | {s:g} | {ld:g} | {t} | {_point(ref_arc, t, i, j):g} | "
                            f"{_point(eol_arc, t, ie, je):g} |")
-    out += ["", "## Duty and threshold shift per PMOS at eol", "",
-            "ps from one ngspice .op a legal pattern at 400 K (c2p = 0.3, pad = 0.3); dVth from "
-            "Eqs. (3)-(5) of the NBTI paper with eta of agepoints/default.toml.", "",
-            "| cell | device | model | |Vth0| V | stress |Vgs| V | ps | dVth mV |",
-            "|---|---|---|---|---|---|---|"]
+    eta = rec[("eol", CELLS[0])]["char"]["age_point"]["eta"]
+    out += ["", "## PMOS inventory, duty and threshold shift at eol", "",
+            "ps from one ngspice .op a legal pattern at 400 K (c2p = 0.3, pad = 0.3); |Vth0| is "
+            "the model's own vth at the stressed pattern's operating point; dVth from Eqs. "
+            "(3)-(5) of the NBTI paper. eta = "
+            f"{eta['eta_v_per_s4']:.6g} V s^-1/4 at Vgs {eta['vgs_v']:g} V, Vth {eta['vth_v']:g} "
+            f"V, Tox {eta['tox_nm']:g} nm, {eta['temp_k']:g} K: calibrated to the NBTI paper's "
+            "own statement in its Section III.2 (the largest shift, read as ps = 1, is 50 mV "
+            "after ten years at Vgs = 1.0 V, Vth = 200 mV), as agepoints/default.toml states "
+            "with its arithmetic.", "",
+            "| cell | device | model | W um | L um | gate | Vth0 magnitude V | stress Vgs magnitude V | ps | "
+            "dVth mV |", "|---|---|---|---|---|---|---|---|---|---|"]
     for x in CELLS:
         for d in rec[("eol", x)]["figures"]["duty"]:
-            out.append(f"| {x} | {d['path']} | {d['model']} | {d['vth0_v']:.4f} | "
-                       f"{d['stress_vgs_v']:.3f} | {d['ps']:.2f} | {d['dvth_mv']:.2f} |")
+            out.append(f"| {x} | {d['path']} | {d['model']} | {d['w_um']:g} | {d['l_um']:g} | "
+                       f"{d['gate']} | {d['vth0_v']:.4f} | {d['stress_vgs_v']:.3f} | "
+                       f"{d['ps']:.2f} | {d['dvth_mv']:.2f} |")
     out += ["", "## Adaptations of the kit's netlist", ""]
     for a in netlist.ADAPTATIONS:
         out += [f"- **{a['name']}** ({a['kit']}): {a['what']}. Why: {a['reason']}. "

@@ -17,7 +17,7 @@ plan stand in `doc/design_review.rst`.
 | R8 | sky130 signoff cannot run in CI | not built yet | row `duty-drift:signoff:sky130_pads` |
 | R9 | main job cannot finish in one session | built for ihp-sg13g2: one make target a (kit, pad, corner), each ending in a committed fragment under `liberty/` with its run id; CI merges the committed fragments and does not re-characterise | `Makefile` (`characterise`, `merge`); the committed fragments' first lines |
 | R10 | `alterparam` needs `reset` | partly built: one session a (pad, arc, corner) alters the input ramp and the load between transients with no `reset`. Shift sweeps with `alter @v...[dc]` come with the surrogate | `decks/delay_slew.sp`, `decks/delay_slew_point.sp`; row `duty-drift:surrogate` |
-| R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of both cells converged at 25 C and 400 K, so no probe deck was needed (`reports/convergence.md`) | `tests/test_adaptations.py` (DC current and reverse-bias capacitance of the diode unchanged within 1e-6; the sub! tie's effect on one arc) |
+| R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of both cells converged at 25 C and 400 K, so no probe deck was needed (`reports/convergence.md`). The adaptation test's 1e-6 bound holds for DC current of both diodes and for dpantenna's capacitance, not for dantenna's reverse-bias capacitance (a listed miss, row `duty-drift:adaptations:antenna_tt0`) | `tests/test_adaptations.py` (`test_antenna_tt0_dc_current_unchanged`, `test_antenna_tt0_reverse_capacitance_unchanged_*`, `test_rppd_bulk_tie_changes_delay_under_1pct`, `test_rppd_bulk_untied_fails_at_400k`) |
 | R12 | 1e5 s point faster than fresh | not built yet | row `duty-drift:corners:t1e5` |
 | R13 | sky130 OE_N is active low | built: every input pin states its active level in its pad file, and probabilities are by pin name; a pin without one is refused | `tests/test_kit.py::test_input_pin_without_active_level_is_refused` |
 | R14 | aged header would copy the kit's 25 C | built: `nom_temperature`, `nom_voltage` and `operating_conditions` are the characterisation's own | `tests/test_liberty.py` (the eol header says 126.85, not 25) |

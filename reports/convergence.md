@@ -7,7 +7,7 @@ characterisation runs converged, so no probe deck was written.
 
 | deck | cells | corners | runs |
 |---|---|---|---|
-| `logic_op.sp` (one .op a legal pattern) | sg13g2_IOPadOut4mA, sg13g2_IOPadIn | 25 C and 400 K | r20261219T2123Z-18585f, -64bb6b, -54280c, -6e3a8b |
+| `logic_op.sp` (one .op a legal pattern) | sg13g2_IOPadOut4mA, sg13g2_IOPadIn | 25 C and 400 K | r20261219T2130Z-e71213, -b2865e, -a1d60b, -efa74b |
 | `delay_slew.sp` (every grid, midpoint and refinement point) | both | ref (25 C), eol (400 K) | the same four runs (reports/first-cells.md) |
 | `pin_cap.sp` | both | ref, eol | the same four runs |
 
