@@ -114,6 +114,20 @@ def lines() -> list[str]:
     for a in netlist.ADAPTATIONS:
         out += [f"- **{a['name']}** ({a['kit']}): {a['what']}. Why: {a['reason']}. "
                 f"Effect: {a['effect']}.", ""]
+    sign = ROOT / "build" / "signoff" / "sg13g2_pads" / "report.json"
+    if not sign.is_file():
+        raise FileNotFoundError(f"{sign.relative_to(ROOT)}: run make signoff first")
+    verdict = json.loads(sign.read_text())
+    out += ["## Sign-off", "",
+            f"`signoff run signoff/sg13g2_pads.toml` (signoff {verdict['version']}) on the "
+            "merged libraries of these fragments and the netlists of `make netlists`: verdict "
+            f"**{verdict['verdict']}**.", "", "| check | status | items passed |", "|---|---|---|"]
+    for name, check in verdict["checks"].items():
+        items = check.get("items", [])
+        passed = sum(1 for i in items if i.get("status") == "pass")
+        out.append(f"| {name} | {check['status']} | {passed} of {len(items)} |")
+    out += ["", "The open item is sg13g2_IOPadIn at ref, left out of the ref library by its "
+            "pending row (kit median above).", ""]
     out += ["## Extrapolation notice", "",
             "The eol corner simulates at the stress temperature, 400 K (126.85 C). Both kits' "
             "device models are qualified to 125 C: the eol tables lie 1.85 K beyond that range, "

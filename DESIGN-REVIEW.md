@@ -13,7 +13,7 @@ plan stand in `doc/design_review.rst`.
 | R4 | one late derate against a two-sided gate | not built yet | row `duty-drift:sdc` |
 | R5 | signoff cannot catch the planted faults | not built yet | row `duty-drift:faults` |
 | R6 | stress temperature had no effect | built: eta is stated at a reference temperature and carried by exp(-Ea/kT) | `tests/test_stress.py` (Arrhenius ratio at one device) |
-| R7 | a convergence cure that signoff cannot see | built: both adaptations live in the generated netlist that signoff includes (`netlist = "build/netlists/{corner}/{cell}.sp"`); the decks drive with signoff's straight ramp from an ideal source | `make signoff` run in `reports/first-cells.md` (logic and arcs pass on these netlists) |
+| R7 | a convergence cure that signoff cannot see | built: both adaptations live in the generated netlist that signoff includes (`netlist = "build/netlists/{corner}/{cell}.sp"`); the decks drive with signoff's straight ramp from an ideal source | the signoff run in `reports/first-cells.md`, section Sign-off (logic and arcs pass on these netlists) |
 | R8 | sky130 signoff cannot run in CI | not built yet | row `duty-drift:signoff:sky130_pads` |
 | R9 | main job cannot finish in one session | built for ihp-sg13g2: one make target a (kit, pad, corner), each ending in a committed fragment under `liberty/` with its run id; CI merges the committed fragments and does not re-characterise | `Makefile` (`characterise`, `merge`); the committed fragments' first lines |
 | R10 | `alterparam` needs `reset` | partly built: one session a (pad, arc, corner) alters the input ramp and the load between transients with no `reset`. Shift sweeps with `alter @v...[dc]` come with the surrogate | `decks/delay_slew.sp`, `decks/delay_slew_point.sp`; row `duty-drift:surrogate` |

@@ -83,6 +83,24 @@ ps from one ngspice .op a legal pattern at 400 K (c2p = 0.3, pad = 0.3); |Vth0| 
 
 - **rppd_bulk** (ihp-sg13g2): the bulk node sub! of the rppd resistor in sg13g2_SecondaryProtection, floating in the kit's netlist, is tied to the substrate net iovss. Why: without it sg13g2_IOPadIn meets a singular matrix at sub! at 25 C and at 400 K (architecture section 5; tests/test_adaptations.py). Effect: tests/test_adaptations.py: pad -> p2c of sg13g2_IOPadIn at 25 C, 0.12 ns, 0.024 pF, against the untied netlist where ngspice's transient operating point still finds a solution: cell_rise +0.18%, cell_fall +0.04%.
 
+## Sign-off
+
+`signoff run signoff/sg13g2_pads.toml` (signoff 1.6c) on the merged libraries of these fragments and the netlists of `make netlists`: verdict **OPEN**.
+
+| check | status | items passed |
+|---|---|---|
+| lock | pass | 2 of 2 |
+| logic | pass | 3 of 3 |
+| liberty | open | 17 of 18 |
+| arcs | pass | 27 of 27 |
+| reference | n/a | 0 of 0 |
+| spec | n/a | 0 of 0 |
+| rebuilt | n/a | 0 of 0 |
+| goals | n/a | 0 of 0 |
+| faults | n/a | 0 of 0 |
+
+The open item is sg13g2_IOPadIn at ref, left out of the ref library by its pending row (kit median above).
+
 ## Extrapolation notice
 
 The eol corner simulates at the stress temperature, 400 K (126.85 C). Both kits' device models are qualified to 125 C: the eol tables lie 1.85 K beyond that range, and the NBTI paper's 400 K set-up (Section V) is taken as it stands.
