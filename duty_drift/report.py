@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import kitmedian, netlist
+from . import cli, kitmedian, netlist
 from .kit import ROOT, load_kit
 
 KIT = "ihp-sg13g2"
@@ -67,18 +67,19 @@ def lines() -> list[str]:
             "signoff/pending lists).", "",
             "| cell | table | n | median % | max % | run |", "|---|---|---|---|---|---|"]
     kit_lib = kit.liberty_ref
+    missed = []
     for x in CELLS:
         frag = ROOT / "liberty" / KIT / "ref" / f"{x}.lib"
         res = kitmedian.compare(str(frag), kit_lib, [x], 25.0)
         for t in res.tables:
             out.append(f"| {x} | {t.table} | {t.n} | {t.median * 100:.2f} | {t.max * 100:.2f} | "
                        f"{rec[('ref', x)]['char']['run_id']} |")
-    out += ["", "sg13g2_IOPadIn's cell_rise misses the gate: ngspice gives a delay that falls "
-            "with input slew and turns negative (the 1.2 V input stage switches near 0.6 V of "
-            "the pad while the delay is timed from the pad's 50%, 1.65 V), while the kit's table "
-            "rises by 1e-6 ns from one slew row to the next at every load. sg13g2_IOPadIn is "
-            "therefore left out of the ref library and stands in signoff/pending with this "
-            "figure; its eol model is in the eol library, judged by signoff.", ""]
+            if t.median * 100 > res.limit_pct:
+                missed.append(f"{x} {t.arc} {t.table} ({t.median * 100:.2f}%)")
+    left = cli.left_out("sg13g2_pads", "ref")
+    out += ["", "Tables above the limit: " + (", ".join(missed) or "none") + ". Cells that "
+            "signoff/pending leaves out of the ref library: "
+            + (", ".join(f"{c} ({why})" for c, why in left.items()) or "none") + ".", ""]
     out += ["## Aged against ref at two grid points", "",
             "eol (400 K, 3e8 s) against ref (25 C, fresh): the change mixes temperature and "
             "ageing; tests/test_invariants.py separates them against a fresh run at 400 K.", "",
@@ -126,8 +127,9 @@ def lines() -> list[str]:
         items = check.get("items", [])
         passed = sum(1 for i in items if i.get("status") == "pass")
         out.append(f"| {name} | {check['status']} | {passed} of {len(items)} |")
-    out += ["", "The open item is sg13g2_IOPadIn at ref, left out of the ref library by its "
-            "pending row (kit median above).", ""]
+    open_items = [f"{name}: {item['name']}" for name, check in verdict["checks"].items()
+                  for item in check.get("items", []) if item.get("status") not in ("pass", "n/a")]
+    out += ["", "Items not passed: " + ("; ".join(open_items) or "none") + ".", ""]
     out += ["## Extrapolation notice", "",
             "The eol corner simulates at the stress temperature, 400 K (126.85 C). Both kits' "
             "device models are qualified to 125 C: the eol tables lie 1.85 K beyond that range, "

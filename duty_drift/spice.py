@@ -2,6 +2,7 @@
 any run that failed. A failed run is an error naming the deck and the line; nothing is defaulted."""
 from __future__ import annotations
 
+import functools
 import os
 import re
 import resource
@@ -51,10 +52,15 @@ def spiceinit_text(kit: Kit) -> str:
     return "\n".join(lines) + "\n"
 
 
+@functools.lru_cache(maxsize=None)
+def _template(name: str) -> string.Template:
+    """A deck template, read once a process (the point template is rendered once a point)."""
+    return string.Template((DECKS / name).read_text())
+
+
 def render(template: str, **values) -> str:
-    text = (DECKS / template).read_text()
     try:
-        return string.Template(text).substitute(values)
+        return _template(template).substitute(values)
     except KeyError as err:
         raise SpiceError(f"deck {template}: no value for ${err.args[0]}") from None
 

@@ -39,7 +39,7 @@ Each committed ref fragment compared at the kit's grid points by `duty_drift/kit
 | sg13g2_IOPadIn | rise_transition | 42 | 4.52 | 10.04 | r20261219T2130Z-b2865e |
 | sg13g2_IOPadIn | fall_transition | 42 | 6.49 | 8.48 | r20261219T2130Z-b2865e |
 
-sg13g2_IOPadIn's cell_rise misses the gate: ngspice gives a delay that falls with input slew and turns negative (the 1.2 V input stage switches near 0.6 V of the pad while the delay is timed from the pad's 50%, 1.65 V), while the kit's table rises by 1e-6 ns from one slew row to the next at every load. sg13g2_IOPadIn is therefore left out of the ref library and stands in signoff/pending with this figure; its eol model is in the eol library, judged by signoff.
+Tables above the limit: sg13g2_IOPadIn pad->p2c cell_rise (67.65%). Cells that signoff/pending leaves out of the ref library: sg13g2_IOPadIn (kit-median gate missed on pad->p2c cell_rise: median 67.65% against the kit's table (limit 25%; fragment of run r20261219T2130Z-b2865e, reports/first-cells.md). ngspice gives cell_rise falling with slew to -0.62 ns at 3.5 ns and 0.24 pF (the 1.2 V input stage switches near 0.6 V while the delay is timed from the pad's 1.65 V), where the kit's table rises by 1e-6 ns a row; the other three tables of this arc meet the gate (1.5% to 6.5%). The committed fragment liberty/ihp-sg13g2/ref/sg13g2_IOPadIn.lib is the record; the ref library leaves the cell out).
 
 ## Aged against ref at two grid points
 
@@ -99,7 +99,7 @@ ps from one ngspice .op a legal pattern at 400 K (c2p = 0.3, pad = 0.3); |Vth0| 
 | goals | n/a | 0 of 0 |
 | faults | n/a | 0 of 0 |
 
-The open item is sg13g2_IOPadIn at ref, left out of the ref library by its pending row (kit median above).
+Items not passed: liberty: sg13g2_IOPadIn/ref/present.
 
 ## Extrapolation notice
 
