@@ -93,14 +93,15 @@ def _all_pins(kit_name: str) -> set[str]:
     return pins
 
 
-def left_out(name: str, corner: str) -> dict[str, str]:
-    """Cells that signoff/pending lists as NAME:liberty:CELL/CORNER/present: their model missed
-    and they are left out of that corner's library."""
+def left_out(name: str, corner: str, pending: Path | None = None) -> dict[str, str]:
+    """Cells that signoff/pending (or the given list) names as NAME:liberty:CELL/CORNER/present:
+    their model missed and they are left out of that corner's library."""
     out = {}
-    if not PENDING.is_file():
+    pending = PENDING if pending is None else Path(pending)
+    if not pending.is_file():
         return out
     pat = re.compile(rf"^{re.escape(name)}:liberty:(\S+)/{re.escape(corner)}/present\s+(.*)$")
-    for line in PENDING.read_text().splitlines():
+    for line in pending.read_text().splitlines():
         m = pat.match(line.strip())
         if m:
             out[m.group(1)] = m.group(2)
@@ -114,9 +115,13 @@ def main(argv=None) -> int:
             jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd) for c in a.cell]
             if a.jobs < 1:
                 raise ConfigError("--jobs is a count of at least 1")
-            with ProcessPoolExecutor(max_workers=min(a.jobs, len(jobs))) as pool:
-                for line in pool.map(_one, jobs):
-                    print(line)
+            if a.jobs == 1:                 # one worker: this process
+                for job in jobs:
+                    print(_one(job))
+            else:
+                with ProcessPoolExecutor(max_workers=min(a.jobs, len(jobs))) as pool:
+                    for line in pool.map(_one, jobs):
+                        print(line)
         elif a.cmd == "included":
             left = left_out(a.name, a.corner)
             kept = [c for c in a.cells if c not in left]

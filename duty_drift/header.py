@@ -14,7 +14,6 @@ LibertyReadError whose message names the file and, where it applies, the cell.
 from __future__ import annotations
 
 import os
-import re
 from dataclasses import dataclass, field
 from typing import Any, Iterable
 
@@ -474,14 +473,3 @@ def _cell(group: Group, templates: dict, source: str) -> CellInfo:
                     tables=tables))
     return CellInfo(name=name, source=source, attributes=attributes, pg_pins=pg_pins,
                     pins=pins, arcs=arcs)
-
-
-_HASH_LINE = re.compile(r"age_point_hash\s+([0-9A-Za-z_-]+)")
-
-
-def comment_age_point_hash(comment: str | None) -> str | None:
-    """The age_point_hash named in a library comment attribute, if any."""
-    if comment is None:
-        return None
-    m = _HASH_LINE.search(comment)
-    return m.group(1) if m else None

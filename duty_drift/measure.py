@@ -92,16 +92,6 @@ def settled(t, v, at: float, target: float, swing: float, what: str, tol: float 
                            f"{tol * 100:.0f}% of {target:.4g} V: the half period is too short")
 
 
-def charge(t, i, start: float, stop: float) -> float:
-    """Integral of a current over [start, stop] (trapezoids on the simulator's time points)."""
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError(f"charge window {start:.4g}..{stop:.4g} s outside the waveform")
-    mask = (t > start) & (t < stop)
-    tt = np.concatenate(([start], t[mask], [stop]))
-    ii = np.concatenate(([np.interp(start, t, i)], i[mask], [np.interp(stop, t, i)]))
-    return float(np.trapezoid(ii, tt))
-
-
 def charge_conserved(t, i, start: float, stop: float) -> float:
     """Charge that the simulator moved over [start, stop]: ngspice's current at a time point is
     the backward difference over the step that ends there, so each sample counts over the step

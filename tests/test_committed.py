@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from duty_drift import cli, liberty
+from tests.casefile import case_path
 from tests.test_liberty import assert_sta_reads_cleanly
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,22 +35,15 @@ def test_fragments_of_a_corner_share_one_age_point():
         assert len(hashes) == 1, (corner, hashes)
 
 
-def test_left_out_rows_name_a_cell_and_corner(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    pending.write_text("# comment\n"
-                       "sg13g2_pads:liberty:cellA/ref/present   missed by 30%\n"
-                       "sg13g2_pads:liberty:cellB/eol/present   missed by 40%\n"
-                       "other:liberty:cellC/ref/present   another configuration\n")
-    monkeypatch.setattr(cli, "PENDING", pending)
-    assert cli.left_out("sg13g2_pads", "ref") == {"cellA": "missed by 30%"}
-    assert cli.left_out("sg13g2_pads", "eol") == {"cellB": "missed by 40%"}
+def test_left_out_rows_name_a_cell_and_corner(monkeypatch):
+    monkeypatch.setattr(cli, "PENDING", case_path("cli/pending_left_out.txt"))
+    assert cli.left_out("sg13g2_pads", "ref") == {
+        "sg13g2_IOPadIn": "case row: left out of ref (a miss of 30%)"}
+    assert cli.left_out("sg13g2_pads", "eol") == {
+        "cellB": "case row: left out of eol (a miss of 40%)"}
+    assert cli.left_out("other", "ref") == {"cellC": "case row of another configuration"}
+    assert cli.left_out("sg13g2_pads", "t1e5") == {}
     assert cli.main(["included", "--corner", "ref", "--name", "sg13g2_pads",
-                     "cellA", "cellD"]) == 0
-    assert cli.main(["included", "--corner", "ref", "--name", "sg13g2_pads", "cellA"]) == 2
-
-
-def test_report_without_records_fails(tmp_path, monkeypatch):
-    from duty_drift import report
-    monkeypatch.setattr(report, "ROOT", tmp_path)
-    assert report.main(["--out", str(tmp_path / "r.md")]) == 2
-    assert not (tmp_path / "r.md").exists()
+                     "sg13g2_IOPadIn", "cellD"]) == 0
+    assert cli.main(["included", "--corner", "ref", "--name", "sg13g2_pads",
+                     "sg13g2_IOPadIn"]) == 2

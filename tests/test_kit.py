@@ -1,4 +1,6 @@
-"""Kit, pad and age-point descriptions: unknown or missing inputs are refused by name."""
+"""Kit, pad and age-point descriptions: unknown or missing inputs are refused by name.
+Garbled pad files, age points and decks are cases in tests/cases/pads/, agepoints/ and spice/."""
+import difflib
 import shutil
 from pathlib import Path
 
@@ -6,6 +8,7 @@ import pytest
 
 from duty_drift import agepoint, kit
 from duty_drift import spice
+from tests.casefile import case_path, case_text
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,56 +20,93 @@ def test_unknown_kit_and_pad_are_refused():
         kit.load_pad("ihp-sg13g2", "nokit_IOPad")
 
 
-def _pad_copy(tmp_path, monkeypatch, edit):
+# Pad cases: pads/ihp-sg13g2/sg13g2_IOPadOut4mA.toml with one line edited; each is refused.
+PAD_FILE = ROOT / "pads" / "ihp-sg13g2" / "sg13g2_IOPadOut4mA.toml"
+# case, line(s) of the pad file it drops, line(s) it adds
+PAD_CASES = {
+    "pads/no_active_level.toml":
+        (['active = "high"        # the probability given for c2p is that of c2p = 1'], []),
+    "pads/unknown_pin_key.toml": ([], ["polarity = 1"]),
+    "pads/arc_on_unknown_pin.toml": (['related_pin = "c2p"'], ['related_pin = "oe"']),
+}
+# Age-point cases: agepoints/default.toml with one line edited.
+AGE_FILE = ROOT / "agepoints" / "default.toml"
+SECTION_COMMENT = "   # per pin name: the probability that the pin is at its active level (pad file)"
+AGE_CASES = {
+    "agepoints/probability_above_1.toml": (["c2p = 0.3"], ["c2p = 1.0000001"]),
+    "agepoints/probability_below_0.toml": (["c2p = 0.3"], ["c2p = -0.0000001"]),
+    "agepoints/negative_lifetime.toml": (["lifetime_s = 3.0e8"], ["lifetime_s = -1e-9"]),
+    "agepoints/zero_kelvin.toml": (["temp_k = 400.0"], ["temp_k = 0.0"]),
+    "agepoints/misspelt_section.toml": (["[probabilities]" + SECTION_COMMENT],
+                                        ["[probability]" + SECTION_COMMENT]),
+    "agepoints/misspelt_eta_key.toml": (["eta_v_per_s4 = 2.063626242836e-4"],
+                                        ["eta_v = 2.063626242836e-4"]),
+    "agepoints/probability_0p31.toml": (["c2p = 0.3"], ["c2p = 0.31"]),
+}
+
+
+def _edits(case_rel: str, source: Path) -> tuple[list[str], list[str]]:
+    """Lines of source that the case (less its first, describing line) drops, and lines it adds."""
+    case_lines = case_text(case_rel).splitlines()[1:]
+    diff = difflib.ndiff(source.read_text(encoding="utf-8").splitlines(), case_lines)
+    dropped, added = [], []
+    for line in diff:
+        if line.startswith("- "):
+            dropped.append(line[2:])
+        elif line.startswith("+ "):
+            added.append(line[2:])
+    return dropped, added
+
+
+@pytest.mark.parametrize("case_rel, source", [*((c, PAD_FILE) for c in PAD_CASES),
+                                              *((c, AGE_FILE) for c in AGE_CASES)])
+def test_case_differs_from_its_source_in_the_stated_lines_only(case_rel, source):
+    """A case copied whole from a project file still tests one edit: a stale case fails here."""
+    stated = {**PAD_CASES, **AGE_CASES}[case_rel]
+    assert _edits(case_rel, source) == (list(stated[0]), list(stated[1])), \
+        f"tests/cases/{case_rel} is out of step with {source.relative_to(ROOT)}"
+
+
+def _load_pad_case(tmp_path, monkeypatch, case_rel):
     (tmp_path / "pads" / "ihp-sg13g2").mkdir(parents=True)
-    src = ROOT / "pads" / "ihp-sg13g2" / "sg13g2_IOPadOut4mA.toml"
-    dst = tmp_path / "pads" / "ihp-sg13g2" / "sg13g2_IOPadOut4mA.toml"
-    dst.write_text(edit(src.read_text()))
+    pad_file = tmp_path / "pads" / "ihp-sg13g2" / "sg13g2_IOPadOut4mA.toml"
+    shutil.copyfile(case_path(case_rel), pad_file)
     monkeypatch.setattr(kit, "ROOT", tmp_path)
+    return kit.load_pad("ihp-sg13g2", "sg13g2_IOPadOut4mA")
 
 
 def test_input_pin_without_active_level_is_refused(tmp_path, monkeypatch):
-    _pad_copy(tmp_path, monkeypatch, lambda t: t.replace('active = "high"', ""))
     with pytest.raises(kit.ConfigError, match="pins.c2p: an input pin states its active level"):
-        kit.load_pad("ihp-sg13g2", "sg13g2_IOPadOut4mA")
+        _load_pad_case(tmp_path, monkeypatch, "pads/no_active_level.toml")
 
 
 def test_unknown_pad_key_is_refused(tmp_path, monkeypatch):
-    _pad_copy(tmp_path, monkeypatch, lambda t: t.replace('domain = "vdd"', 'domain = "vdd"\npolarity = 1'))
-    with pytest.raises(kit.ConfigError, match="unknown key"):
-        kit.load_pad("ihp-sg13g2", "sg13g2_IOPadOut4mA")
+    with pytest.raises(kit.ConfigError, match=r"pins.c2p: unknown key\(s\) \['polarity'\]"):
+        _load_pad_case(tmp_path, monkeypatch, "pads/unknown_pin_key.toml")
 
 
 def test_arc_on_an_unknown_pin_is_refused(tmp_path, monkeypatch):
-    _pad_copy(tmp_path, monkeypatch, lambda t: t.replace('related_pin = "c2p"', 'related_pin = "oe"'))
     with pytest.raises(kit.ConfigError, match="related_pin 'oe' is not a pin"):
-        kit.load_pad("ihp-sg13g2", "sg13g2_IOPadOut4mA")
+        _load_pad_case(tmp_path, monkeypatch, "pads/arc_on_unknown_pin.toml")
 
 
-def _agepoint(tmp_path, edit):
-    text = (ROOT / "agepoints" / "default.toml").read_text()
-    path = tmp_path / "age.toml"
-    path.write_text(edit(text))
-    return path
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda t: t.replace("c2p = 0.3", "c2p = 1.0000001"), "outside"),
-    (lambda t: t.replace("c2p = 0.3", "c2p = -0.0000001"), "outside"),
-    (lambda t: t.replace("lifetime_s = 3.0e8", "lifetime_s = -1e-9"), "lifetime"),
-    (lambda t: t.replace("temp_k = 400.0\nlifetime_s", "temp_k = 0.0\nlifetime_s"), "temperature"),
-    (lambda t: t.replace("[probabilities]", "[probability]"), "unknown key"),
-    (lambda t: t.replace("eta_v_per_s4", "eta_v"), "eta"),
+@pytest.mark.parametrize("case_rel, message", [
+    ("agepoints/probability_above_1.toml", "outside"),
+    ("agepoints/probability_below_0.toml", "outside"),
+    ("agepoints/negative_lifetime.toml", "corner eol lifetime"),
+    ("agepoints/zero_kelvin.toml", "corner eol temperature"),
+    ("agepoints/misspelt_section.toml", "unknown key"),
+    ("agepoints/misspelt_eta_key.toml", "eta"),
 ])
-def test_nonsense_age_points_are_refused(tmp_path, edit, message):
+def test_nonsense_age_points_are_refused(case_rel, message):
     with pytest.raises((kit.ConfigError, ValueError), match=message):
-        agepoint.load_agepoint(_agepoint(tmp_path, edit))
+        agepoint.load_agepoint(case_path(case_rel))
 
 
-def test_age_point_hash_follows_each_input(tmp_path):
+def test_age_point_hash_follows_each_input():
     base = agepoint.load_agepoint()
     eol, ref = base.corner("eol"), base.corner("ref")
-    other = agepoint.load_agepoint(_agepoint(tmp_path, lambda t: t.replace("c2p = 0.3", "c2p = 0.31")))
+    other = agepoint.load_agepoint(case_path("agepoints/probability_0p31.toml"))
     assert other.hash(other.corner("eol")) != base.hash(eol)
     # a fresh corner does not depend on probabilities or eta
     assert other.hash(other.corner("ref")) == base.hash(ref)
@@ -77,23 +117,25 @@ def test_age_point_hash_follows_each_input(tmp_path):
 
 def test_a_failed_ngspice_run_is_an_error(tmp_path):
     k = kit.load_kit("ihp-sg13g2")
-    deck = "* broken\nV1 a 0 1\nX1 a b nokit_cell\n.control\nop\necho DONE\n.endc\n.end\n"
-    with pytest.raises(spice.SpiceError):
-        spice.run(k, tmp_path / "run", deck)
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        spice.run(k, tmp_path / "run", case_text("spice/unknown_subckt.sp"))
 
 
 def test_a_deck_that_stops_early_is_an_error(tmp_path):
     k = kit.load_kit("ihp-sg13g2")
-    deck = "* no DONE line\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    deck = case_text("spice/no_done_line.sp")
     with pytest.raises(spice.SpiceError, match="no DONE line"):
         spice.run(k, tmp_path / "run", deck)
+    # the same deck with the closing echo runs: the missing echo is what is refused
+    assert deck.count("\n.endc\n") == 1
+    spice.run(k, tmp_path / "run", deck.replace("\n.endc\n", "\necho DONE\n.endc\n"))
 
 
 def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
     k = kit.load_kit("ihp-sg13g2")
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(spice.SpiceError, match="not on PATH"):
-        spice.run(k, tmp_path / "run", "* x\n.end\n")
+        spice.run(k, tmp_path / "run", case_text("spice/title_only.sp"))
 
 
 def test_one_thread_a_run(tmp_path):

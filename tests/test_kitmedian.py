@@ -1,4 +1,5 @@
-"""Kit-median gate on synthetic own libraries: the kit's tables scaled, written by our writer."""
+"""Kit-median gate on synthetic own libraries: the kit's tables scaled, written by our writer
+into the record skeletons of tests/cases/kitmedian/."""
 
 import re
 import subprocess
@@ -11,11 +12,13 @@ import pytest
 from duty_drift.header import TABLE_NAMES, read_header
 from duty_drift.kitmedian import KitMedianError, compare, main
 from duty_drift.liberty import merge, write_cell_fragment
+from tests.casefile import case_toml
 
 KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 OUT4 = "sg13g2_IOPadOut4mA"
 IN = "sg13g2_IOPadIn"
 ARCS = {OUT4: ("c2p", "pad"), IN: ("pad", "p2c")}
+RECORDS = {OUT4: "kitmedian/out4ma_ref.toml", IN: "kitmedian/iopadin_ref.toml"}
 REPO = Path(__file__).resolve().parents[1]
 
 
@@ -25,30 +28,23 @@ def kit():
 
 
 def char_from_kit(kit, cell, scale):
-    """A ref-corner characterisation whose tables are the kit's times scale[table] (default 1)."""
-    related_pin, pin = ARCS[cell]
-    arc = kit.cell(cell).arc(related_pin, pin)
-    first = arc.tables["cell_rise"]
+    """A ref-corner characterisation whose tables are the kit's times scale[table] (default 1):
+    the committed record skeleton of cell with index_1, index_2 and tables from the kit."""
+    char = case_toml(RECORDS[cell])
+    assert len(char["arcs"]) == 1
+    arc = char["arcs"][0]
+    assert (arc["related_pin"], arc["pin"]) == ARCS[cell]
+    assert not {"index_1", "index_2", "tables"} & set(arc), "the skeleton holds no table"
+    kit_arc = kit.cell(cell).arc(*ARCS[cell])
+    first = kit_arc.tables["cell_rise"]
     tables = {}
     for name in TABLE_NAMES:
-        table = arc.tables[name]
+        table = kit_arc.tables[name]
         assert np.array_equal(table.index_1, first.index_1)
         assert np.array_equal(table.index_2, first.index_2)
         tables[name] = (table.values * scale.get(name, 1.0)).tolist()
-    return {
-        "generator": f"duty-drift characterise --kit ihp-sg13g2 --corner ref --cell {cell}",
-        "run_id": "r20261219-2130-ab12cd", "kit": "ihp-sg13g2", "cell": cell,
-        "corner": {"name": "ref", "temp_c": 25.0, "process": "tt", "lifetime_s": 0.0,
-                   "stress_temp_k": 298.15},
-        "age_point_hash": "3f2a9c0d1e2b4a55", "age_point": {"lifetime_s": 0.0},
-        "supplies": {"vdd": 1.2, "iovdd": 3.3, "vss": 0.0, "iovss": 0.0},
-        "pins": {related_pin: {"direction": "input", "rise_capacitance_pf": 0.05,
-                               "fall_capacitance_pf": 0.06},
-                 pin: {"direction": "output", "function": related_pin}},
-        "arcs": [{"related_pin": related_pin, "pin": pin, "timing_sense": "positive_unate",
-                  "timing_type": "combinational", "index_1": first.index_1.tolist(),
-                  "index_2": first.index_2.tolist(), "tables": tables}],
-    }
+    arc.update(index_1=first.index_1.tolist(), index_2=first.index_2.tolist(), tables=tables)
+    return char
 
 
 def own_library(kit, tmp_path, scales, order=(OUT4, IN), name="own_ref.lib"):

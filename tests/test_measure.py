@@ -7,30 +7,54 @@ import pytest
 
 from duty_drift import measure
 from duty_drift.measure import MeasureError, Thresholds
+from tests.casefile import case_toml
 
 NS = 1e-9
-IN_SWING = 1.2     # core domain (vdd)
-OUT_SWING = 3.3    # pad domain (iovdd)
+MA = 1e-3
+
+EDGES = case_toml("measure/edges.toml")
+CURRENTS = case_toml("measure/currents.toml")
+WRDATA = case_toml("measure/wrdata.toml")
+
+IN_SWING = EDGES["swing"]["in_v"]      # 1.2 V, core domain (vdd)
+OUT_SWING = EDGES["swing"]["out_v"]    # 3.3 V, pad domain (iovdd)
 
 
 def pwl(points, t):
-    """Piecewise-linear waveform through (time, value) corner points, sampled at t."""
+    """Piecewise-linear waveform through [time ns, value] corner points, sampled at t."""
     tp, vp = zip(*points)
-    return np.interp(t, tp, vp)
+    return np.interp(t, np.array(tp) * NS, vp)
 
 
-# Time axis: 1 ps steps over 0..20 ns. The corners below fall on sample points, so linear
-# interpolation between samples reproduces the hand values to rounding.
-T = np.arange(0, 20001) * 1e-3 * NS
+def samples(case, key="v"):
+    """Time points (s) and values of a sampled waveform of edges.toml."""
+    return np.array(EDGES[case]["t_ns"]) * NS, np.array(EDGES[case][key], dtype=float)
 
-# Rising edge: input 0 -> 1.2 V over 1 ns from t = 1 ns; output 0 -> 3.3 V over 2 ns from 1.5 ns.
-VIN_RISE = pwl([(0, 0), (1 * NS, 0), (2 * NS, IN_SWING), (20 * NS, IN_SWING)], T)
-VOUT_RISE = pwl([(0, 0), (1.5 * NS, 0), (3.5 * NS, OUT_SWING), (20 * NS, OUT_SWING)], T)
 
-# Falling edge: input 1.2 -> 0 V over 1 ns from t = 10 ns; output 3.3 -> 0 V over 0.4 ns from
-# 10 ns, so the output crosses its 50% before the input does (negative delay).
-VIN_FALL = pwl([(0, IN_SWING), (10 * NS, IN_SWING), (11 * NS, 0), (20 * NS, 0)], T)
-VOUT_FALL = pwl([(0, OUT_SWING), (10 * NS, OUT_SWING), (10.4 * NS, 0), (20 * NS, 0)], T)
+def current(case):
+    """Time points (s) and currents (A) of currents.toml."""
+    return np.array(CURRENTS[case]["t_ns"]) * NS, np.array(CURRENTS[case]["i_ma"]) * MA
+
+
+# Time axis: 1 ps steps over 0..20 ns; the corners of edges.toml fall on sample points.
+_AXIS = EDGES["axis"]
+T = np.arange(0, round(_AXIS["stop_ns"] / _AXIS["step_ns"]) + 1) * _AXIS["step_ns"] * NS
+
+# edges.toml [rise]: input 0 -> 1.2 V over 1..2 ns; output 0 -> 3.3 V over 1.5..3.5 ns.
+VIN_RISE = pwl(EDGES["rise"]["vin"], T)
+VOUT_RISE = pwl(EDGES["rise"]["vout"], T)
+
+# edges.toml [fall]: input 1.2 -> 0 V over 10..11 ns; output 3.3 -> 0 V over 10..10.4 ns.
+VIN_FALL = pwl(EDGES["fall"]["vin"], T)
+VOUT_FALL = pwl(EDGES["fall"]["vout"], T)
+
+# edges.toml [rise_short_of_upper]: as VOUT_RISE, but stopping at 2.96 V.
+VOUT_SHORT = pwl(EDGES["rise_short_of_upper"]["vout"], T)
+
+
+def test_time_axis_is_the_one_the_hand_values_assume():
+    # 20 ns / 1 ps = 20000 steps, 20001 points; the axis ends on 20 ns
+    assert T.size == 20001 and T[-1] == pytest.approx(20 * NS, abs=1e-21)
 
 
 # crossing
@@ -47,22 +71,26 @@ def test_crossing_falling_hand_value():
 
 
 def test_crossing_between_samples_interpolates():
-    t = np.array([0.0, 1.0, 2.0]) * NS
-    v = np.array([0.0, 0.4, 1.2])
+    t, v = samples("between_samples")
     # 0.6 V lies between 0.4 V (1 ns) and 1.2 V (2 ns): 1 ns + (0.2/0.8) * 1 ns = 1.25 ns
     assert measure.crossing(t, v, 0.6, True, 0.0, "x") == pytest.approx(1.25 * NS, abs=1e-18)
 
 
 def test_crossing_picks_first_after_start_in_both_orders():
-    # Two rising crossings of 0.6 V: at 1.5 ns (first pulse) and 5.25 ns (second pulse, slower).
-    t = np.array([0, 1, 2, 3, 4, 5, 5.5, 6]) * NS
-    v = np.array([0, 0, 1.2, 0, 0, 0, 1.2, 1.2])
+    # [slow_first] v: 0.6 V at 1 + 0.5 * 1 = 1.5 ns (1 ns ramp), then at 5 + 0.5 * 0.5 = 5.25 ns
+    # (0.5 ns ramp)
+    t, v = samples("slow_first")
     assert measure.crossing(t, v, 0.6, True, 0.0, "x") == pytest.approx(1.5 * NS, abs=1e-18)
     assert measure.crossing(t, v, 0.6, True, 3 * NS, "x") == pytest.approx(5.25 * NS, abs=1e-18)
-    # the other order: the slower pulse first, then the faster one
-    v2 = np.array([0, 0, 0, 0, 1.2, 0, 1.2, 1.2])  # 0.6 V at 3.5 ns, then at 5.25 ns
+    # [slow_first] v_later: the 1 ns ramp moved to 3..4 ns: 0.6 V at 3.5 ns, then at 5.25 ns
+    t, v2 = samples("slow_first", "v_later")
     assert measure.crossing(t, v2, 0.6, True, 0.0, "x") == pytest.approx(3.5 * NS, abs=1e-18)
     assert measure.crossing(t, v2, 0.6, True, 4 * NS, "x") == pytest.approx(5.25 * NS, abs=1e-18)
+    # [fast_first] the other order: 0.5 ns ramp first, 0.6 V at 1 + 0.5 * 0.5 = 1.25 ns; then the
+    # 1 ns ramp, 0.6 V at 5 + 0.5 * 1 = 5.5 ns
+    t, v3 = samples("fast_first")
+    assert measure.crossing(t, v3, 0.6, True, 0.0, "x") == pytest.approx(1.25 * NS, abs=1e-18)
+    assert measure.crossing(t, v3, 0.6, True, 2 * NS, "x") == pytest.approx(5.5 * NS, abs=1e-18)
 
 
 def test_crossing_missing_raises():
@@ -114,10 +142,9 @@ def test_edge_ramp_time_matches_index_slew():
 
 def test_edge_output_missing_upper_threshold_raises():
     th = Thresholds(50, 50, 10, 90, 1.0)
-    # output stops at 2.96 V, just short of 90% of 3.3 V (2.97 V)
-    vout = pwl([(0, 0), (1.5 * NS, 0), (3.5 * NS, 2.96), (20 * NS, 2.96)], T)
+    # VOUT_SHORT stops at 2.96 V, just short of 90% of 3.3 V (2.97 V)
     with pytest.raises(MeasureError, match="output upper"):
-        measure.edge(T, VIN_RISE, vout, IN_SWING, OUT_SWING, True, True, 0.0, th, "rise")
+        measure.edge(T, VIN_RISE, VOUT_SHORT, IN_SWING, OUT_SWING, True, True, 0.0, th, "rise")
 
 
 def test_edge_output_flat_raises():
@@ -127,52 +154,17 @@ def test_edge_output_flat_raises():
                      "rise")
 
 
-# charge
+# read_wrdata: each case's text is in tests/cases/measure/wrdata.toml
 
-def test_charge_triangle_hand_value():
-    # current triangle 0 -> 2 mA at 1 ns -> 0 at 3 ns, then 0 to 4 ns:
-    # 0.5 * 2e-3 A * 3e-9 s = 3e-12 C
-    t = np.array([0, 1, 3, 4]) * NS
-    i = np.array([0, 2e-3, 0, 0])
-    assert measure.charge(t, i, 0.0, 4 * NS) == pytest.approx(3e-12, rel=1e-12, abs=0)
-    # window 2..3 ns, starting between samples: i(2 ns) = 1 mA; 0.5 * 1e-3 * 1e-9 = 0.5e-12 C
-    assert measure.charge(t, i, 2 * NS, 3 * NS) == pytest.approx(0.5e-12, rel=1e-12, abs=0)
-    # a negative current gives a negative charge (the sign is the caller's)
-    assert measure.charge(t, -i, 0.0, 4 * NS) == pytest.approx(-3e-12, rel=1e-12, abs=0)
-    # window 0.5..1.5 ns across the peak: i = 1 mA, 2 mA, 1.5 mA at 0.5, 1, 1.5 ns;
-    # 0.5 ns * (1 + 2)/2 mA + 0.5 ns * (2 + 1.5)/2 mA = 0.75e-12 + 0.875e-12 = 1.625e-12 C
-    assert measure.charge(t, i, 0.5 * NS, 1.5 * NS) == pytest.approx(1.625e-12, rel=1e-12, abs=0)
-
-
-def test_charge_constant_current():
-    # 2 mA from 0 to 4 ns; window 1.25..3.5 ns, both ends between samples:
-    # 2e-3 A * 2.25e-9 s = 4.5e-12 C (the same under any rule that integrates a constant exactly)
-    t = np.array([0, 1, 2, 3, 4]) * NS
-    i = np.full(5, 2e-3)
-    assert measure.charge(t, i, 1.25 * NS, 3.5 * NS) == pytest.approx(4.5e-12, rel=1e-12, abs=0)
-
-
-def test_charge_window_outside_raises():
-    t = np.array([0, 1, 3, 4]) * NS
-    i = np.array([0, 2e-3, 0, 0])
-    with pytest.raises(MeasureError, match="outside"):
-        measure.charge(t, i, -1e-15, 4 * NS)          # starts just before the waveform
-    with pytest.raises(MeasureError, match="outside"):
-        measure.charge(t, i, 0.0, 4 * NS + 1e-15)     # stops just after it
-    with pytest.raises(MeasureError, match="outside"):
-        measure.charge(t, i, 2 * NS, 2 * NS)          # empty window
-
-
-# read_wrdata
-
-def _write(path, text):
-    path.write_text(text)
+def _wrdata(tmp_path, case):
+    """Write wrdata.toml's [case] text to a file, as ngspice's wrdata would have."""
+    path = tmp_path / f"{case}.txt"
+    path.write_text(WRDATA[case]["text"])
     return path
 
 
 def test_read_wrdata_good(tmp_path):
-    f = _write(tmp_path / "w.txt", " time v(a) v(b)\n0 0 1\n1e-9 0.5 1\n2e-9 1 0\n")
-    t, a, b = measure.read_wrdata(f, 3)
+    t, a, b = measure.read_wrdata(_wrdata(tmp_path, "good"), 3)
     assert list(t) == [0, 1e-9, 2e-9] and list(a) == [0, 0.5, 1] and list(b) == [1, 1, 0]
 
 
@@ -182,37 +174,31 @@ def test_read_wrdata_missing_file(tmp_path):
 
 
 def test_read_wrdata_garbled(tmp_path):
-    f = _write(tmp_path / "w.txt", " time v(a) v(b)\n0 0 1\n1e-9 abc 1\n2e-9 1 0\n")
     with pytest.raises(MeasureError, match="unreadable"):
-        measure.read_wrdata(f, 3)
+        measure.read_wrdata(_wrdata(tmp_path, "garbled"), 3)
 
 
-def test_read_wrdata_wrong_column_count(tmp_path):
-    f = _write(tmp_path / "w.txt", " time v(a)\n0 0\n1e-9 0.5\n2e-9 1\n")
+@pytest.mark.parametrize("case", ["columns_2", "columns_4"])
+def test_read_wrdata_wrong_column_count(tmp_path, case):
+    # one column short and one column over the 3 asked for
     with pytest.raises(MeasureError, match="expected 3 columns"):
-        measure.read_wrdata(f, 3)
-    f4 = _write(tmp_path / "w4.txt", " time a b c\n0 0 0 0\n1 1 1 1\n2 2 2 2\n")
-    with pytest.raises(MeasureError, match="expected 3 columns"):
-        measure.read_wrdata(f4, 3)
+        measure.read_wrdata(_wrdata(tmp_path, case), 3)
 
 
 def test_read_wrdata_too_few_rows(tmp_path):
-    f = _write(tmp_path / "w.txt", " time v(a) v(b)\n0 0 1\n1e-9 0.5 1\n")
     with pytest.raises(MeasureError, match="expected 3 columns and rows"):
-        measure.read_wrdata(f, 3)
+        measure.read_wrdata(_wrdata(tmp_path, "two_rows"), 3)
 
 
 def test_read_wrdata_time_not_monotonic(tmp_path):
-    f = _write(tmp_path / "w.txt", " time v(a) v(b)\n0 0 1\n2e-9 0.5 1\n1e-9 1 0\n")
     with pytest.raises(MeasureError, match="not monotonic"):
-        measure.read_wrdata(f, 3)
+        measure.read_wrdata(_wrdata(tmp_path, "time_not_monotonic"), 3)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
 def test_read_wrdata_empty_file(tmp_path):
-    f = _write(tmp_path / "w.txt", "")
     with pytest.raises(MeasureError):
-        measure.read_wrdata(f, 3)
+        measure.read_wrdata(_wrdata(tmp_path, "empty"), 3)
 
 
 # settled: within 2% of the swing (3.3 V * 0.02 = 66 mV)
@@ -239,23 +225,73 @@ def test_settled_low_target_just_inside_and_past():
         measure.settled(t, np.full(3, 0.0661), 1 * NS, 0.0, OUT_SWING, "low")
 
 
+# charge_conserved: ngspice's current at a time point is the backward difference over the step
+# that ends there, so each sample counts over the step before it, clipped at start; the step
+# that ends past stop is clipped at stop. Charges in pC (mA * ns).
+
 def test_charge_conserved_counts_each_sample_over_the_step_before_it():
-    """Backward rectangles: samples (0, 0), (1, 2), (2, 4), (3, 0) ns in mA; over [0, 3] ns the
-    charge is 2*1 + 4*1 + 0*1 = 6 pC; over [0.5, 2] ns it is 2*0.5 + 4*1 = 5 pC; over
-    [0, 2.5] ns the step that ends at 3 ns counts 0.5 ns of 0 mA: 6 pC."""
-    t = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
-    i = np.array([0.0, 2.0, 4.0, 0.0]) * 1e-3
-    assert measure.charge_conserved(t, i, 0.0, 3e-9) == pytest.approx(6e-12)
-    assert measure.charge_conserved(t, i, 0.5e-9, 2e-9) == pytest.approx(5e-12)
-    assert measure.charge_conserved(t, i, 0.0, 2.5e-9) == pytest.approx(6e-12)
+    t, i = current("peak")    # 0, 2, 4, 0 mA at 0, 1, 2, 3 ns
+    # [0, 3] ns: 2*1 + 4*1 + 0*1 = 6 pC
+    assert measure.charge_conserved(t, i, 0.0, t[3]) == pytest.approx(6e-12, rel=1e-12, abs=0)
+    # [0.5, 2] ns, start clipped: 2*0.5 + 4*1 = 5 pC
+    assert measure.charge_conserved(t, i, 0.5 * NS, 2 * NS) == \
+        pytest.approx(5e-12, rel=1e-12, abs=0)
+    # [0, 2.5] ns: the step that ends at 3 ns counts 0.5 ns of 0 mA: 6 pC
+    assert measure.charge_conserved(t, i, 0.0, 2.5 * NS) == pytest.approx(6e-12, rel=1e-12, abs=0)
+
+
+def test_charge_conserved_clips_the_step_that_ends_past_stop():
+    t, i = current("ramp")    # 0, 2, 4, 6 mA at 0, 1, 2, 3 ns
+    # [0, 2.5] ns ends between samples: 2*1 + 4*1 + 6*0.5 = 9 pC
+    assert measure.charge_conserved(t, i, 0.0, 2.5 * NS) == pytest.approx(9e-12, rel=1e-12, abs=0)
+    # [0.5, 1.5] ns, both ends between samples: 2*0.5 + 4*0.5 = 3 pC
+    assert measure.charge_conserved(t, i, 0.5 * NS, 1.5 * NS) == \
+        pytest.approx(3e-12, rel=1e-12, abs=0)
+
+
+def test_charge_conserved_window_ending_on_a_sample():
+    t, i = current("ramp")    # 0, 2, 4, 6 mA at 0, 1, 2, 3 ns
+    # [0, 2] ns ends on the 2 ns sample: 2*1 + 4*1 = 6 pC, nothing of the 6 mA step
+    assert t[2] == 2 * NS
+    assert measure.charge_conserved(t, i, 0.0, 2 * NS) == pytest.approx(6e-12, rel=1e-12, abs=0)
+    # [0, 3] ns ends on the last sample: 2*1 + 4*1 + 6*1 = 12 pC
+    assert measure.charge_conserved(t, i, 0.0, t[3]) == pytest.approx(12e-12, rel=1e-12, abs=0)
+
+
+def test_charge_conserved_negative_current_gives_negative_charge():
+    t, i = current("ramp")
+    # the sign is the caller's: -(2*1 + 4*1 + 6*0.5) = -9 pC over [0, 2.5] ns
+    assert measure.charge_conserved(t, -i, 0.0, 2.5 * NS) == \
+        pytest.approx(-9e-12, rel=1e-12, abs=0)
+
+
+def test_charge_conserved_constant_current_both_ends_between_samples():
+    t, i = current("constant")    # 2 mA at 0..4 ns
+    # [1.25, 3.5] ns: 2 mA * (0.75 + 1 + 0.5) ns = 4.5 pC
+    assert measure.charge_conserved(t, i, 1.25 * NS, 3.5 * NS) == \
+        pytest.approx(4.5e-12, rel=1e-12, abs=0)
 
 
 def test_charge_conserved_refuses_a_window_outside_or_empty():
-    t = np.array([0.0, 1.0, 2.0]) * 1e-9
-    i = np.array([0.0, 1.0, 1.0]) * 1e-3
-    with pytest.raises(measure.MeasureError):
-        measure.charge_conserved(t, i, -1e-15, 1e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.charge_conserved(t, i, 1e-9, 2e-9 + 1e-15)
-    with pytest.raises(measure.MeasureError):
-        measure.charge_conserved(t, i, 1.2e-9, 1.2e-9)
+    t, i = current("short")    # 0..2 ns
+    with pytest.raises(MeasureError, match="outside"):
+        measure.charge_conserved(t, i, -1e-15, 1 * NS)          # starts just before the waveform
+    with pytest.raises(MeasureError, match="outside"):
+        measure.charge_conserved(t, i, 1 * NS, t[2] + 1e-15)    # stops just after it
+    with pytest.raises(MeasureError, match="outside"):
+        measure.charge_conserved(t, i, 1.2 * NS, 1.2 * NS)      # empty, between samples
+    with pytest.raises(MeasureError, match="outside"):
+        measure.charge_conserved(t, i, t[1], t[1])              # empty, on a sample
+    with pytest.raises(MeasureError, match="outside"):
+        measure.charge_conserved(t, i, 1.2 * NS, 1.2 * NS - 1e-15)  # stop just before start
+
+
+@pytest.mark.xfail(strict=True, raises=MeasureError,
+                   reason="listed miss (row duty-drift:measure:charge_window_in_one_step): a "
+                          "window inside one time step is refused as holding no time step, "
+                          "where the backward-step rule gives i[k] * (stop - start)")
+def test_charge_conserved_window_inside_one_step():
+    t, i = current("ramp")    # 0, 2, 4, 6 mA at 0, 1, 2, 3 ns
+    # [1.25, 1.75] ns lies in the step that ends at 2 ns (4 mA): 4 mA * 0.5 ns = 2 pC
+    assert measure.charge_conserved(t, i, 1.25 * NS, 1.75 * NS) == \
+        pytest.approx(2e-12, rel=1e-12, abs=0)

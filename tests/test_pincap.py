@@ -2,13 +2,14 @@
 section 11 "pin cap against C = Q/V").
 
 The method is called as it stands on a kit-free fixture: a cell `capcell` whose one input pin
-carries a plain 1 pF capacitor to vss, with a Kit named nokit (no model files, no OSDI, the
-ihp-sg13g2 simulator options) and a Prepared that holds only the ports. So decks/pin_cap.sp
-(ideal pulse source on the pin, wrdata v(pin) i(vpin)), ngspice's sign of i(vpin) and
-pin_capacitance's integration windows are all exercised. Hand value: Q = C * V = 1 pF * 1.2 V
-= 1.2 pC on each edge, so C = Q / V = 1.000 pF, rise and fall.
+carries a plain 1 pF capacitor to vss (tests/cases/pincap/capcell.sp), with a Kit named nokit
+(no model files, no OSDI, the ihp-sg13g2 simulator options) and a Prepared that holds only the
+ports. So decks/pin_cap.sp (ideal pulse source on the pin, wrdata v(pin) i(vpin)), ngspice's
+sign of i(vpin) and pin_capacitance's integration windows are all exercised. Hand value:
+Q = C * V = 1 pF * 1.2 V = 1.2 pC on each edge, so C = Q / V = 1.000 pF, rise and fall.
 """
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ import pytest
 from duty_drift import characterise, header, kit as kitmod, measure, netlist
 from duty_drift.agepoint import load_agepoint
 from duty_drift.kit import Kit, Pad
+from tests.casefile import case_path
 
 pytestmark = pytest.mark.ngspice
 
@@ -49,12 +51,11 @@ def first_slew_ns(kit_header):
 
 
 @pytest.fixture(scope="module")
-def cap_fixture(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("capcell")
-    nl = folder / "capcell.sp"
-    nl.write_text(".subckt capcell vss vdd pin\n"
-                  f"c_pin pin vss {C_FIXTURE_PF:g}p\n"
-                  ".ends capcell\n")
+def cap_fixture(kit):
+    nl = case_path("pincap/capcell.sp")
+    # the case's capacitor is the one the hand values are for
+    caps = re.findall(r"^c_pin pin vss (\S+)p$", nl.read_text(encoding="utf-8"), re.M)
+    assert [float(c) for c in caps] == [C_FIXTURE_PF], f"{nl}: c_pin is not {C_FIXTURE_PF} pF"
     nokit = Kit(name="nokit", raw={}, cell_spice="", liberty_ref="", diode_models="",
                 model_dir="", models=[], osdi=[], process="tt",
                 supplies={"vdd": VDD, "vss": 0.0}, substrate="", devices={},

@@ -89,3 +89,25 @@ def test_worst_midpoint_names_the_larger_miss_in_both_orders(monkeypatch, swap):
     assert worst["slew"] == 0.5
     # miss 0.075 ns against 1.075 ns; 5% of 1.075 ns is the bound: ratio 0.075 / 0.05375
     assert worst["ratio"] == pytest.approx(0.075 / 0.05375, rel=1e-3)
+
+
+def near_zero(k):
+    # a delay near zero: 0.01 + k s^2 ns; bilinear interpolation misses both midpoints
+    # (s = 0.5 and 1.5) by k/4, against 0.01 + k/4 and 0.01 + 2.25 k
+    return lambda s, c: 0.01 + k * s * s
+
+
+@pytest.mark.parametrize("k, ratio", [
+    # k = 0.006: miss 1.5 ps; 5% of 11.5 ps (s = 0.5) is 0.575 ps and of 23.5 ps (s = 1.5) is
+    # 1.175 ps, both under 2 ps, so the 2 ps arm is the bound: ratio 1.5 / 2 = 0.75
+    (0.006, 0.75),
+    # k = 0.0084: miss 2.1 ps, just past the 2 ps arm (5% of 28.9 ps is 1.445 ps): 1.05
+    (0.0084, 1.05),
+])
+def test_worst_midpoint_ratio_where_2ps_governs(monkeypatch, k, ratio):
+    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
+    arc, fig, calls = run(monkeypatch, tables_with(near_zero(k)))
+    worst = fig["refinement"][-1]["worst_midpoint"]
+    assert worst["table"] == "cell_rise"
+    assert worst["ratio"] == pytest.approx(ratio, abs=1e-4)
+    assert (worst["ratio"] > 1.0) == (ratio > 1.0)

@@ -86,6 +86,22 @@ def test_arrhenius_ratio_at_one_device(kit, ref, params):
     assert dv1 > dv2
 
 
+def test_arrhenius_hand_ratio_350k_400k_named_device(kit, ref, params):
+    # sg13g2_IOPadOut4mA xgatelu.xpgate_levelup.xp_lvld (sg13_hv_pmos, Tox 6.945 nm): |Vth0|
+    # 0.5238 V, |Vgs| 3.3 V, ps 0.70 (reports/first-cells.md, PMOS inventory at eol).
+    # Ea/k = 0.49 eV / 8.617333262e-5 eV/K = 5686.2139 K; 1/350 - 1/400 = 3.5714286e-4 /K;
+    # ratio dV(350 K)/dV(400 K) = exp(-5686.2139 * 3.5714286e-4) = exp(-2.0307907) = 0.1312317.
+    # dV(400 K): eta_ref 2.0636262e-4 * sqrt(6.945/2.15) 1.7972848 * sqrt(2.7762/0.8) 1.8628607
+    #   * exp((2.7762/6.945 - 0.8/2.15)/0.335) 1.0860321 = 7.5036223e-4 V s^-1/4;
+    #   * xi(0.7) 1.6538110 * (3e8)^(1/4) 131.607401 = 0.1633192 V; at 350 K 0.0214327 V.
+    tox = stress.tox_nm_from_toml(kit, "thick")
+    dv_400 = stress.delta_vth(0.7, 3e8, 0.5238, 3.3, tox, 400.0, ref, params)
+    dv_350 = stress.delta_vth(0.7, 3e8, 0.5238, 3.3, tox, 350.0, ref, params)
+    assert dv_400 == pytest.approx(0.1633192, abs=2e-7)
+    assert dv_350 == pytest.approx(0.0214327, abs=2e-7)
+    assert dv_350 / dv_400 == pytest.approx(0.1312317, abs=2e-7)
+
+
 def test_paper_eta_over_life_full_eq5(ref, params):
     # Section III.2 check: eta(t = 10 y)/eta(0), Vgs = 1.0 V, |Vth| 200 mV -> 250 mV.
     # Full Eq. (5) at Tox 2.15 nm, E0 0.335 V/nm:
@@ -182,6 +198,21 @@ def test_nan_in_reference_refused():
         stress.EtaRef(float("nan"), 1.0, 0.2, 2.15, 400.0, "test")
     with pytest.raises(ValueError, match="e0_v_per_nm is NaN"):
         stress.NbtiParams(float("nan"), 0.49, "test")
+
+
+@pytest.mark.parametrize("source", ["", "   "])
+def test_empty_or_blank_source_refused(source):
+    with pytest.raises(ValueError, match="source is empty"):
+        stress.NbtiParams(0.335, 0.49, source)
+    with pytest.raises(ValueError, match="source is empty"):
+        stress.EtaRef(2.063626e-4, 1.0, 0.2, 2.15, 400.0, source)
+
+
+def test_source_not_a_string_refused():
+    with pytest.raises(ValueError, match="source is empty"):
+        stress.NbtiParams(0.335, 0.49, None)
+    with pytest.raises(ValueError, match="source is empty"):
+        stress.EtaRef(2.063626e-4, 1.0, 0.2, 2.15, 400.0, 7)
 
 
 # TOML readers
