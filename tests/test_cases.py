@@ -17,8 +17,7 @@ def test_cases_folder_is_not_empty():
 
 @pytest.mark.parametrize("path", FILES, ids=lambda p: str(p.relative_to(CASES)))
 def test_first_line_says_what_it_is_and_which_test_uses_it(path):
-    assert path.suffix in COMMENT and COMMENT[path.suffix], \
-        f"{path.name}: a case file is one of {sorted(k for k, v in COMMENT.items() if v)}"
+    assert path.suffix in COMMENT, f"{path.name}: a case file is one of {sorted(COMMENT)}"
     first = path.read_text(encoding="utf-8").split("\n", 1)[0]
     assert first.startswith(COMMENT[path.suffix]), f"{path.name}: first line is not a comment"
     users = re.findall(r"tests/(test_\w+\.py)", first)

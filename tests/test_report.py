@@ -16,12 +16,10 @@ OUT4, IN = "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"
 RUN_RE = re.compile(r"r\d{8}T\d{4}Z-[0-9a-f]{6}")
 
 
-def _inputs(tmp_path, edit=None):
+def _inputs(tmp_path):
     """Records as build/char JSON, ref fragments written from them by the Liberty writer, the
     signoff report as JSON and the case pending list."""
     records = case_toml(RECORDS)
-    if edit:
-        edit(records)
     kit_header = header.read_header(load_kit("ihp-sg13g2").liberty_ref, [OUT4, IN])
     for corner, cells in records.items():
         for cell, rec in cells.items():
@@ -142,8 +140,6 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    def no_run_id(records):
-        del records["eol"][OUT4]["char"]["run_id"]
     inputs = _inputs(tmp_path / "a")
     (inputs.char_dir / "eol" / f"{OUT4}.json").write_text('{"char": {"run_id": ')
     with pytest.raises(json.JSONDecodeError):
