@@ -5,7 +5,7 @@ VENV   ?= .venv
 PYTHON  = $(VENV)/bin/python
 DD      = $(PYTHON) -m duty_drift.cli
 KIT     = ihp-sg13g2
-CELLS   = sg13g2_IOPadOut4mA sg13g2_IOPadIn
+CELLS   = sg13g2_IOPadOut4mA sg13g2_IOPadIn sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
 CORNERS = ref eol
 SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.toml) agepoints/default.toml
 FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
@@ -43,7 +43,7 @@ kit-median: merge
 	mkdir -p build/report
 	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(KIT)/ref/ihp_sg13g2_pads_ref.lib \
 	  --kit '$(KIT_LIB)' --cells $$($(DD) included --corner ref --name sg13g2_pads $(CELLS)) \
-	  --limit-pct 25 --csv build/report/kit-median.csv
+	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median.csv
 
 test: netlists kit-median
 	$(PYTHON) -m pytest -q

@@ -80,6 +80,29 @@ def supply_and_static(kit: Kit, prep: netlist.Prepared) -> str:
     return duty.supply_lines(kit, prep.ports)
 
 
+def held_lines(kit: Kit, pad: Pad, held: dict[str, int]) -> str:
+    """Sources that hold pins at a level while another pin is timed: an input directly, a
+    three-state pin through the board's duty.R_HELD (as in the .op of its legal patterns)."""
+    lines = []
+    for pin, level in held.items():
+        volts = kit.supplies[pad.pins[pin]["domain"]] * level
+        if pin in pad.three_state():
+            lines += [f"V_board_{pin} {pin}_board 0 {volts:g}",
+                      f"R_hold_{pin} {pin}_board {pin} {duty.R_HELD:g}"]
+        else:
+            lines.append(f"V_held_{pin} {pin} 0 {volts:g}")
+    return "\n".join(lines)
+
+
+# Three-state arcs (decks/three_state.sp states these in its first lines).
+PULL_OHM = 1000.0          # pull to the other rail: holds the pad before an enable, loads a disable
+DISABLE_SHARE = 0.10       # a disable ends when the pad has left its driven level by this share
+ENABLE_TD_NS = 1.0         # the enable edge starts here; the pull is released before it
+RELEASE_AT_NS, RELEASE_RAMP_NS = 0.3, 0.2
+DISABLE_TD_NS = 0.5
+DRIVEN_SHARE = 0.10        # before a disable, the driver holds the pad within this share of its rail
+
+
 @dataclass
 class Point:
     slew: float   # ns, index_1
@@ -90,11 +113,15 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
           corner: Corner, th: measure.Thresholds, points: list[Point], folder: Path
           ) -> dict[tuple[float, float], dict[str, float]]:
     """One ngspice session over the points; returns per (slew, load) the four table values."""
+    if arc["timing_type"] in ("three_state_enable", "three_state_disable"):
+        return sweep_three_state(kit, pad, arc, prep, netlist_file, corner, th, points, folder)
     rel, out = arc["related_pin"], arc["pin"]
     v_in = kit.supplies[pad.pins[rel]["domain"]]
     v_out = kit.supplies[pad.pins[out]["domain"]]
-    if arc["timing_sense"] != "positive_unate":
-        raise CharError(f"{pad.cell} {rel}->{out}: only positive_unate arcs are built yet")
+    if arc["timing_type"] != "combinational" or arc["timing_sense"] != "positive_unate":
+        raise CharError(f"{pad.cell} {rel}->{out}: {arc['timing_sense']} "
+                        f"{arc['timing_type']} arcs are not built")
+    side = held_lines(kit, pad, duty.side_state(pad, rel, out))
     loop = []
     plan = []
     for k, pt in enumerate(points):
@@ -115,7 +142,7 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
                         corner=corner.name, model_lines=spice.model_lines(kit),
                         netlist=str(netlist_file), temp_c=f"{corner.temp_k - 273.15:.4f}",
                         options=kit.spice_options, supply_lines=supply_and_static(kit, prep),
-                        static_lines="", vin=f"{v_in:g}", ports=" ".join(prep.ports),
+                        static_lines=side, vin=f"{v_in:g}", ports=" ".join(prep.ports),
                         loop="\n".join(loop))
     res = spice.run(kit, folder, deck, "delay_slew.sp")
     values = {}
@@ -133,6 +160,109 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
                                       "cell_fall": f.delay / ns, "fall_transition": f.transition / ns}
     values["_cost"] = {"user_s": res.user_s, "wall_s": res.wall_s, "points": len(points)}
     return values
+
+
+def sweep_three_state(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared,
+                      netlist_file: Path, corner: Corner, th: measure.Thresholds,
+                      points: list[Point], folder: Path
+                      ) -> dict[tuple[float, float], dict[str, float]]:
+    """One ngspice session over the points of an enable or disable arc, one transient an edge.
+    Enable: cell_rise and rise_transition with the data pin at 1, cell_fall and fall_transition
+    with it at 0, the pad starting at the other rail. Disable: cell_rise (0 -> Z) with the data
+    pin at 0 and the pull to the upper rail, cell_fall (1 -> Z) with it at 1 and the pull to 0."""
+    rel, out = arc["related_pin"], arc["pin"]
+    kind = arc["timing_type"]
+    enable = kind == "three_state_enable"
+    if out not in pad.three_state():
+        raise CharError(f"{pad.cell} {rel}->{out} {kind}: {out} has no three_state")
+    if arc["timing_sense"] != ("positive_unate" if enable else "negative_unate"):
+        raise CharError(f"{pad.cell} {rel}->{out} {kind}: timing_sense {arc['timing_sense']} "
+                        "is not the one built (enable positive_unate, disable negative_unate)")
+    data = pad.pins[out]["follows"]
+    others = {p: 0 for p in pad.inputs() if p not in (rel, data)}
+    on_level = [lv for lv in (1, 0)
+                if not duty.liberty_bool(pad.pins[out]["three_state"],
+                                         {**others, rel: lv, data: 0})]
+    if len(on_level) != 1:
+        raise CharError(f"{pad.cell} {rel}->{out}: {rel} does not enable the driver at one level")
+    v_in = kit.supplies[pad.pins[rel]["domain"]]
+    v_out = kit.supplies[pad.pins[out]["domain"]]
+    v_data = kit.supplies[pad.pins[data]["domain"]]
+    on_v, off_v = v_in * on_level[0], v_in * (1 - on_level[0])
+    g = 1.0 / PULL_OHM
+    loop, plan = [], []
+    for k, pt in enumerate(points):
+        ramp = measure.ramp_time(pt.slew, th)
+        td = ENABLE_TD_NS if enable else DISABLE_TD_NS
+        tstop = td + ramp + arc["settle_base_ns"] + arc["settle_ns_per_pf"] * pt.load
+        for level in (1, 0):
+            other = 1 - level
+            wave = f"p{k}{'h' if level else 'l'}.txt"
+            plan.append((pt, td, ramp, level, wave))
+            loop.append(spice.render(
+                "three_state_point.sp",
+                en_v1=f"{off_v if enable else on_v:g}", en_v2=f"{on_v if enable else off_v:g}",
+                td=f"{td:g}n", ramp=f"{ramp:.6g}n", width=f"{2 * tstop:.6g}n",
+                period=f"{4 * tstop:.6g}n", data=f"{v_data * level:g}",
+                pull_rail=f"{v_out * other:g}", g_v1=f"{g:g}", g_v2=f"{0 if enable else g:g}",
+                release=f"{RELEASE_AT_NS:g}n", release_ramp=f"{RELEASE_RAMP_NS:g}n",
+                hold=f"{2 * tstop:.6g}n", load=f"{pt.load:.6g}p",
+                tstep=f"{tstop / 2000:.4g}n", tstop=f"{tstop:.6g}n", tmax=f"{tstop / 2000:.4g}n",
+                wave=wave, related_pin=rel, pin=out).rstrip())
+    deck = spice.render("three_state.sp", cell=pad.cell, related_pin=rel, pin=out,
+                        timing_type=kind, data_pin=data, corner=corner.name,
+                        pull_ohm=f"{PULL_OHM:g}", share_pct=f"{DISABLE_SHARE * 100:g}",
+                        model_lines=spice.model_lines(kit), netlist=str(netlist_file),
+                        temp_c=f"{corner.temp_k - 273.15:.4f}", options=kit.spice_options,
+                        supply_lines=supply_and_static(kit, prep),
+                        static_lines=held_lines(kit, pad, others), vin=f"{v_in:g}",
+                        ports=" ".join(prep.ports), loop="\n".join(loop))
+    res = spice.run(kit, folder, deck, "three_state.sp")
+    values: dict = {}
+    ns = 1e-9
+    for pt, td, ramp, level, wave in plan:
+        what = (f"{pad.cell} {rel}->{out} {kind} {corner.name} slew {pt.slew:g} ns load "
+                f"{pt.load:g} pF {data}={level}")
+        t, vi, vo = measure.read_wrdata(folder / wave, 3)
+        got = values.setdefault((pt.slew, pt.load), {})
+        if enable:
+            measure.settled(t, vo, td * ns, v_out * (1 - level), v_out,
+                            what + " (start at the other rail)")
+            e = measure.edge(t, vi, vo, v_in, v_out, on_v > off_v, bool(level), td * ns, th, what)
+            measure.settled(t, vo, t[-1], v_out * level, v_out, what + " (end)")
+            side = "rise" if level else "fall"
+        else:
+            e = disable_edge(t, vi, vo, v_in, v_out, on_v < off_v, level, td * ns, th, what)
+            side = "fall" if level else "rise"
+        got[f"cell_{side}"] = e.delay / ns
+        got[f"{side}_transition"] = e.transition / ns
+    values["_cost"] = {"user_s": res.user_s, "wall_s": res.wall_s, "points": 2 * len(points)}
+    return values
+
+
+def disable_edge(t, vi, vo, v_in: float, v_out: float, in_rising: bool, level: int,
+                 after: float, th: measure.Thresholds, what: str) -> measure.Edge:
+    """A disable from the driven level `level` (0 or 1) under the pull to the other rail: delay
+    from the input threshold to the pad leaving its driven level (its value at `after`) by
+    DISABLE_SHARE of the swing; transition between the slew thresholds as the pull takes it."""
+    v0 = float(np.interp(after, t, vo))
+    if abs(v0 - level * v_out) > DRIVEN_SHARE * v_out:
+        raise measure.MeasureError(f"{what}: the pad is at {v0:.4g} V before the disable, not "
+                                   f"within {DRIVEN_SHARE:.0%} of {level * v_out:g} V")
+    rising = level == 0
+    t_in = measure.crossing(t, vi, v_in * th.input_pct / 100, in_rising, after, what + " input")
+    target = v0 + DISABLE_SHARE * v_out * (1 if rising else -1)
+    t_out = measure.crossing(t, vo, target, rising, after, what + " output")
+    lo, hi = v_out * th.slew_lower_pct / 100, v_out * th.slew_upper_pct / 100
+    if rising:
+        t_lo = measure.crossing(t, vo, lo, True, after, what + " output lower")
+        t_hi = measure.crossing(t, vo, hi, True, t_lo, what + " output upper")
+        slew = t_hi - t_lo
+    else:
+        t_hi = measure.crossing(t, vo, hi, False, after, what + " output upper")
+        t_lo = measure.crossing(t, vo, lo, False, t_hi, what + " output lower")
+        slew = t_lo - t_hi
+    return measure.Edge(t_out - t_in, slew / th.slew_derate)
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -160,7 +290,7 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
         if todo:
             vals = sweep(kit, pad, arc, prep, netlist_file, corner, th, todo,
                          run_folder(kit.name, pad.cell, corner.name,
-                                    f"{arc['related_pin']}-{arc['pin']}-{pass_no}"))
+                                    f"{arc_key(arc).replace('->', '-').replace(' ', '-')}-{pass_no}"))
             cost.append(vals.pop("_cost"))
             known.update(vals)
         worst = {"ratio": 0.0}
@@ -193,7 +323,7 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
     if missing:
         vals = sweep(kit, pad, arc, prep, netlist_file, corner, th, missing,
                      run_folder(kit.name, pad.cell, corner.name,
-                                f"{arc['related_pin']}-{arc['pin']}-fill"))
+                                f"{arc_key(arc).replace('->', '-').replace(' ', '-')}-fill"))
         cost.append(vals.pop("_cost"))
         known.update(vals)
     tabs = {name: [[round(known[(s, c)][name], 6) for c in i2] for s in i1] for name in TABLES}
@@ -203,8 +333,20 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
     return arc_out, {"refinement": refine_log, "cost": cost}
 
 
+def cap_side_state(pad: Pad, pin: str) -> dict[str, int]:
+    """While a pin's capacitance is taken: every other input at 0 and every other three-state
+    pin held at 0 by the board, which is legal whether its driver is then on or off (it follows
+    its data pin at 0). A three-state pin is measured with its driver off (architecture
+    section 2): its three_state must be true with the inputs at 0."""
+    inputs = {p: 0 for p in pad.inputs() if p != pin}
+    if pin in pad.three_state() and not duty.liberty_bool(pad.pins[pin]["three_state"], inputs):
+        raise CharError(f"{pad.cell} pin {pin}: its driver is not off with the inputs at 0")
+    return inputs | {p: 0 for p in pad.three_state() if p != pin}
+
+
 def pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
-    """Charge over swing on an input pin, driven by an ideal ramp; rise and fall apart (pF)."""
+    """Charge over swing on an input pin, or a three-state pin with its driver off, driven by an
+    ideal ramp; rise and fall apart (pF)."""
     v = kit.supplies[pad.pins[pin]["domain"]]
     ramp = measure.ramp_time(slew_ns, th)
     td, width = 0.5, 10.0
@@ -214,7 +356,8 @@ def pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
     deck = spice.render("pin_cap.sp", cell=pad.cell, pin=pin, corner=corner.name,
                         model_lines=spice.model_lines(kit), netlist=str(netlist_file),
                         temp_c=f"{corner.temp_k - 273.15:.4f}", options=kit.spice_options,
-                        supply_lines=supply_and_static(kit, prep), static_lines="",
+                        supply_lines=supply_and_static(kit, prep),
+                        static_lines=held_lines(kit, pad, cap_side_state(pad, pin)),
                         vpin=f"{v:g}", td=f"{td:g}n", ramp=f"{ramp:.6g}n",
                         width=f"{width:g}n", period=f"{period * 2:g}n",
                         tstep=f"{tstop / 4000:.4g}n", tstop=f"{tstop:.6g}n",
@@ -246,18 +389,22 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
     netlist_file, prep, shifted = write_netlist(kit, pad, age, corner, rid)
     arcs, figures = [], {}
     for arc in pad.arcs:
-        i1, i2 = arc_grid(kit_header, pad.cell, arc["related_pin"], arc["pin"])
+        i1, i2 = arc_grid(kit_header, pad.cell, arc["related_pin"], arc["pin"],
+                          arc["timing_type"])
         arc_out, fig = characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, i1, i2)
         arcs.append(arc_out)
-        figures[f"{arc['related_pin']}->{arc['pin']}"] = fig
+        figures[arc_key(arc)] = fig
     pins = {}
     for pin, spec in pad.pins.items():
-        if spec["direction"] == "input":
-            i1, _ = arc_grid(kit_header, pad.cell, *_any_arc_from(pad, pin))
-            pins[pin] = {"direction": "input", **pin_capacitance(
-                kit, pad, pin, prep, netlist_file, corner, th, i1[0])}
-        else:
-            pins[pin] = {"direction": "output", "function": spec["function"]}
+        entry = {"direction": spec["direction"]}
+        if spec["direction"] == "input" or pin in pad.three_state():
+            i1, _ = arc_grid(kit_header, pad.cell, *_any_arc_at(pad, pin))
+            entry |= pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, i1[0])
+        if spec["direction"] != "input":
+            entry["function"] = spec["function"]
+        if "three_state" in spec:
+            entry["three_state"] = spec["three_state"]
+        pins[pin] = entry
     char = {
         "generator": f"duty-drift characterise --kit {kit.name} --corner {corner.name} "
                      f"--cell {pad.cell}",
@@ -291,19 +438,30 @@ def thresholds(kit_header) -> measure.Thresholds:
                               t["slew_upper_threshold_pct_rise"], t["slew_derate_from_library"])
 
 
-def arc_grid(kit_header, cell: str, related_pin: str, pin: str) -> tuple[list, list]:
+def arc_key(arc: dict) -> str:
+    """An arc's name in figures and reports: related->pin, and the timing_type where it is
+    not combinational."""
+    key = f"{arc['related_pin']}->{arc['pin']}"
+    return key if arc["timing_type"] == "combinational" else f"{key} {arc['timing_type']}"
+
+
+def arc_grid(kit_header, cell: str, related_pin: str, pin: str,
+             timing_type: str = "combinational") -> tuple[list, list]:
     """The kit's index_1 (ns) and index_2 (pF) of the arc's cell_rise table."""
     if kit_header.time_unit_s != 1e-9 or kit_header.capacitance_unit_f != 1e-12:
         raise CharError(f"{kit_header.source}: units other than 1ns and 1pf are not built yet")
-    table = kit_header.cell(cell).table(related_pin, pin, "cell_rise")
+    table = kit_header.cell(cell).table(related_pin, pin, "cell_rise", timing_type)
     return [float(x) for x in table.index_1], [float(x) for x in table.index_2]
 
 
-def _any_arc_from(pad: Pad, pin: str) -> tuple[str, str]:
-    for arc in pad.arcs:
-        if arc["related_pin"] == pin:
-            return arc["related_pin"], arc["pin"]
-    raise CharError(f"{pad.cell}: input pin {pin} starts no arc; its slew grid is unknown")
+def _any_arc_at(pad: Pad, pin: str) -> tuple[str, str, str]:
+    """The first arc that starts at the pin, else the first that ends there: the pin's ramp
+    for its capacitance is that arc's least slew."""
+    for end in ("related_pin", "pin"):
+        for arc in pad.arcs:
+            if arc[end] == pin:
+                return arc["related_pin"], arc["pin"], arc["timing_type"]
+    raise CharError(f"{pad.cell}: pin {pin} is on no arc; its slew grid is unknown")
 
 
 def save(char: dict, figures: dict) -> Path:

@@ -2,13 +2,13 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import characterise as char_mod
 from . import header, liberty
+from . import pending as pending_mod
 from .agepoint import load_agepoint
 from .kit import ROOT, ConfigError, load_kit, load_pad
 
@@ -93,19 +93,15 @@ def _all_pins(kit_name: str) -> set[str]:
     return pins
 
 
+def _corners() -> tuple[str, ...]:
+    """The corners of the signed-off age point, agepoints/default.toml."""
+    return tuple(load_agepoint().corners)
+
+
 def left_out(name: str, corner: str, pending: Path | None = None) -> dict[str, str]:
     """Cells that signoff/pending (or the given list) names as NAME:liberty:CELL/CORNER/present:
     their model missed and they are left out of that corner's library."""
-    out = {}
-    pending = PENDING if pending is None else Path(pending)
-    if not pending.is_file():
-        return out
-    pat = re.compile(rf"^{re.escape(name)}:liberty:(\S+)/{re.escape(corner)}/present\s+(.*)$")
-    for line in pending.read_text().splitlines():
-        m = pat.match(line.strip())
-        if m:
-            out[m.group(1)] = m.group(2)
-    return out
+    return pending_mod.left_out_cells(name, corner, PENDING if pending is None else pending)
 
 
 def main(argv=None) -> int:
@@ -134,9 +130,18 @@ def main(argv=None) -> int:
             if not frags:
                 raise ConfigError(f"no fragments in {folder.relative_to(ROOT)}")
             left = left_out(a.name, a.corner)
-            texts = [f.read_text() for f in frags if f.stem not in left]
+            texts = {f.stem: f.read_text() for f in frags if f.stem not in left}
             for cell, why in left.items():
                 print(f"left out of {a.corner}: {cell} ({why})")
+            for part in pending_mod.left_out_parts(a.corner, PENDING, _corners()):
+                if part.cell not in texts:
+                    raise ConfigError(f"pending row for {part.label} at {a.corner}: "
+                                      "no such fragment in the library")
+                texts[part.cell] = liberty.drop_part(
+                    texts[part.cell], part.cell, part.related_pin, part.pin, part.timing_type,
+                    part.table, f"liberty/{a.kit}/{a.corner}/{part.cell}.lib")
+                print(f"left out of {a.corner}: {part.label} ({part.reason})")
+            texts = list(texts.values())
             if not texts:
                 raise ConfigError(f"every fragment of {a.corner} is left out")
             out = Path(a.out)

@@ -18,33 +18,170 @@ class DutyError(Exception):
     pass
 
 
+R_HELD = 50.0        # ohm: the board holds a disabled three-state pin through this (a 50 ohm source;
+                     # at 10 ohm and below the .op of c2p_en = 0, pad = 1 did not converge)
+R_RELEASED = 1e12    # ohm: released while the driver is enabled
+FOLLOW_SHARE = 0.1   # a following pin settles within this share of its rail in every pattern
+
+
 @dataclass
 class Pattern:
-    values: dict[str, int]       # input pin -> logic value
+    values: dict[str, int]       # every pin's logic value: inputs, held and following pins
+    held: list[str]              # pins that the bench drives: inputs, and three-state pins
+                                 # while their driver is disabled
     probability: float
+
+    def when(self, pad: Pad) -> str:
+        """The pattern as a Liberty `when`, every pin in the pad file's order."""
+        return "&".join(pin if self.values[pin] else f"!{pin}" for pin in pad.pins)
+
+
+def liberty_bool(text: str, values: dict[str, int]) -> int:
+    """Value of a Liberty boolean expression (pins, 0, 1, ! and postfix ', ^, & *, | +, in
+    that order of binding, parentheses) at the given pin values."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S", text)
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def unary():
+        tok = take() if peek() is not None else None
+        if tok == "!":
+            val = 1 - unary()
+        elif tok == "(":
+            val = disjunction()
+            if peek() != ")":
+                raise DutyError(f"expression {text!r}: unbalanced parentheses")
+            take()
+        elif tok in ("0", "1"):
+            val = int(tok)
+        elif tok is not None and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", tok):
+            if tok not in values:
+                raise DutyError(f"expression {text!r}: pin {tok} has no value here")
+            val = values[tok]
+        else:
+            raise DutyError(f"expression {text!r}: unexpected {tok!r}")
+        while peek() == "'":
+            take()
+            val = 1 - val
+        return val
+
+    def exclusive():            # Liberty (and OpenSTA) bind ^ tighter than &
+        val = unary()
+        while peek() == "^":
+            take()
+            val ^= unary()
+        return val
+
+    def conjunction():
+        val = exclusive()
+        while peek() in ("&", "*"):
+            take()
+            val &= exclusive()
+        return val
+
+    def disjunction():
+        val = conjunction()
+        while peek() in ("|", "+"):
+            take()
+            val |= conjunction()
+        return val
+
+    result = disjunction()
+    if pos != len(tokens):
+        raise DutyError(f"expression {text!r}: unexpected {tokens[pos]!r}")
+    return result
+
+
+def _p_level(pad: Pad, probabilities: dict[str, float], pin: str, value: int) -> float:
+    active = 1 if pad.pins[pin]["active"] == "high" else 0
+    return probabilities[pin] if value == active else 1.0 - probabilities[pin]
 
 
 def legal_patterns(pad: Pad, probabilities: dict[str, float]) -> list[Pattern]:
-    """Every combination of the pad's input pins, with P(pin at its active level) from
-    probabilities; output pins follow the driver (R1) and get no source."""
+    """The legal patterns of design review R1, with their probabilities. Every combination of
+    the input pins; a three-state pin follows its driver while enabled and is held by the board
+    at each level, with its own probability, while disabled; output pins follow. The `when`
+    strings (Pattern.when) and signoff's `legal` (legal_expression) are derived from this list."""
     inputs = pad.inputs()
-    unknown = set(probabilities) - set(pad.pins)
-    for pin in inputs:
+    held_pins = pad.three_state()
+    for pin in inputs + held_pins:
         if pin not in probabilities:
-            raise DutyError(f"{pad.cell}: no probability given for input pin {pin}")
+            raise DutyError(f"{pad.cell}: no probability given for pin {pin}")
         p = probabilities[pin]
         if not 0.0 <= p <= 1.0:
             raise DutyError(f"{pad.cell}: probability of {pin} is {p}, outside [0, 1]")
-    del unknown  # pins of other pads may be given in one age point
     patterns = []
     for combo in itertools.product((0, 1), repeat=len(inputs)):
+        base = dict(zip(inputs, combo))
         prob = 1.0
-        for pin, value in zip(inputs, combo):
-            active = 1 if pad.pins[pin]["active"] == "high" else 0
-            p_active = probabilities[pin]
-            prob *= p_active if value == active else 1.0 - p_active
-        patterns.append(Pattern(dict(zip(inputs, combo)), prob))
+        for pin, value in base.items():
+            prob *= _p_level(pad, probabilities, pin, value)
+        disabled = [pin for pin in held_pins
+                    if liberty_bool(pad.pins[pin]["three_state"], base)]
+        for levels in itertools.product((0, 1), repeat=len(disabled)):
+            values = dict(base) | dict(zip(disabled, levels))
+            p_held = prob
+            for pin, value in zip(disabled, levels):
+                p_held *= _p_level(pad, probabilities, pin, value)
+            _follow(pad, values)
+            patterns.append(Pattern(values, inputs + disabled, p_held))
     return patterns
+
+
+def _follow(pad: Pad, values: dict[str, int]) -> None:
+    """Give every pin not yet valued the value of the pin it follows."""
+    todo = [pin for pin in pad.pins if pin not in values]
+    while todo:
+        done = [pin for pin in todo if pad.pins[pin].get("follows") in values]
+        if not done:
+            raise DutyError(f"{pad.cell}: pins {todo} follow no valued pin "
+                            f"(follows = {[pad.pins[p].get('follows') for p in todo]})")
+        for pin in done:
+            values[pin] = values[pad.pins[pin]["follows"]]
+        todo = [pin for pin in todo if pin not in done]
+
+
+def legal_expression(pad: Pad) -> str:
+    """signoff's `legal` for the pad: the legal patterns on the pins that signoff drives
+    (inputs and inout pins), as a sum of products; "" when every combination is legal."""
+    driven = [pin for pin, spec in pad.pins.items()
+              if spec["direction"] in ("input", "inout")]
+    seen = []
+    for pat in legal_patterns(pad, {pin: 0.5 for pin in driven + pad.three_state()}):
+        key = tuple(pat.values[pin] for pin in driven)
+        if key not in seen:
+            seen.append(key)
+    if len(seen) == 2 ** len(driven):
+        return ""
+    return " | ".join("(" + " & ".join(pin if v else f"!{pin}" for pin, v in zip(driven, key))
+                      + ")" for key in sorted(seen))
+
+
+def side_state(pad: Pad, related_pin: str, pin: str) -> dict[str, int]:
+    """Levels at which the bench holds the other driven pins while related_pin -> pin is
+    timed: the first held combination, in legal-pattern order, under which pin follows
+    related_pin at both of its levels (R1: c2p -> pad with the driver enabled, pad -> p2c with
+    it disabled)."""
+    pats = legal_patterns(pad, {p: 0.5 for p in pad.inputs() + pad.three_state()})
+    levels: dict[tuple, set] = {}
+    for pat in pats:
+        if related_pin not in pat.held or pin in pat.held:
+            continue
+        if pat.values[pin] != pat.values[related_pin]:
+            continue
+        side = tuple((p, pat.values[p]) for p in pat.held if p != related_pin)
+        levels.setdefault(side, set()).add(pat.values[related_pin])
+    for side, seen in levels.items():
+        if seen == {0, 1}:
+            return dict(side)
+    raise DutyError(f"{pad.cell}: no legal pattern lets {pin} follow {related_pin}")
 
 
 def top_node(prep: Prepared, node: str) -> str:
@@ -74,31 +211,49 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
     """Duty cycle of every PMOS of the prepared cell, and the per-pattern records."""
     patterns = legal_patterns(pad, probabilities)
     inner = {name: spec["inner"] for name, spec in kit.devices.items()}
+    three_state = pad.three_state()
+    followers = [pin for pin in pad.pins if pin not in pad.inputs()]
     loop = []
     for k, pat in enumerate(patterns):
-        for pin, value in pat.values.items():
-            volts = kit.supplies[pad.pins[pin]["domain"]] * value
+        for pin in pad.inputs() + three_state:
+            volts = kit.supplies[pad.pins[pin]["domain"]] * pat.values[pin]
             loop.append(f"alter v_{pin} dc = {volts:g}")
+        for pin in three_state:   # held by the board while disabled, else released (R1)
+            loop.append(f"alter r_hold_{pin} = {R_HELD if pin in pat.held else R_RELEASED:g}")
         loop.append("op")
         loop.append(f"echo PATTERN {k}")
+        for pin in followers:
+            loop.append(f"print v({pin})")
         for p in prep.pmos:
             for node in (p.drain, p.gate, p.source):
                 loop.append(f"print v({top_node(prep, node)})")
             loop.append(f"print @n.xdut.{p.path}.{inner[p.model]}[vth]")
         loop.append("destroy all")
-    inputs = "\n".join(f"V_{pin} {pin} 0 0" for pin in pad.inputs())
+    inputs = [f"V_{pin} {pin} 0 0" for pin in pad.inputs()]
+    inputs += [f"V_{pin} {pin}_board 0 0\nR_hold_{pin} {pin}_board {pin} {R_RELEASED:g}"
+               for pin in three_state]
     deck = spice.render("logic_op.sp", cell=pad.cell, corner=f"{temp_k:g} K",
                         model_lines=spice.model_lines(kit), netlist=str(netlist),
                         temp_c=f"{temp_k - 273.15:.4f}", options=kit.spice_options,
-                        supply_lines=supply_lines(kit, prep.ports), input_lines=inputs,
+                        supply_lines=supply_lines(kit, prep.ports), input_lines="\n".join(inputs),
                         ports=" ".join(prep.ports), loop="\n".join(loop))
-    result = spice.run(kit, folder, deck, "logic_op.sp")
+    result = spice.run(kit, folder, deck, "logic_op.sp", op_stepping=True)
     blocks = re.split(r"^PATTERN (\d+)\s*$", result.log, flags=re.M)
     if len(blocks) != 2 * len(patterns) + 1:
         raise DutyError(f"{folder}: expected {len(patterns)} pattern blocks in the log")
     per_pattern = []
-    for k in range(len(patterns)):
-        per_pattern.append(spice.printed_values(blocks[2 + 2 * k]))
+    for k, pat in enumerate(patterns):
+        vals = spice.printed_values(blocks[2 + 2 * k])
+        for pin in followers:
+            if pin in pat.held:
+                continue
+            rail = kit.supplies[pad.pins[pin]["domain"]]
+            got = vals.get(f"v({pin})")
+            if got is None or abs(got - rail * pat.values[pin]) > FOLLOW_SHARE * rail:
+                raise DutyError(f"{pad.cell} pattern {pat.when(pad)}: {pin} is at {got} V, "
+                                f"not within {FOLLOW_SHARE:.0%} of {rail * pat.values[pin]:g} V "
+                                "that it follows")
+        per_pattern.append(vals)
     duties: list[DeviceDuty] = []
     records = []
     for p in prep.pmos:

@@ -38,7 +38,8 @@ THRESHOLD_NAMES = (
 CELL_ATTRIBUTES = ("pad_cell", "area", "dont_touch", "dont_use", "cell_footprint",
                    "pad_drivers", "bond_pads")
 PIN_ATTRIBUTES = ("direction", "is_pad", "input_voltage", "output_voltage",
-                  "related_power_pin", "related_ground_pin", "function", "drive_current")
+                  "related_power_pin", "related_ground_pin", "function", "three_state",
+                  "drive_current")
 PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 TIME_UNITS_S = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}

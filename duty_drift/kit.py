@@ -86,7 +86,7 @@ def load_kit(name: str) -> Kit:
 
 
 PAD_KEYS = {"cell", "ports", "pins", "arcs"}
-PIN_KEYS = {"direction", "domain", "active", "function", "follows"}
+PIN_KEYS = {"direction", "domain", "active", "function", "follows", "three_state"}
 ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "settle_ns_per_pf",
             "settle_base_ns"}
 
@@ -103,7 +103,12 @@ class Pad:
         return [p for p, s in self.pins.items() if s["direction"] == "input"]
 
     def outputs(self) -> list[str]:
-        return [p for p, s in self.pins.items() if s["direction"] == "output"]
+        return [p for p, s in self.pins.items() if s["direction"] in ("output", "inout")]
+
+    def three_state(self) -> list[str]:
+        """Pins with a three-state driver: they follow the driver while it is enabled and are
+        held by the board, with their own probability, while it is disabled (R1)."""
+        return [p for p, s in self.pins.items() if "three_state" in s]
 
 
 def load_pad(kit: str, cell: str) -> Pad:
@@ -119,8 +124,22 @@ def load_pad(kit: str, cell: str) -> Pad:
         unknown = set(spec) - PIN_KEYS
         if unknown:
             raise ConfigError(f"{where} pins.{pin}: unknown key(s) {sorted(unknown)}")
-        if spec.get("direction") not in ("input", "output"):
-            raise ConfigError(f"{where} pins.{pin}: direction must be input or output")
+        if spec.get("direction") not in ("input", "output", "inout"):
+            raise ConfigError(f"{where} pins.{pin}: direction must be input, output or inout")
+        if spec["direction"] == "inout" and "three_state" not in spec:
+            raise ConfigError(f"{where} pins.{pin}: an inout pin states its three_state")
+        if spec["direction"] == "input" and "three_state" in spec:
+            raise ConfigError(f"{where} pins.{pin}: an input pin has no three_state driver")
+        if "three_state" in spec:
+            if spec.get("active") not in ("high", "low"):
+                raise ConfigError(f"{where} pins.{pin}: a three-state pin states the level the "
+                                  "board holds while it is disabled (active = \"high\" or "
+                                  "\"low\")")
+            if "follows" not in spec:
+                raise ConfigError(f"{where} pins.{pin}: a three-state pin states the pin it "
+                                  "follows while enabled (follows)")
+        if "follows" in spec and spec["follows"] not in raw["pins"]:
+            raise ConfigError(f"{where} pins.{pin}: follows {spec['follows']!r}, not a pin")
         if "domain" not in spec:
             raise ConfigError(f"{where} pins.{pin}: no domain")
         if spec["direction"] == "input" and spec.get("active") not in ("high", "low"):

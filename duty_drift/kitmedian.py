@@ -24,11 +24,15 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import pending
 from .header import TABLE_NAMES, CellInfo, LibertyReadError, read_header
 from .tables import lookup
 
 ARC_CLASSES = {"delay": ("cell_rise", "cell_fall"),
                "transition": ("rise_transition", "fall_transition")}
+# Classes by timing_type, pooled over every table of such arcs (where the cells have them).
+TIMING_CLASSES = {"combinational": "combinational", "enable": "three_state_enable",
+                  "disable": "three_state_disable"}
 
 
 class KitMedianError(Exception):
@@ -41,6 +45,7 @@ class TableResult:
     arc: str            # "related_pin->pin" (with timing_type when not combinational)
     table: str
     errors: np.ndarray  # relative errors at the kit's grid points
+    timing_type: str = "combinational"
 
     @property
     def name(self) -> str:
@@ -86,6 +91,7 @@ class KitMedianResult:
     limit_pct: float
     tables: list[TableResult] = field(default_factory=list)
     classes: list[ClassResult] = field(default_factory=list)
+    left_out: list[tuple[str, str]] = field(default_factory=list)   # (part, reason)
 
     @property
     def worst(self) -> TableResult | ClassResult:
@@ -143,8 +149,11 @@ def _table_errors(own, kit, where: str) -> np.ndarray:
     return errors.reshape(-1)
 
 
-def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0) -> KitMedianResult:
-    """Compare own tables with the kit's for the named cells; raises KitMedianError."""
+def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0,
+            left_out=()) -> KitMedianResult:
+    """Compare own tables with the kit's for the named cells; raises KitMedianError.
+    left_out: pending.Part rows of this corner; their arcs or tables must be absent from the
+    own library (merge left them out) and present in the kit's; they are listed, not judged."""
     cells = [c for c in cells]
     if not cells:
         raise KitMedianError("no cell named")
@@ -166,6 +175,12 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
         raise KitMedianError(f"{own_lib_path} and {kit_lib_path} differ in time or capacitance unit")
 
     result = KitMedianResult(limit_pct=float(limit_pct))
+    listed = {}
+    for part in left_out:
+        if part.cell not in cells:
+            continue
+        for table_name in ([part.table] if part.table else TABLE_NAMES):
+            listed[(part.cell, part.related_pin, part.pin, part.timing_type, table_name)] = part
     for cell_name in cells:
         own_arcs = _arc_map(own_lib.cell(cell_name))
         kit_arcs = _arc_map(kit_lib.cell(cell_name))
@@ -176,6 +191,16 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
                 kit_arc, own_arc = kit_arcs.get(key), own_arcs.get(key)
                 kit_table = kit_arc.tables.get(table_name) if kit_arc else None
                 own_table = own_arc.tables.get(table_name) if own_arc else None
+                part = listed.pop((cell_name, key[0], key[1], key[2], table_name), None)
+                if part is not None:
+                    if own_table is not None:
+                        raise KitMedianError(f"{where}: left out by the pending list, yet in "
+                                             f"the own Liberty {own_lib_path}")
+                    if kit_table is None:
+                        raise KitMedianError(f"{where}: left out by the pending list, but the "
+                                             f"kit's Liberty has no such table")
+                    result.left_out.append((f"{cell_name} {label} {table_name}", part.reason))
+                    continue
                 if kit_table is None and own_table is None:
                     continue
                 if kit_table is None:
@@ -183,7 +208,12 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
                 if own_table is None:
                     raise KitMedianError(f"{where}: missing in the own Liberty {own_lib_path}")
                 result.tables.append(TableResult(cell=cell_name, arc=label, table=table_name,
-                                                 errors=_table_errors(own_table, kit_table, where)))
+                                                 errors=_table_errors(own_table, kit_table, where),
+                                                 timing_type=key[2]))
+    if listed:
+        part = next(iter(listed.values()))
+        raise KitMedianError(f"pending row for {part.label}: no such arc or table in the kit's "
+                             f"Liberty {kit_lib_path}")
     if not result.tables:
         raise KitMedianError(f"no table to compare for cells {cells}")
     order = {c: k for k, c in enumerate(cells)}
@@ -193,6 +223,11 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
         if not pooled:
             raise KitMedianError(f"no {arc_class} table ({' + '.join(names)}) to compare")
         result.classes.append(ClassResult(arc_class=arc_class, errors=np.concatenate(pooled)))
+    for arc_class, timing_type in TIMING_CLASSES.items():
+        pooled = [r.errors for r in result.tables if r.timing_type == timing_type]
+        if pooled:
+            result.classes.append(ClassResult(arc_class=arc_class,
+                                              errors=np.concatenate(pooled)))
     return result
 
 
@@ -206,6 +241,11 @@ def report_lines(result: KitMedianResult) -> list[str]:
     for cell, arc, table, n, median, worst in rows:
         lines.append(f"{cell:<{widths[0]}}  {arc:<{widths[1]}}  {table:<{widths[2]}}  "
                      f"{n:>4}  {median * 100:>9.2f}  {worst * 100:>9.2f}")
+    by_reason: dict[str, list[str]] = {}
+    for part, reason in result.left_out:
+        by_reason.setdefault(reason, []).append(part)
+    for reason, parts in by_reason.items():
+        lines.append(f"left out (signoff/pending), not judged: {', '.join(parts)}: {reason}")
     lines.append(f"limit: every median <= {result.limit_pct:g}%")
     lines.append(result.verdict_line())
     return lines
@@ -234,11 +274,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limit-pct", required=True, type=float,
                         help="limit on every median, percent (reference_plain_pct)")
     parser.add_argument("--csv", help="write the table of medians to this CSV file")
+    parser.add_argument("--pending", help="signoff/pending: arcs and tables left out of the "
+                        "corner's library are listed, not judged")
+    parser.add_argument("--corner", default="ref", help="the corner of the own Liberty")
     args = parser.parse_args(argv)   # a usage error exits 2
     cells = [c.strip() for c in args.cells.split(",") if c.strip()]
     try:
-        result = compare(args.own, args.kit, cells, args.limit_pct)
-    except KitMedianError as exc:
+        parts = pending.left_out_parts(args.corner, args.pending) if args.pending else []
+        result = compare(args.own, args.kit, cells, args.limit_pct, parts)
+    except (KitMedianError, pending.PendingError) as exc:
         print(f"kit median: ERROR {exc}")
         return 2
     for line in report_lines(result):

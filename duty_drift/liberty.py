@@ -282,7 +282,7 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
         for key in _PIN_BARE:
             if key in kit_attr:
                 lines.append(f"      {key} : {_name(kit_attr[key], key)};")
-        if direction in ("input", "inout"):
+        if direction in ("input", "inout") or "three_state" in pin:
             try:
                 rise = float(pin["rise_capacitance_pf"]) * cf
                 fall = float(pin["fall_capacitance_pf"]) * cf
@@ -301,6 +301,12 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
                     raise ValueError(f"cell {cell_name} pin {pin_name}: function {function!r} "
                                      f"differs from the kit's {kit_attr['function']!r}")
                 lines.append(f"      function : {_quoted(function)};")
+            three_state = pin.get("three_state")
+            if three_state != kit_attr.get("three_state"):
+                raise ValueError(f"cell {cell_name} pin {pin_name}: three_state {three_state!r} "
+                                 f"differs from the kit's {kit_attr.get('three_state')!r}")
+            if three_state is not None:
+                lines.append(f"      three_state : {_quoted(three_state)};")
             if "drive_current" in kit_attr:
                 lines.append(f"      drive_current : {_value(kit_attr['drive_current'])};")
         for arc in arcs:
@@ -412,6 +418,56 @@ def _split_fragment(text: str, where: str) -> dict:
         else:
             parts["header"].append("\n".join(statement))
     return parts
+
+
+def _groups(lines: list[str], where: str) -> list[tuple[int, int, int, str]]:
+    """(first line, last line, depth, head) of every group, by brace count outside strings."""
+    groups, stack = [], []
+    for k, line in enumerate(lines):
+        bare = re.sub(r'"[^"]*"', '""', line)
+        for ch in bare:
+            if ch == "{":
+                stack.append((k, line.strip()))
+            elif ch == "}":
+                if not stack:
+                    raise ValueError(f"{where}: unbalanced '}}' in line {k + 1}")
+                first, head = stack.pop()
+                groups.append((first, k, len(stack), head))
+    if stack:
+        raise ValueError(f"{where}: unterminated group at line {stack[-1][0] + 1}")
+    return groups
+
+
+def drop_part(text: str, cell: str, related_pin: str, pin: str, timing_type: str,
+              table: str | None = None, where: str = "fragment") -> str:
+    """The library text without one timing group of cell/pin (related_pin, timing_type), or
+    without one table of it. The part must be there exactly once."""
+    lines = text.split("\n")
+    groups = _groups(lines, where)
+    label = f"{where}: cell {cell} arc {related_pin} -> {pin} {timing_type}"
+
+    def inside(outer, inner):
+        return outer[0] < inner[0] and inner[1] < outer[1]
+
+    cells = [g for g in groups if g[3] == f"cell ({cell}) {{"]
+    pins = [g for g in groups if g[3] == f"pin ({pin}) {{" and any(inside(c, g) for c in cells)]
+    timings = []
+    for g in groups:
+        if g[3] != "timing () {" or not any(inside(q, g) for q in pins):
+            continue
+        body = [ln.strip() for ln in lines[g[0] + 1:g[1]]]
+        ttype = next((ln for ln in body if ln.startswith("timing_type :")), "timing_type : combinational;")
+        if f'related_pin : "{related_pin}";' in body and ttype == f"timing_type : {timing_type};":
+            timings.append(g)
+    if len(timings) != 1:
+        raise ValueError(f"{label}: found {len(timings)} times, not once")
+    first, last = timings[0][0], timings[0][1]
+    if table is not None:
+        tabs = [g for g in groups if g[3].startswith(f"{table} (") and inside(timings[0], g)]
+        if len(tabs) != 1:
+            raise ValueError(f"{label}: table {table} found {len(tabs)} times, not once")
+        first, last = tabs[0][0], tabs[0][1]
+    return "\n".join(lines[:first] + lines[last + 1:])
 
 
 def merge(fragment_texts: list[str], library_name: str, generator: str | None = None,

@@ -65,10 +65,38 @@ def render(template: str, **values) -> str:
         raise SpiceError(f"deck {template}: no value for ${err.args[0]}") from None
 
 
+# An operating point whose first Newton solve met a singular matrix and that ngspice then
+# solved by gmin or source stepping: the stepping's completion note follows the warning.
+SINGULAR = re.compile(r"warning: singular matrix", re.I)
+STEPPING_DONE = re.compile(r"^note: (dynamic gmin|true gmin|source) stepping completed", re.I)
+STEPPING_NOTE = re.compile(r"^note: starting (dynamic gmin|true gmin|source) stepping", re.I)
+
+
+def failure_lines(text: str, op_stepping: bool = False) -> list[str]:
+    """The lines of ngspice's output that void a run. With op_stepping (operating-point decks
+    only), a singular-matrix warning is no failure when the next lines are ngspice's notes that
+    one kind of stepping (dynamic gmin, true gmin or source) started and that it completed."""
+    lines = [line.strip() for line in text.splitlines()]
+    bad = []
+    for k, line in enumerate(lines):
+        if not FAILURE.search(line) or BENIGN.search(line):
+            continue
+        if op_stepping and SINGULAR.search(line):
+            rest = [x for x in lines[k + 1:k + 4] if x]
+            started = STEPPING_NOTE.match(rest[0]) if rest else None
+            done = STEPPING_DONE.match(rest[1]) if len(rest) >= 2 else None
+            if started and done and started.group(1).lower() == done.group(1).lower():
+                continue
+        bad.append(line)
+    return bad
+
+
 def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
-        timeout_s: float | None = None) -> RunResult:
+        timeout_s: float | None = None, op_stepping: bool = False) -> RunResult:
     """Run one deck in folder (emptied first). Raises SpiceError on any failure line,
-    a non-zero exit, or no output at all."""
+    a non-zero exit, or no output at all. RunResult.log is ngspice's standard output (what the
+    deck prints); its messages (standard error) are kept apart, so that a warning cannot split a
+    printed line, and both are scanned for failures."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
@@ -82,17 +110,18 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
     t0 = time.monotonic()
     try:
         proc = subprocess.run([exe, "-b", deck_name], cwd=folder, env=env, text=True,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                               timeout=timeout_s, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as err:
         raise SpiceError(f"{folder}/{deck_name}: ngspice timed out") from err
     wall = time.monotonic() - t0
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = proc.stdout
-    (folder / "run.log").write_text(log)
-    for line in log.splitlines():
-        if FAILURE.search(line) and not BENIGN.search(line):
-            raise SpiceError(f"{folder}/{deck_name}: {line.strip()}")
+    (folder / "run.log").write_text(log + "\n* ngspice messages:\n" + proc.stderr)
+    for text in (proc.stderr, log):
+        bad = failure_lines(text, op_stepping)
+        if bad:
+            raise SpiceError(f"{folder}/{deck_name}: {bad[0]}")
     if proc.returncode != 0:
         raise SpiceError(f"{folder}/{deck_name}: ngspice exited {proc.returncode}")
     if "DONE" not in log:

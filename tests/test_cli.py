@@ -12,6 +12,7 @@ from tests.casefile import case_path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 OUT4, IN = "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"
+TRI16, IO30 = "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"
 PENDING_CASE = "cli/pending_left_out.txt"
 
 
@@ -31,10 +32,10 @@ def test_merge_eol_holds_every_committed_fragment(tmp_path, pending_case, capsys
     assert capsys.readouterr().out.strip().splitlines()[-1] == str(out)
     text = out.read_text()
     frags = sorted((ROOT / "liberty" / KIT / "eol").glob("*.lib"))
-    assert {f.stem for f in frags} == {OUT4, IN}
+    assert {f.stem for f in frags} == {OUT4, IN, TRI16, IO30}
     assert liberty.read_age_point_hash(text) == \
         liberty.read_age_point_hash(frags[0].read_text())
-    lib = header.header_from_text(text, "merged eol", [OUT4, IN])
+    lib = header.header_from_text(text, "merged eol", [OUT4, IN, TRI16, IO30])
     assert lib.library_name == "ihp_sg13g2_pads_eol"
     # the merged table is the fragment's table
     one = header.read_header(str(ROOT / "liberty" / KIT / "eol" / f"{OUT4}.lib"), [OUT4])
@@ -87,8 +88,8 @@ def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, caps
     run at that point (a second simulation of the same point, in its own session)."""
     first_grid = characterise.arc_grid
 
-    def one_point(kit_header, cell, related_pin, pin):
-        i1, i2 = first_grid(kit_header, cell, related_pin, pin)
+    def one_point(kit_header, cell, related_pin, pin, timing_type="combinational"):
+        i1, i2 = first_grid(kit_header, cell, related_pin, pin, timing_type)
         return i1[:1], i2[:1]
 
     monkeypatch.setattr(characterise, "arc_grid", one_point)

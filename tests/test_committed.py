@@ -10,12 +10,13 @@ from tests.test_liberty import assert_sta_reads_cleanly
 
 ROOT = Path(__file__).resolve().parent.parent
 FRAGMENTS = sorted((ROOT / "liberty" / "ihp-sg13g2").glob("*/*.lib"))
+CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn", "sg13g2_IOPadTriOut16mA",
+         "sg13g2_IOPadInOut30mA")
 
 
 def test_every_corner_and_cell_has_a_fragment():
     names = {(f.parent.name, f.stem) for f in FRAGMENTS}
-    assert names == {(c, x) for c in ("ref", "eol")
-                     for x in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn")}
+    assert names == {(c, x) for c in ("ref", "eol") for x in CELLS}
 
 
 @pytest.mark.parametrize("frag", FRAGMENTS, ids=lambda f: f"{f.parent.name}/{f.stem}")
@@ -31,7 +32,7 @@ def test_fragments_of_a_corner_share_one_age_point():
     for corner in ("ref", "eol"):
         hashes = {liberty.read_age_point_hash((ROOT / "liberty" / "ihp-sg13g2" / corner /
                                                f"{x}.lib").read_text())
-                  for x in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadIn")}
+                  for x in CELLS}
         assert len(hashes) == 1, (corner, hashes)
 
 

@@ -129,7 +129,8 @@ def test_legal_patterns_out4ma_hand_values():
     pad = kitmod.load_pad(KIT, OUT4)
     pats = duty.legal_patterns(pad, {"c2p": P_C2P})
     assert [(p.values, p.probability) for p in pats] == [
-        ({"c2p": 0}, pytest.approx(0.7, abs=1e-15)), ({"c2p": 1}, pytest.approx(0.3, abs=1e-15))]
+        ({"c2p": 0, "pad": 0}, pytest.approx(0.7, abs=1e-15)),
+        ({"c2p": 1, "pad": 1}, pytest.approx(0.3, abs=1e-15))]
     assert math.fsum(p.probability for p in pats) == pytest.approx(1.0, abs=1e-15)
 
 
@@ -169,7 +170,7 @@ def test_probability_at_limits_accepted(p):
 
 def test_missing_pin_probability_refused(kit, tmp_path):
     pad = kitmod.load_pad(KIT, OUT4)
-    with pytest.raises(DutyError, match="no probability given for input pin c2p"):
+    with pytest.raises(DutyError, match="no probability given for pin c2p"):
         duty.legal_patterns(pad, {"pad": 0.3})
     # the same through compute, before any simulation
     with pytest.raises(DutyError, match="no probability"):

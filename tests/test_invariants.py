@@ -331,3 +331,249 @@ def test_out4ma_nmos_stage_moves_less_than_tolerance(runs, point):
           f"(driver growth {growth * 100:.1f}%)")
     assert stage_fresh > 0
     assert abs(change) < tol
+
+
+# The two three-state cells: sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA (sg13g2_GateDecode:
+# ngate = LevelUp(nor2(c2p, en_n)), pgate = LevelUp(nand2(c2p, en)), each sg13g2_LevelUp), at eol
+# against fresh400 as above, through characterise.write_netlist and characterise.sweep.
+#
+# PMOS-driven pad rises: the combinational c2p -> pad rise (pgate falls through the LevelUp, whose
+# lvld_n is pulled up by xpgate_levelup.xp_lvld_n; pad pulled up by the PMOS clamp xpclamp) and the
+# three_state_enable rise with c2p = 1 (the same chain from nand2 on, started by c2p_en).
+#
+# The NMOS-only stage of these cells is the three_state_enable fall (c2p = 0), ngate's 50% to
+# pad's 50%: pgate stays at iovdd through the edge (nand2(0, en) = 1), so the PMOS clamp is off
+# and xnclamp alone pulls the pad down. The combinational pad fall is not NMOS-only here: pgate
+# rises late behind the large P8N8D / P15N15D clamp gates, so the PMOS clamp still conducts when
+# the pad crosses 50% and its shifted turn-off moves that stage
+# (test_three_state_cells_combinational_pad_fall_is_not_nmos_only).
+TRI16 = "sg13g2_IOPadTriOut16mA"
+INOUT30 = "sg13g2_IOPadInOut30mA"
+TS_CELLS = (TRI16, INOUT30)
+TS_POINTS = [(0.02, 1.0), (1.26, 7.0)]          # (slew ns, load pF): kit grid points, small and large
+TS_DRIVER = "xgatedec.xngate_levelup.xp_lvld_n_inv"   # pulls ngate up
+PS = 1e-12
+
+
+def _arc(pad, timing_type):
+    (arc,) = [a for a in pad.arcs if a["pin"] == "pad" and a["timing_type"] == timing_type]
+    return arc
+
+
+def _with_gates(render):
+    """spice.render, with a second wrdata after the point decks' own (g_<wave>: related pin, pad,
+    ngate and pgate). The product's wave file and its measurement are unchanged; the gate nets
+    come from the same transient at no cost."""
+    def wrapped(template, **values):
+        text = render(template, **values)
+        if template in ("three_state_point.sp", "delay_slew_point.sp"):
+            plain = f"wrdata {values['wave']} v({values['related_pin']}) v({values['pin']})"
+            assert text.count(plain) == 1, template
+            text = text.replace(plain, f"{plain}\nwrdata g_{values['wave']} "
+                                f"v({values['related_pin']}) v({values['pin']}) "
+                                "v(xdut.ngate) v(xdut.pgate)")
+        return text
+    return wrapped
+
+
+def _op_stepping(run, refused: list):
+    """spice.run accepting a singular matrix at a transient's operating point that gmin stepping
+    solves (as it does for operating-point decks). The lines for which spice.run as the product
+    calls it (op_stepping False) raises SpiceError, spice.failure_lines of ngspice's output and
+    of its messages, are appended to `refused`."""
+    def wrapped(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False):
+        res = run(kit, folder, deck_text, deck_name, timeout_s, op_stepping=True)
+        messages = (folder / "run.log").read_text().split("\n* ngspice messages:\n", 1)[1]
+        refused.extend(spice.failure_lines(messages) + spice.failure_lines(res.log))
+        return res
+    return wrapped
+
+
+@pytest.fixture(scope="module")
+def ts_th(kit):
+    return characterise.thresholds(header.read_header(kit.liberty_ref, list(TS_CELLS)))
+
+
+@pytest.fixture(scope="module")
+def ts_runs(kit, ts_th, tmp_path_factory):
+    """Per (cell, corner): the combinational and three_state_enable tables at TS_POINTS, the
+    enable fall's gate crossings, the Shifted and the netlist."""
+    base = tmp_path_factory.mktemp("invariants_three_state")
+    age = load_agepoint()
+    corners = {"fresh400": Corner("fresh400", 400.0, 0.0), "eol": age.corner("eol")}
+    pts = [characterise.Point(s, c) for s, c in TS_POINTS]
+    out = {}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(characterise, "BUILD", base / "build")
+        mp.setattr(spice, "render", _with_gates(spice.render))
+        for cell in TS_CELLS:
+            pad = kitmod.load_pad(KIT, cell)
+            for name, corner in corners.items():
+                nl, prep, shifted = characterise.write_netlist(kit, pad, age, corner, "rtest")
+                assert nl.is_relative_to(base)
+                comb = characterise.sweep(kit, pad, _arc(pad, "combinational"), prep, nl, corner,
+                                          ts_th, pts, base / f"comb_{cell}_{name}")
+                folder = base / f"enable_{cell}_{name}"
+                refused: list[str] = []
+                with pytest.MonkeyPatch.context() as mp_run:
+                    mp_run.setattr(spice, "run", _op_stepping(spice.run, refused))
+                    enable = characterise.sweep(kit, pad, _arc(pad, "three_state_enable"), prep,
+                                                nl, corner, ts_th, pts, folder)
+                print(f"\n{cell} {name}: ngspice user time combinational "
+                      f"{comb.pop('_cost')['user_s']:.1f} s, three_state_enable "
+                      f"{enable.pop('_cost')['user_s']:.1f} s")
+                out[(cell, name)] = {"combinational": comb, "three_state_enable": enable,
+                                     "fall_stage": _enable_fall_stage(folder, ts_th),
+                                     "comb_fall": _comb_fall_gates(pad, base / f"comb_{cell}_{name}",
+                                                                   ts_th),
+                                     "enable_refused": refused,
+                                     "shifted": shifted, "prep": prep, "netlist": nl}
+                if refused:
+                    print(f"\n{cell} {name} three_state_enable: accepted after gmin stepping: "
+                          f"{refused[0]} ({len(refused)} lines)")
+    for cell in TS_CELLS:
+        assert all(v == 0.0 for v in out[(cell, "fresh400")]["shifted"].shifts_v.values())
+        assert all(v > 0.0 for v in out[(cell, "eol")]["shifted"].shifts_v.values())
+    return out
+
+
+def _enable_fall_stage(folder, th):
+    """Enable fall (c2p = 0, wave g_p<k>l.txt of sweep_three_state) per point: c2p_en 50%, ngate
+    50% and 10-90% time, pad 50%, and pgate's lowest value over the transient."""
+    v_in, v_out = 1.2, 3.3
+    out = {}
+    for k, (slew, load) in enumerate(TS_POINTS):
+        t, ve, vp, vn, vg = measure.read_wrdata(folder / f"g_p{k}l.txt", 5)
+        after = characterise.ENABLE_TD_NS * NS
+        what = f"{folder.name} slew {slew} load {load} enable fall"
+        n10 = measure.crossing(t, vn, 0.1 * v_out, True, after, what + " ngate 10%")
+        out[(slew, load)] = {
+            "en_50": measure.crossing(t, ve, 0.5 * v_in, True, after, what + " c2p_en"),
+            "ngate_50": measure.crossing(t, vn, 0.5 * v_out, True, after, what + " ngate 50%"),
+            "pad_50": measure.crossing(t, vp, 0.5 * v_out, False, after, what + " pad 50%"),
+            "ngate_tr": measure.crossing(t, vn, 0.9 * v_out, True, n10, what + " ngate 90%") - n10,
+            "pgate_min": float(vg.min()),
+        }
+    return out
+
+
+def _comb_fall_gates(pad, folder, th):
+    """Combinational pad fall per point (wave g_p<k>.txt of sweep, the fall edge after td + half
+    as sweep() times it): pad 50% and pgate 50%."""
+    arc = _arc(pad, "combinational")
+    out = {}
+    for k, (slew, load) in enumerate(TS_POINTS):
+        half = (measure.ramp_time(slew, th) + arc["settle_base_ns"]
+                + arc["settle_ns_per_pf"] * load)
+        after = (0.5 + half) * NS
+        t, _, vp, _, vg = measure.read_wrdata(folder / f"g_p{k}.txt", 5)
+        what = f"{folder.name} slew {slew} load {load} pad fall"
+        out[(slew, load)] = {
+            "pad_50": measure.crossing(t, vp, 1.65, False, after, what + " pad 50%"),
+            "pgate_50": measure.crossing(t, vg, 1.65, True, after, what + " pgate 50%")}
+    return out
+
+
+@pytest.mark.parametrize("cell", TS_CELLS)
+def test_three_state_cells_combinational_pad_fall_is_not_nmos_only(ts_runs, cell):
+    """At slew 0.02 ns, 1 pF (fresh400) pgate crosses 50% after the pad has (measured 169 ps
+    after on TriOut16mA, 668 ps on InOut30mA): the PMOS clamp is still on in the last stage of
+    the combinational pad fall, so that stage is not the NMOS-only one."""
+    got = ts_runs[(cell, "fresh400")]["comb_fall"][TS_POINTS[0]]
+    lag = got["pgate_50"] - got["pad_50"]
+    print(f"\n{cell} c2p->pad fall, slew {TS_POINTS[0][0]} ns load {TS_POINTS[0][1]} pF, "
+          f"fresh400: pgate 50% {lag / PS:+.2f} ps after pad 50%")
+    assert lag > 50 * PS
+
+
+def _ts_changes(ts_runs, cell, arc, pt):
+    a = ts_runs[(cell, "fresh400")][arc][pt]
+    b = ts_runs[(cell, "eol")][arc][pt]
+    print(f"\n{cell} {arc} eol against fresh400 (400 K), slew {pt[0]} ns load {pt[1]} pF:\n  "
+          + "\n  ".join(f"{n} {a[n] * 1e3:.2f} -> {b[n] * 1e3:.2f} ps "
+                        f"({(b[n] - a[n]) / abs(a[n]) * 100:+.2f}%)" for n in TABLES))
+    return a, b
+
+
+@pytest.mark.parametrize("point", TS_POINTS)
+@pytest.mark.parametrize("arc", ["combinational", "three_state_enable"])
+@pytest.mark.parametrize("cell", TS_CELLS)
+def test_three_state_cells_pad_rise_not_faster_at_eol(ts_runs, cell, arc, point):
+    """The pad rise of c2p -> pad and of c2p_en -> pad three_state_enable (c2p = 1) is pulled up
+    by the PMOS clamp after PMOS-pulled LevelUp stages: cell_rise and rise_transition do not fall
+    at eol."""
+    a, b = _ts_changes(ts_runs, cell, arc, point)
+    for name in ("cell_rise", "rise_transition"):
+        assert b[name] >= a[name], (cell, arc, name, point, a[name], b[name])
+
+
+# Tolerance of the enable fall's NMOS-only stage, reasoned before the eol run. Only xnclamp
+# (never shifted) pulls the pad down, with pgate held at iovdd; ageing reaches the stage through
+# ngate's edge alone, pulled up by xgatedec.xngate_levelup.xp_lvld_n_inv (shifted). If ngate's
+# edge is the fresh one stretched in time by (1 + r) about its 50% point, the pad crosses 50% no
+# later than it would if the pad's capacitance were stretched too, when the whole stage would
+# scale by (1 + r), and no earlier than fresh: 0 <= change <= r * stage. r is taken from ngate's
+# 10-90% times (eol / fresh - 1; the alpha-power estimate alpha * dVth / (|Vgs| - |Vth0|) is
+# printed beside it); 0.5% of the fresh stage is left for ngate's shape, which is not a pure
+# stretch, and for the rest of the pad's load (its diodes and, on InOut30mA, the input stage,
+# whose PMOS are shifted). tol = (r + 0.005) * stage_fresh. A shift put on xnclamp by mistake
+# (about 0.12 V on Vgs - Vth of about 2.7 V: some 6% of the stage) would exceed it.
+TS_ALLOWANCE = 0.005
+PCLAMP = "xpclamp.xclamp_g0_r0"
+
+
+@pytest.mark.parametrize("point", TS_POINTS)
+@pytest.mark.parametrize("cell", TS_CELLS)
+def test_three_state_enable_fall_nmos_stage_moves_less_than_tolerance(ts_runs, cell, point):
+    fresh = ts_runs[(cell, "fresh400")]["fall_stage"][point]
+    eol = ts_runs[(cell, "eol")]["fall_stage"][point]
+    shifted = ts_runs[(cell, "eol")]["shifted"]
+    duties = {d.path: d for d in shifted.duties}
+    drv = duties[TS_DRIVER]
+    estimate = ALPHA * shifted.shifts_v[TS_DRIVER] / (drv.stress_vgs_v - drv.vth0_v)
+    r = eol["ngate_tr"] / fresh["ngate_tr"] - 1
+    stage_fresh = fresh["pad_50"] - fresh["ngate_50"]
+    stage_eol = eol["pad_50"] - eol["ngate_50"]
+    tol = (r + TS_ALLOWANCE) * stage_fresh
+    change = stage_eol - stage_fresh
+    print(f"\n{cell} c2p_en->pad enable fall (c2p = 0), slew {point[0]} ns load {point[1]} pF, "
+          f"400 K:"
+          f"\n  c2p_en 50% -> ngate 50% (PMOS-driven): "
+          f"{(fresh['ngate_50'] - fresh['en_50']) / PS:.2f} -> "
+          f"{(eol['ngate_50'] - eol['en_50']) / PS:.2f} ps"
+          f"\n  ngate 10-90%: {fresh['ngate_tr'] / PS:.2f} -> {eol['ngate_tr'] / PS:.2f} ps "
+          f"(r {r * 100:+.2f}%, alpha-power estimate {estimate * 100:.1f}%);"
+          f" pgate lowest {fresh['pgate_min']:.4f} / {eol['pgate_min']:.4f} V"
+          f"\n  NMOS stage ngate 50% -> pad 50%: {stage_fresh / PS:.2f} -> {stage_eol / PS:.2f} ps,"
+          f" change {change / PS:+.2f} ps ({change / stage_fresh * 100:+.3f}%), tolerance "
+          f"{tol / PS:.2f} ps")
+    # the PMOS clamp stays off: pgate dips by the pad's coupling only, its |Vgs| below half
+    # its |Vth0| (measured dips up to 0.23 V against 0.58 V)
+    for run in (fresh, eol):
+        assert 3.3 - run["pgate_min"] < 0.5 * duties[PCLAMP].vth0_v, run["pgate_min"]
+    assert stage_fresh > 0
+    assert 0 <= r <= estimate                       # ngate is PMOS-driven: slower, not faster
+    assert abs(change) < tol
+
+
+def test_three_state_enable_sweeps_run_clean_at_eol(ts_runs):
+    """At eol (400 K, shifted) no three_state_enable run needs gmin stepping, nor InOut30mA's
+    at fresh400: the listed miss below is TriOut16mA's fresh netlist at 400 K only."""
+    for key in ((TRI16, "eol"), (INOUT30, "eol"), (INOUT30, "fresh400")):
+        assert ts_runs[key]["enable_refused"] == [], key
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "characterise.sweep of sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable on the fresh "
+    "netlist at 400 K raises SpiceError 'Warning: singular matrix: check node "
+    "n.xdut.xgatedec.xngate_levelup.xp_lvld_n_inv.nsg13_hv_pmos#SI' (seen at both points, "
+    "0.02 ns / 1 pF and 1.26 ns / 7 pF): the operating point of each c2p = 1 transient "
+    "(c2p_en = 0, pad pulled to 0 V) meets a singular matrix that dynamic gmin stepping then "
+    "solves, and spice.run accepts that only for operating-point decks (op_stepping). The same "
+    "arc runs clean at ref (25 C) and eol (400 K, shifted), and InOut30mA's at all three"))
+def test_tri16_enable_sweep_runs_at_fresh400(ts_runs):
+    """The fixture ran characterise.sweep of this arc with spice.run's op_stepping and kept the
+    lines for which spice.run as the product calls it raises SpiceError (spice.failure_lines of
+    ngspice's output and messages): there should be none. (A direct characterise.sweep call
+    raises SpiceError on the first of them; it is not repeated here for CPU.)"""
+    assert ts_runs[(TRI16, "fresh400")]["enable_refused"] == []

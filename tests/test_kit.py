@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from duty_drift import agepoint, kit
+from duty_drift import agepoint, header, kit
 from duty_drift import spice
 from tests.casefile import case_path, case_text
 
@@ -150,3 +150,23 @@ def test_one_thread_a_run(tmp_path):
     res = spice.run(k, tmp_path / "run", deck)
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
     assert res.user_s <= 1.3 * res.wall_s + 0.2
+
+
+@pytest.mark.parametrize("cell", sorted(p.stem for p in
+                                        (kit.ROOT / "pads" / "ihp-sg13g2").glob("*.toml")))
+def test_pad_file_builds_every_arc_of_the_kit_liberty(cell):
+    """Each pad file names every timing arc that the kit's typical pad Liberty has for the cell,
+    with its timing_sense, and no other; each pin's function and three_state are the kit's."""
+    k = kit.load_kit("ihp-sg13g2")
+    pad = kit.load_pad("ihp-sg13g2", cell)
+    info = header.read_header(k.liberty_ref, [cell]).cell(cell)
+    kit_arcs = sorted((a.related_pin, a.pin, a.timing_type or "combinational", a.timing_sense)
+                      for a in info.arcs)
+    own_arcs = sorted((a["related_pin"], a["pin"], a["timing_type"], a["timing_sense"])
+                      for a in pad.arcs)
+    assert own_arcs == kit_arcs
+    for pin, spec in pad.pins.items():
+        attrs = info.pins[pin].attributes
+        assert spec["direction"] == attrs["direction"]
+        assert spec.get("function") == attrs.get("function")
+        assert spec.get("three_state") == attrs.get("three_state")

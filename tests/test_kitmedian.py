@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from duty_drift.header import TABLE_NAMES, read_header
-from duty_drift.kitmedian import KitMedianError, compare, main
-from duty_drift.liberty import merge, write_cell_fragment
-from tests.casefile import case_toml
+from duty_drift.kitmedian import KitMedianError, compare, main, report_lines
+from duty_drift.liberty import drop_part, merge, write_cell_fragment
+from duty_drift.pending import Part
+from tests.casefile import case_path, case_toml
 
 KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 OUT4 = "sg13g2_IOPadOut4mA"
@@ -72,7 +73,7 @@ def test_tables_times_1p24_pass(kit, tmp_path, capsys):
     assert last.startswith("kit median: PASS (worst ")
     assert "24.00%" in last
     rows = (tmp_path / "km.csv").read_text().splitlines()
-    assert len(rows) == 1 + 8 + 2      # header, 2 cells x 4 tables, 2 arc classes
+    assert len(rows) == 1 + 8 + 3      # header, 2 cells x 4 tables, classes delay, transition, combinational
 
 
 def test_tables_times_1p26_fail(kit, tmp_path, capsys):
@@ -184,3 +185,169 @@ def test_cli_as_module_exit_code(kit, tmp_path):
                           cwd=REPO, capture_output=True, text=True, timeout=120)
     assert done.returncode == 1, done.stdout + done.stderr
     assert done.stdout.strip().splitlines()[-1].startswith("kit median: FAIL")
+
+
+# ---------------------------------------------------------------- three-state arcs, left-out parts
+
+TRI = "sg13g2_IOPadTriOut16mA"
+TRI_RECORD = "kitmedian/triout16ma_ref.toml"
+PENDING_TRI = "kitmedian/pending_tri_enable.txt"
+COMB, DISABLE, ENABLE = "combinational", "three_state_disable", "three_state_enable"
+# relative errors 5%, 10%, 15%, 20% on the four tables of one arc
+SPREAD = {"cell_rise": 1.05, "cell_fall": 1.10, "rise_transition": 1.15, "fall_transition": 1.20}
+
+
+@pytest.fixture(scope="module")
+def kit_tri():
+    return read_header(KIT_LIB, [TRI])
+
+
+def tri_library(kit_tri, tmp_path, factors, drop=(), name="own_tri.lib"):
+    """The ref library of sg13g2_IOPadTriOut16mA whose tables are the kit's times
+    factors[timing_type] (a number, or one a table; 1 where not given), with the parts in drop
+    (pending.Part) removed as merge removes them."""
+    char = case_toml(TRI_RECORD)
+    assert [a["timing_type"] for a in char["arcs"]] == [COMB, DISABLE, ENABLE]
+    for arc in char["arcs"]:
+        assert not {"index_1", "index_2", "tables"} & set(arc), "the skeleton holds no table"
+        kit_arc = kit_tri.cell(TRI).arc(arc["related_pin"], arc["pin"], arc["timing_type"])
+        first = kit_arc.tables["cell_rise"]
+        factor = factors.get(arc["timing_type"], 1.0)
+        tables = {}
+        for table in TABLE_NAMES:
+            assert np.array_equal(kit_arc.tables[table].index_1, first.index_1)
+            assert np.array_equal(kit_arc.tables[table].index_2, first.index_2)
+            f = factor.get(table, 1.0) if isinstance(factor, dict) else factor
+            tables[table] = (kit_arc.tables[table].values * f).tolist()
+        arc.update(index_1=first.index_1.tolist(), index_2=first.index_2.tolist(), tables=tables)
+    text = merge([write_cell_fragment(char, kit_tri)], "duty_drift_ref")
+    for part in drop:
+        text = drop_part(text, part.cell, part.related_pin, part.pin, part.timing_type,
+                         part.table, name)
+    path = tmp_path / name
+    path.write_text(text, encoding="utf-8")
+    return path
+
+
+def classes(result):
+    return {c.arc_class: (c.n, c.median) for c in result.classes}
+
+
+@pytest.mark.parametrize("worse", [ENABLE, COMB])
+def test_timing_class_medians_by_hand_in_both_orders(kit_tri, tmp_path, worse):
+    """The worse arc's tables are 5, 10, 15, 20% off, the other class's 2%, disable 0%; every
+    table 7 x 6 = 42 points.
+    worse class: 168 errors, 42 each of 0.05, 0.10, 0.15, 0.20; the 84th and 85th are 0.10
+    and 0.15: median 0.125.
+    delay: cell_rise + cell_fall of three arcs, 252 errors: 84 x 0, 84 x 0.02, 42 x 0.05,
+    42 x 0.10; the 126th and 127th are 0.02: median 0.02. transition likewise 0.02."""
+    other = COMB if worse == ENABLE else ENABLE
+    own = tri_library(kit_tri, tmp_path, {worse: SPREAD, other: 1.02, DISABLE: 1.0})
+    result = compare(str(own), KIT_LIB, [TRI], 25)
+    got = classes(result)
+    name = {COMB: "combinational", ENABLE: "enable"}
+    assert set(got) == {"delay", "transition", "combinational", "enable", "disable"}
+    assert got[name[worse]][0] == 168 and got[name[worse]][1] == pytest.approx(0.125, abs=1e-5)
+    assert got[name[other]][0] == 168 and got[name[other]][1] == pytest.approx(0.02, abs=1e-5)
+    assert got["disable"] == (168, 0.0)
+    assert got["delay"][0] == 252 and got["delay"][1] == pytest.approx(0.02, abs=1e-5)
+    assert got["transition"][0] == 252 and got["transition"][1] == pytest.approx(0.02, abs=1e-5)
+    assert result.passed
+    label = "c2p->pad" if worse == COMB else "c2p_en->pad three_state_enable"
+    assert result.worst.name == f"{TRI} {label} fall_transition"
+    assert result.worst.median == pytest.approx(0.20, abs=1e-5)
+
+
+@pytest.mark.parametrize("worse", [ENABLE, COMB])
+@pytest.mark.parametrize("factor, code", [(1.2501, 1), (1.2499, 0)])
+def test_timing_class_just_past_the_limit_fails(kit_tri, tmp_path, capsys, worse, factor, code):
+    other = COMB if worse == ENABLE else ENABLE
+    own = tri_library(kit_tri, tmp_path, {worse: factor, other: 1.10, DISABLE: 1.0})
+    result = compare(str(own), KIT_LIB, [TRI], 25)
+    name = {COMB: "combinational", ENABLE: "enable"}
+    got = classes(result)
+    assert got[name[worse]][1] == pytest.approx(factor - 1, abs=1e-5)
+    assert got[name[other]][1] == pytest.approx(0.10, abs=1e-5)
+    over = [c.arc_class for c in result.classes if c.median * 100 > 25]
+    assert over == ([name[worse]] if code else [])
+    assert result.passed is (code == 0)
+    assert run_cli(own, TRI, capsys)[0] == code
+
+
+def test_left_out_table_is_listed_not_judged_nor_pooled(kit_tri, tmp_path):
+    """enable keeps cell_rise, cell_fall, fall_transition: 126 errors, 42 each of 0.05, 0.10,
+    0.20; the 63rd and 64th are 0.10: median 0.10. transition: 84 x 0, 84 x 0.02, 42 x 0.20
+    (210); the 105th and 106th are 0.02."""
+    part = Part(TRI, "ref", "c2p_en", "pad", ENABLE, "rise_transition", "case row: a miss")
+    own = tri_library(kit_tri, tmp_path, {ENABLE: SPREAD, COMB: 1.02}, drop=[part])
+    result = compare(str(own), KIT_LIB, [TRI], 25, left_out=[part])
+    left = f"{TRI} c2p_en->pad three_state_enable rise_transition"
+    assert result.left_out == [(left, "case row: a miss")]
+    assert left not in [t.name for t in result.tables]
+    assert len(result.tables) == 11
+    got = classes(result)
+    assert got["enable"][0] == 126 and got["enable"][1] == pytest.approx(0.10, abs=1e-5)
+    assert got["transition"][0] == 210
+    assert got["transition"][1] == pytest.approx(0.02, abs=1e-5)
+    assert f"left out (signoff/pending), not judged: {left}: case row: a miss" \
+        in report_lines(result)
+
+
+def test_left_out_arc_leaves_its_class_empty(kit_tri, tmp_path):
+    part = Part(TRI, "ref", "c2p_en", "pad", ENABLE, None, "case row: arc left out")
+    own = tri_library(kit_tri, tmp_path, {ENABLE: 2.0, COMB: 1.02}, drop=[part])
+    result = compare(str(own), KIT_LIB, [TRI], 25, left_out=[part])
+    assert [p for p, _ in result.left_out] == [
+        f"{TRI} c2p_en->pad three_state_enable {t}" for t in TABLE_NAMES]
+    assert "enable" not in classes(result)
+    assert result.passed                              # the 100% tables are not judged
+    assert len(result.tables) == 8
+
+
+def test_left_out_part_still_in_the_own_library_fails(kit_tri, tmp_path):
+    own = tri_library(kit_tri, tmp_path, {})
+    part = Part(TRI, "ref", "c2p_en", "pad", ENABLE, "rise_transition", "case row: stale")
+    with pytest.raises(KitMedianError, match="rise_transition: left out by the pending list, "
+                       "yet in the own Liberty"):
+        compare(str(own), KIT_LIB, [TRI], 25, left_out=[part])
+
+
+@pytest.mark.parametrize("part", [
+    Part(OUT4, "ref", "c2p", "pad", ENABLE, None, "case row: no such arc in the kit"),
+    Part(TRI, "ref", "c2p_en", "pad", COMB, "cell_rise", "case row: no such arc in the kit")])
+def test_left_out_part_the_kit_lacks_fails(kit, kit_tri, tmp_path, part):
+    own = (own_library(kit, tmp_path, everywhere(1.0)) if part.cell == OUT4
+           else tri_library(kit_tri, tmp_path, {}))
+    with pytest.raises(KitMedianError, match="no such arc or table in the kit's Liberty"):
+        compare(str(own), KIT_LIB, [part.cell], 25, left_out=[part])
+
+
+def test_pending_and_corner_options(kit_tri, tmp_path, capsys):
+    pending = str(case_path(PENDING_TRI))
+    part = Part(TRI, "ref", "c2p_en", "pad", ENABLE, "rise_transition", "")
+    own = tri_library(kit_tri, tmp_path, {ENABLE: 1.10}, drop=[part])
+    csv_path = tmp_path / "km.csv"
+    code, out = run_cli(own, TRI, capsys, extra=("--pending", pending, "--csv", str(csv_path)))
+    assert code == 0, out
+    assert (f"left out (signoff/pending), not judged: {TRI} c2p_en->pad three_state_enable "
+            "rise_transition: case row: enable rise_transition left out of ref (a miss of 31%)"
+            in out)
+    # header, 11 tables, classes delay, transition, combinational, enable, disable
+    assert len(csv_path.read_text().splitlines()) == 1 + 11 + 5
+    # at eol the ref row is not read, and the eol row names c2p->pad cell_rise, which the
+    # own library holds
+    code, out = run_cli(own, TRI, capsys, extra=("--pending", pending, "--corner", "eol"))
+    assert code == 2
+    assert out.startswith(f"kit median: ERROR cell {TRI} arc c2p->pad cell_rise: left out by "
+                          "the pending list, yet in the own Liberty")
+    # without --pending the left-out table is missing from the own library
+    code, out = run_cli(own, TRI, capsys)
+    assert code == 2 and "missing in the own Liberty" in out
+
+
+def test_pending_list_missing_or_garbled_is_exit_2(kit_tri, tmp_path, capsys):
+    own = tri_library(kit_tri, tmp_path, {})
+    for pending in (str(tmp_path / "nokit_pending"), str(case_path("kitmedian/pending_garbled.txt"))):
+        code, out = run_cli(own, TRI, capsys, extra=("--pending", pending))
+        assert code == 2
+        assert out.startswith("kit median: ERROR ") and "PASS" not in out

@@ -1,17 +1,20 @@
 """The short report (duty_drift.report) built from committed test inputs in tests/cases/report/:
 a few of its figures by hand, every figure row naming its run, and missing or garbled inputs."""
+import dataclasses
 import json
 import re
 
+import numpy as np
 import pytest
 
-from duty_drift import header, kitmedian, liberty, report
+from duty_drift import header, kitmedian, liberty, pending, report
 from duty_drift.kit import load_kit
 from tests.casefile import case_path, case_toml
 
 RECORDS = "report/records.toml"
 SIGNOFF = "report/signoff_report.toml"
 PENDING = "cli/pending_left_out.txt"
+PENDING_ARC = "report/pending_left_out_arc.txt"
 OUT4, IN = "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"
 RUN_RE = re.compile(r"r\d{8}T\d{4}Z-[0-9a-f]{6}")
 
@@ -32,7 +35,8 @@ def _inputs(tmp_path):
     signoff = tmp_path / "signoff" / "report.json"
     signoff.parent.mkdir(parents=True)
     signoff.write_text(json.dumps(case_toml(SIGNOFF)))
-    return report.Inputs(tmp_path / "char", tmp_path / "lib", signoff, case_path(PENDING))
+    return report.Inputs(tmp_path / "char", tmp_path / "lib", signoff, case_path(PENDING),
+                         (OUT4, IN))
 
 
 @pytest.fixture(scope="module")
@@ -51,18 +55,19 @@ def test_runs_table_sums_each_arc_s_sessions(text):
 
 
 def test_between_points_takes_the_last_pass(text):
-    assert ("| ref | sg13g2_IOPadIn | fall_transition | 2.655 | 0.078 | 0.128706 | 0.13129 | "
+    assert ("| ref | sg13g2_IOPadIn | pad->p2c | fall_transition | 2.655 | 0.078 | 0.128706 | "
+            "0.13129 | "
             "0.402 | r20261201T0000Z-0b0001 |") in text
     assert "| 1.81 | 0.132 | -0.2 |" not in text
 
 
 def test_aged_against_ref_at_the_grid_corners(text):
     # (0.02 ns, 1 pF) and (2.5 ns, 10 pF): first and last points of both grids
-    assert ("| sg13g2_IOPadOut4mA | 0.02 | 1 | cell_rise | 1.31 | 1.72 | "
+    assert ("| sg13g2_IOPadOut4mA | c2p->pad | 0.02 | 1 | cell_rise | 1.31 | 1.72 | "
             "r20261201T0000Z-0a0001, r20261201T0000Z-0a0002 |") in text
-    assert ("| sg13g2_IOPadOut4mA | 2.5 | 10 | cell_fall | 5.13 | 6.59 | "
+    assert ("| sg13g2_IOPadOut4mA | c2p->pad | 2.5 | 10 | cell_fall | 5.13 | 6.59 | "
             "r20261201T0000Z-0a0001, r20261201T0000Z-0a0002 |") in text
-    assert ("| sg13g2_IOPadIn | 3.5 | 0.24 | cell_rise | -0.411 | -0.372 | "
+    assert ("| sg13g2_IOPadIn | pad->p2c | 3.5 | 0.24 | cell_rise | -0.411 | -0.372 | "
             "r20261201T0000Z-0b0001, r20261201T0000Z-0b0002 |") in text
 
 
@@ -80,8 +85,8 @@ def test_kit_median_rows_are_the_gate_s_figures(tmp_path, text):
     frag.write_text(liberty.write_cell_fragment(rec, header.read_header(kit.liberty_ref, [OUT4])))
     res = kitmedian.compare(str(frag), kit.liberty_ref, [OUT4], 25.0)
     row = next(t for t in res.tables if t.table == "cell_rise")
-    assert (f"| {OUT4} | cell_rise | {row.n} | {row.median * 100:.2f} | {row.max * 100:.2f} | "
-            "r20261201T0000Z-0a0001 |") in text
+    assert (f"| {OUT4} | c2p->pad | cell_rise | {row.n} | {row.median * 100:.2f} | "
+            f"{row.max * 100:.2f} | yes | r20261201T0000Z-0a0001 |") in text
 
 
 def test_left_out_and_signoff_lines(text):
@@ -125,7 +130,8 @@ def test_missing_signoff_report_fails(tmp_path):
     out = tmp_path / "r.md"
     assert report.main(["--out", str(out), "--char-dir", str(inputs.char_dir),
                         "--lib-dir", str(inputs.lib_dir), "--signoff-json",
-                        str(inputs.signoff_json), "--pending", str(inputs.pending)]) == 2
+                        str(inputs.signoff_json), "--pending", str(inputs.pending),
+                        "--cells", f"{OUT4},{IN}"]) == 2
     assert not out.exists()
 
 
@@ -150,3 +156,97 @@ def test_garbled_record_fails(tmp_path):
     (inputs.char_dir / "eol" / f"{OUT4}.json").write_text(json.dumps(rec))
     with pytest.raises(KeyError, match="run_id"):
         report.lines(inputs)
+
+
+def _section(text, title):
+    """The lines of the report section whose heading starts with title."""
+    lines = text.split("\n")
+    first = next(k for k, ln in enumerate(lines) if ln.startswith(f"## {title}"))
+    last = next((k for k in range(first + 1, len(lines)) if lines[k].startswith("## ")),
+                len(lines))
+    return lines[first:last]
+
+
+def test_pin_capacitance_row_by_hand(text):
+    # record: ref c2p 0.0404 / 0.0403 pF; the kit's Liberty, pin (c2p) of sg13g2_IOPadOut4mA:
+    # rise_capacitance 0.0380628, fall_capacitance 0.0403686
+    kit = load_kit("ihp-sg13g2")
+    caps = header.read_header(kit.liberty_ref, [OUT4]).cell(OUT4).pins["c2p"].capacitances
+    assert (caps["rise_capacitance"], caps["fall_capacitance"]) == (0.0380628, 0.0403686)
+    section = _section(text, "Pin capacitance")
+    assert ("| sg13g2_IOPadOut4mA | c2p | ref | 0.0404 | 0.0403 | 0.0380628 | 0.0403686 | "
+            "r20261201T0000Z-0a0001 |") in section
+    assert ("| sg13g2_IOPadIn | pad | eol | 1.67 | 1.69 | 0.222681 | 0.218632 | "
+            "r20261201T0000Z-0b0002 |") in section
+    rows = [ln for ln in section if ln.startswith("| sg13g2_")]
+    assert len(rows) == 4                   # input pins only, two corners each: no output pin
+    assert not any(ln.startswith(f"| {OUT4} | pad |") or ln.startswith(f"| {IN} | p2c |")
+                   for ln in rows)
+
+
+def test_pooled_class_row_is_the_median_of_the_judged_tables(tmp_path, text):
+    """The case pending list leaves sg13g2_IOPadIn out of ref: the pooled rows are
+    sg13g2_IOPadOut4mA's tables alone."""
+    frag = tmp_path / "frag.lib"
+    rec = case_toml(RECORDS)["ref"][OUT4]["char"]
+    kit = load_kit("ihp-sg13g2")
+    frag.write_text(liberty.write_cell_fragment(rec, header.read_header(kit.liberty_ref, [OUT4])))
+    res = kitmedian.compare(str(frag), kit.liberty_ref, [OUT4], 25.0)
+    rows = {t.table: t for t in res.tables}
+    # one error by hand: the kit's first grid point (0.02 ns, 1 pF) is the record's first,
+    # own cell_rise 1.31 ns, the kit's 1.48454 ns: |1.31 - 1.48454| / 1.48454 = 0.117572
+    assert rows["cell_rise"].errors[0] == pytest.approx(0.117572, abs=1e-6)
+    delay = np.concatenate([rows["cell_rise"].errors, rows["cell_fall"].errors])
+    assert delay.size == 84
+    assert (f"| delay | 2 | 84 | {np.median(delay) * 100:.2f} | {np.max(delay) * 100:.2f} | "
+            "r20261201T0000Z-0a0001 |") in text
+    every = np.concatenate([t.errors for t in res.tables])
+    assert (f"| combinational | 4 | 168 | {np.median(every) * 100:.2f} | "
+            f"{np.max(every) * 100:.2f} | r20261201T0000Z-0a0001 |") in text
+    pooled = [ln for ln in _section(text, "Kit median") if ln.startswith("| ")
+              and ln.split(" | ")[0][2:] in {*kitmedian.ARC_CLASSES, *kitmedian.TIMING_CLASSES}]
+    assert [ln.split(" | ")[0][2:] for ln in pooled] == ["delay", "transition", "combinational"]
+
+
+def test_left_out_arc_rows_say_so_and_are_not_pooled(tmp_path):
+    inputs = dataclasses.replace(_inputs(tmp_path), pending=case_path(PENDING_ARC))
+    section = _section("\n".join(report.lines(inputs)), "Kit median")
+    rows = [ln.split(" | ") for ln in section if ln.startswith("| sg13g2_")]
+    judged = {(r[0][2:], r[2]): r[6] for r in rows}
+    assert judged == {**{(OUT4, t): "left out" for t in header.TABLE_NAMES},
+                      **{(IN, t): "yes" for t in header.TABLE_NAMES}}
+    assert (f"Arcs and tables it leaves out: {OUT4} c2p->pad combinational (case row: "
+            "c2p->pad left out of ref (a miss of 28%)).") in "\n".join(section)
+    # the pooled rows are the gate's on the merged ref library that leaves the arc out
+    parts = pending.left_out_parts("ref", case_path(PENDING_ARC))
+    merged = liberty.merge([(inputs.lib_dir / "ref" / f"{x}.lib").read_text()
+                            for x in (OUT4, IN)], "ihp_sg13g2_pads_ref")
+    for p in parts:
+        merged = liberty.drop_part(merged, p.cell, p.related_pin, p.pin, p.timing_type, p.table)
+    own = tmp_path / "ref.lib"
+    own.write_text(merged)
+    gate = kitmedian.compare(str(own), load_kit("ihp-sg13g2").liberty_ref, [OUT4, IN], 25.0,
+                             left_out=parts)
+    assert len(gate.left_out) == 4
+    tables = {"delay": 2, "transition": 2, "combinational": 4}      # of sg13g2_IOPadIn
+    expected = [f"| {c.arc_class} | {tables[c.arc_class]} | {c.n} | {c.median * 100:.2f} | "
+                f"{c.max * 100:.2f} | r20261201T0000Z-0b0001 |" for c in gate.classes]
+    pooled = [ln for ln in section if ln.startswith("| ") and not ln.startswith("| sg13g2_")
+              and not ln.startswith("| cell ") and not ln.startswith("| arc class ")]
+    assert pooled == expected
+    assert [c.n for c in gate.classes] == [84, 84, 168]       # sg13g2_IOPadIn's 7 x 6 tables
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"])
+def test_kit_disable_transitions_equal_its_disable_delays(cell):
+    """The report states that the kit's disable transition tables equal its disable delay
+    tables entry by entry; the pending rows add that they move by at most 25 ps from 1 to
+    10 pF. Read from the kit's Liberty."""
+    info = header.read_header(load_kit("ihp-sg13g2").liberty_ref, [cell]).cell(cell)
+    arc = info.arc("c2p_en", "pad", "three_state_disable")
+    for delay, slope in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        d, t = arc.tables[delay].values, arc.tables[slope].values
+        assert (d == t).all()
+        assert (d.max(axis=1) - d.min(axis=1)).max() <= 0.0249 + 1e-9   # ns, 1 to 10 pF
+    assert "The kit's disable transition tables equal its disable delay tables entry by entry" \
+        in " ".join(report.three_state_lines())

@@ -1,0 +1,14 @@
+/* A made-up one-cell library whose cell group is not closed; tests/test_pending.py reads it. */
+library (pending_unterminated) {
+  cell (sg13g2_IOPadOut4mA) {
+    pin (pad) {
+      direction : output;
+      timing () {
+        related_pin : "c2p";
+        timing_type : combinational;
+        cell_rise (delay_template_2x2) {
+          values ("1.31, 3.12", "2.93, 6.41");
+        }
+      }
+    }
+}

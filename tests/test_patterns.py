@@ -1,0 +1,386 @@
+"""Legal patterns of the three-state pads (design review R1), their `when` strings, signoff's
+`legal`, Liberty booleans, the bench's side states and the pad-file rules for three-state pins.
+No ngspice. Garbled pad files are cases in tests/cases/pads/."""
+import difflib
+import itertools
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from duty_drift import characterise, duty, kit as kitmod
+from duty_drift.characterise import CharError
+from duty_drift.duty import DutyError
+from duty_drift.kit import Kit, Pad
+from tests.casefile import case_path, case_text
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+TRI = "sg13g2_IOPadTriOut16mA"
+INOUT = "sg13g2_IOPadInOut30mA"
+OUT4 = "sg13g2_IOPadOut4mA"
+PADIN = "sg13g2_IOPadIn"
+
+# the brief's probabilities: P(c2p = 1), P(driver enabled), P(board holds pad at 1)
+P = {"c2p": 0.3, "c2p_en": 0.8, "pad": 0.3}
+
+
+def _pad(cell):
+    return kitmod.load_pad(KIT, cell)
+
+
+def _nokit_pad(pins, arcs=()):
+    return Pad("nokit", "nokit_pad", list(pins), pins, list(arcs))
+
+
+def _table(pats, pad):
+    return [(p.when(pad), sorted(p.held), p.probability) for p in pats]
+
+
+# legal patterns by hand
+
+# (c2p, c2p_en) in product order, 0 before 1; pad held at 0 then 1 while c2p_en = 0:
+#   !c2p !en  pad 0: 0.7*0.2*0.7 = 0.098    held c2p, c2p_en, pad
+#   !c2p !en  pad 1: 0.7*0.2*0.3 = 0.042    held c2p, c2p_en, pad
+#   !c2p  en  pad = c2p = 0: 0.7*0.8 = 0.56 held c2p, c2p_en
+#    c2p !en  pad 0: 0.3*0.2*0.7 = 0.042
+#    c2p !en  pad 1: 0.3*0.2*0.3 = 0.018
+#    c2p  en  pad = c2p = 1: 0.3*0.8 = 0.24
+# sum 0.098 + 0.042 + 0.56 + 0.042 + 0.018 + 0.24 = 1
+ALL3 = ["c2p", "c2p_en", "pad"]
+ENABLED = ["c2p", "c2p_en"]
+HAND_TRI = [
+    ("!c2p&!c2p_en&!pad", ALL3, 0.098),
+    ("!c2p&!c2p_en&pad", ALL3, 0.042),
+    ("!c2p&c2p_en&!pad", ENABLED, 0.56),
+    ("c2p&!c2p_en&!pad", ALL3, 0.042),
+    ("c2p&!c2p_en&pad", ALL3, 0.018),
+    ("c2p&c2p_en&pad", ENABLED, 0.24),
+]
+# InOut30mA: the same patterns; p2c (pad file order: c2p, c2p_en, pad, p2c) follows pad
+HAND_INOUT = [
+    ("!c2p&!c2p_en&!pad&!p2c", ALL3, 0.098),
+    ("!c2p&!c2p_en&pad&p2c", ALL3, 0.042),
+    ("!c2p&c2p_en&!pad&!p2c", ENABLED, 0.56),
+    ("c2p&!c2p_en&!pad&!p2c", ALL3, 0.042),
+    ("c2p&!c2p_en&pad&p2c", ALL3, 0.018),
+    ("c2p&c2p_en&pad&p2c", ENABLED, 0.24),
+]
+
+
+@pytest.mark.parametrize("cell, hand", [(TRI, HAND_TRI), (INOUT, HAND_INOUT)])
+def test_legal_patterns_hand_count(cell, hand):
+    pad = _pad(cell)
+    got = _table(duty.legal_patterns(pad, P), pad)
+    assert [(w, h) for w, h, _ in got] == [(w, sorted(h)) for w, h, _ in hand]
+    for (w, _, p_got), (_, _, p_hand) in zip(got, hand):
+        assert p_got == pytest.approx(p_hand, abs=1e-15), w
+    assert math.fsum(p for _, _, p in got) == pytest.approx(1.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("cell", [TRI, INOUT])
+@pytest.mark.parametrize("probs", [P, {"c2p": 0.0, "c2p_en": 1.0, "pad": 1.0},
+                                   {"c2p": 1.0, "c2p_en": 0.0, "pad": 0.0}])
+def test_enabled_pad_never_differs_from_c2p(cell, probs):
+    # R1: c2p_en = 1 with pad != c2p is not a pattern; p2c = pad in every pattern
+    pad = _pad(cell)
+    pats = duty.legal_patterns(pad, probs)
+    assert len(pats) == 6
+    for pat in pats:
+        v = pat.values
+        if v["c2p_en"]:
+            assert v["pad"] == v["c2p"] and "pad" not in pat.held, pat
+        if "p2c" in pad.pins:
+            assert v["p2c"] == v["pad"] and "p2c" not in pat.held, pat
+    assert math.fsum(p.probability for p in pats) == pytest.approx(1.0, abs=1e-15)
+
+
+# unequal c2p and pad probabilities, both orders (c2p_en = 0.8):
+#   c2p 0.3, pad 0.6: !c2p!en!pad 0.7*0.2*0.4 = 0.056, !c2p!en pad 0.7*0.2*0.6 = 0.084,
+#     !c2p en 0.7*0.8 = 0.56, c2p!en!pad 0.3*0.2*0.4 = 0.024, c2p!en pad 0.3*0.2*0.6 = 0.036,
+#     c2p en 0.3*0.8 = 0.24
+#   c2p 0.6, pad 0.3: 0.4*0.2*0.7 = 0.056, 0.4*0.2*0.3 = 0.024, 0.4*0.8 = 0.32,
+#     0.6*0.2*0.7 = 0.084, 0.6*0.2*0.3 = 0.036, 0.6*0.8 = 0.48
+@pytest.mark.parametrize("p_c2p, p_pad, hand", [
+    (0.3, 0.6, [0.056, 0.084, 0.56, 0.024, 0.036, 0.24]),
+    (0.6, 0.3, [0.056, 0.024, 0.32, 0.084, 0.036, 0.48]),
+])
+def test_c2p_and_pad_probabilities_are_not_interchanged(p_c2p, p_pad, hand):
+    pad = _pad(TRI)
+    pats = duty.legal_patterns(pad, {"c2p": p_c2p, "c2p_en": 0.8, "pad": p_pad})
+    assert [p.when(pad) for p in pats] == [w for w, _, _ in HAND_TRI]
+    for pat, p in zip(pats, hand):
+        assert pat.probability == pytest.approx(p, abs=1e-15), pat.when(pad)
+    assert math.fsum(p.probability for p in pats) == pytest.approx(1.0, abs=1e-15)
+
+
+def test_board_level_of_an_active_low_three_state_pin():
+    # pad active low: 0.3 is P(pad = 0); !c2p!en!pad 0.7*0.2*0.3 = 0.042, !c2p!en pad 0.7*0.2*0.7 = 0.098
+    pad = _pad(TRI)
+    pins = dict(pad.pins, pad=dict(pad.pins["pad"], active="low"))
+    low = Pad("nokit", "nokit_tri", pad.ports, pins, [])
+    pats = duty.legal_patterns(low, P)
+    assert pats[0].probability == pytest.approx(0.042, abs=1e-15)
+    assert pats[1].probability == pytest.approx(0.098, abs=1e-15)
+
+
+def test_missing_board_probability_refused():
+    with pytest.raises(DutyError, match="no probability given for pin pad"):
+        duty.legal_patterns(_pad(TRI), {"c2p": 0.3, "c2p_en": 0.8})
+
+
+@pytest.mark.parametrize("p", [1.0000001, -1e-7, float("nan")])
+def test_board_probability_outside_0_1_refused(p):
+    with pytest.raises(DutyError, match="probability of pad"):
+        duty.legal_patterns(_pad(INOUT), dict(P, pad=p))
+
+
+# _follow
+
+def test_follow_resolves_a_chain_in_any_order():
+    pins = {"z": {"follows": "y"}, "y": {"follows": "a"}, "a": {}}
+    values = {"a": 1}
+    duty._follow(_nokit_pad(pins), values)
+    assert values == {"a": 1, "y": 1, "z": 1}
+
+
+@pytest.mark.parametrize("pins", [
+    {"a": {}, "y": {"follows": "q"}},            # follows no pin of the pad
+    {"a": {}, "y": {"follows": "z"}, "z": {"follows": "y"}},   # a loop
+    {"a": {}, "y": {}},                          # states nothing to follow
+])
+def test_follow_of_no_valued_pin_refused(pins):
+    with pytest.raises(DutyError, match="follow no valued pin"):
+        duty._follow(_nokit_pad(pins), {"a": 0})
+
+
+# signoff's legal
+
+@pytest.mark.parametrize("cell", [TRI, OUT4, PADIN])
+def test_legal_expression_empty_when_every_combination_is_legal(cell):
+    assert duty.legal_expression(_pad(cell)) == ""
+
+
+# InOut30mA drives c2p, c2p_en, pad; illegal are c2p_en = 1 with pad != c2p: (0,1,1), (1,1,0)
+LEGAL_INOUT = ("(!c2p & !c2p_en & !pad) | (!c2p & !c2p_en & pad) | (!c2p & c2p_en & !pad) | "
+               "(c2p & !c2p_en & !pad) | (c2p & !c2p_en & pad) | (c2p & c2p_en & pad)")
+
+
+def test_legal_expression_inout30ma():
+    pad = _pad(INOUT)
+    expr = duty.legal_expression(pad)
+    assert expr == LEGAL_INOUT
+    legal = {(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)}
+    assert legal == {tuple(p.values[x] for x in ALL3) for p in duty.legal_patterns(pad, P)}
+    for combo in itertools.product((0, 1), repeat=3):
+        assert duty.liberty_bool(expr, dict(zip(ALL3, combo))) == int(combo in legal), combo
+
+
+# Liberty booleans
+
+@pytest.mark.parametrize("text, table", [
+    ("!a", [1, 1, 0, 0]), ("a'", [1, 1, 0, 0]), ("b", [0, 1, 0, 1]),
+    ("a & b", [0, 0, 0, 1]), ("a * b", [0, 0, 0, 1]),
+    ("a | b", [0, 1, 1, 1]), ("a + b", [0, 1, 1, 1]),
+    ("a ^ b", [0, 1, 1, 0]), ("0", [0, 0, 0, 0]), ("1", [1, 1, 1, 1]),
+    ("(a)", [0, 0, 1, 1]), ("!!a", [0, 0, 1, 1]), ("a''", [0, 0, 1, 1]),
+    ("(a & b)'", [1, 1, 1, 0]), ("(a | b)' | a & b", [1, 0, 0, 1]), ("a&!b", [0, 0, 1, 0]),
+])
+def test_liberty_bool_operators(text, table):
+    # table over (a, b) = (0,0), (0,1), (1,0), (1,1)
+    got = [duty.liberty_bool(text, {"a": a, "b": b}) for a, b in itertools.product((0, 1), repeat=2)]
+    assert got == table
+
+
+@pytest.mark.parametrize("text, values, want", [
+    ("a | b & c", {"a": 1, "b": 0, "c": 0}, 1),   # a | (b & c); (a | b) & c would be 0
+    ("a & b | c", {"a": 0, "b": 0, "c": 1}, 1),   # (a & b) | c; a & (b | c) would be 0
+    ("a ^ b | c", {"a": 1, "b": 0, "c": 1}, 1),   # (a ^ b) | c; a ^ (b | c) would be 0
+    ("a | b ^ c", {"a": 1, "b": 1, "c": 1}, 1),   # a | (b ^ c); (a | b) ^ c would be 0
+    ("a ^ (b & c)", {"a": 1, "b": 1, "c": 0}, 1),
+])
+def test_liberty_bool_precedence_below_or(text, values, want):
+    assert duty.liberty_bool(text, values) == want
+
+
+# OpenSTA's Liberty expression parser (liberty/LibertyExprParse.yy) ranks ^ above & above |;
+# the sta on this machine prints "a ^ b & c" as (a^b)*c for a pin of a nokit library
+@pytest.mark.parametrize("text, values", [
+    ("a ^ b & c", {"a": 1, "b": 1, "c": 0}),
+    ("a & b ^ c", {"a": 0, "b": 0, "c": 1}),
+])
+def test_liberty_bool_xor_binds_tighter_than_and_as_opensta_reads_it(text, values):
+    assert duty.liberty_bool(text, values) == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(a & b", "unbalanced parentheses"),
+    ("a & b)", r"unexpected '\)'"),
+    ("a & q", "pin q has no value"),
+    ("a & # b", "unexpected '#'"),
+    ("a &", "unexpected None"),
+    ("a b", "unexpected 'b'"),     # Liberty's space-as-and is not read: refused, not misread
+    ("", "unexpected None"),
+    ("   ", "unexpected None"),
+])
+def test_liberty_bool_garbled_refused(text, message):
+    with pytest.raises(DutyError, match=message):
+        duty.liberty_bool(text, {"a": 1, "b": 1})
+
+
+# side states of the timed arcs
+
+@pytest.mark.parametrize("cell, related_pin, pin, hand", [
+    (TRI, "c2p", "pad", {"c2p_en": 1}),
+    (INOUT, "c2p", "pad", {"c2p_en": 1}),
+    (INOUT, "pad", "p2c", {"c2p": 0, "c2p_en": 0}),   # first of c2p = 0, 1 in pattern order
+    (OUT4, "c2p", "pad", {}),
+    (PADIN, "pad", "p2c", {}),
+])
+def test_side_state_by_hand(cell, related_pin, pin, hand):
+    assert duty.side_state(_pad(cell), related_pin, pin) == hand
+
+
+# a nokit three-state pad, enable en active high ("en'") or active low ("en"): the level of en
+# that lets y follow a is the later (1) or the earlier (0) one in pattern order
+TRI_PINS = {"a": {"direction": "input", "domain": "vdd", "active": "high"},
+            "en": {"direction": "input", "domain": "vdd", "active": "high"},
+            "y": {"direction": "output", "domain": "iovdd", "three_state": "en'",
+                  "follows": "a", "active": "high"}}
+
+
+@pytest.mark.parametrize("three_state, hand", [("en'", {"en": 1}), ("en", {"en": 0})])
+def test_side_state_enable_level_both_orders(three_state, hand):
+    pins = dict(TRI_PINS, y=dict(TRI_PINS["y"], three_state=three_state))
+    assert duty.side_state(_nokit_pad(pins), "a", "y") == hand
+
+
+def test_side_state_without_a_following_pattern_refused():
+    # y follows a: under b = 0 it is 0 and under b = 1 it is 1 for neither level of b
+    pins = {"a": {"direction": "input", "domain": "vdd", "active": "high"},
+            "b": {"direction": "input", "domain": "vdd", "active": "high"},
+            "y": {"direction": "output", "domain": "vdd", "follows": "a"}}
+    pad = _nokit_pad(pins)
+    assert duty.side_state(pad, "a", "y") == {"b": 0}
+    with pytest.raises(DutyError, match="no legal pattern lets y follow b"):
+        duty.side_state(pad, "b", "y")
+
+
+# pin capacitance side states
+
+@pytest.mark.parametrize("cell, pin, hand", [
+    (TRI, "c2p", {"c2p_en": 0, "pad": 0}),
+    (TRI, "c2p_en", {"c2p": 0, "pad": 0}),
+    (TRI, "pad", {"c2p": 0, "c2p_en": 0}),
+    (INOUT, "c2p", {"c2p_en": 0, "pad": 0}),
+    (INOUT, "c2p_en", {"c2p": 0, "pad": 0}),
+    (INOUT, "pad", {"c2p": 0, "c2p_en": 0}),
+])
+def test_cap_side_state_by_hand(cell, pin, hand):
+    assert characterise.cap_side_state(_pad(cell), pin) == hand
+
+
+@pytest.mark.parametrize("cell, measured", [(TRI, ["c2p", "c2p_en", "pad"]),
+                                            (INOUT, ["c2p", "c2p_en", "pad"])])
+def test_pins_whose_capacitance_is_taken(cell, measured):
+    # characterise takes it on inputs and three-state pins (p2c of InOut30mA is an output)
+    pad = _pad(cell)
+    assert [p for p, s in pad.pins.items()
+            if s["direction"] == "input" or p in pad.three_state()] == measured
+
+
+@pytest.mark.parametrize("three_state, error, message", [
+    ("c2p_en", CharError, "pin pad: its driver is not off with the inputs at 0"),
+    ("c2p_en &", DutyError, "unexpected None"),
+    ("oe'", DutyError, "pin oe has no value"),
+])
+def test_cap_side_state_with_driver_on_or_garbled_refused(three_state, error, message):
+    pad = _pad(TRI)
+    pins = dict(pad.pins, pad=dict(pad.pins["pad"], three_state=three_state))
+    with pytest.raises(error, match=message):
+        characterise.cap_side_state(Pad("nokit", "nokit_tri", pad.ports, pins, []), "pad")
+
+
+# held sources and arc names
+
+def _nokit_kit():
+    return Kit(name="nokit", raw={}, cell_spice="", liberty_ref="", diode_models="",
+               model_dir="", models=[], osdi=[], process="tt",
+               supplies={"vdd": 1.2, "iovdd": 3.3, "vss": 0.0, "iovss": 0.0},
+               substrate="iovss", devices={}, spice_options="")
+
+
+def test_held_lines_input_directly_three_state_pin_through_the_board():
+    pad = _pad(INOUT)
+    text = characterise.held_lines(_nokit_kit(), pad, {"c2p": 1, "c2p_en": 0, "pad": 1})
+    assert text.splitlines() == ["V_held_c2p c2p 0 1.2",
+                                 "V_held_c2p_en c2p_en 0 0",
+                                 "V_board_pad pad_board 0 3.3",
+                                 f"R_hold_pad pad_board pad {duty.R_HELD:g}"]
+    assert characterise.held_lines(_nokit_kit(), pad, {}) == ""
+
+
+def test_arc_key_names_each_arc_of_the_three_state_pads_once():
+    keys = {cell: [characterise.arc_key(a) for a in _pad(cell).arcs] for cell in (TRI, INOUT)}
+    assert keys[TRI] == ["c2p->pad", "c2p_en->pad three_state_enable",
+                         "c2p_en->pad three_state_disable"]
+    assert keys[INOUT] == keys[TRI] + ["pad->p2c"]
+
+
+# pad-file rules for three-state pins: the real pad files with the stated lines edited
+
+PAD_DIR = ROOT / "pads" / KIT
+# case, source pad, line(s) of it the case drops, line(s) it adds
+PAD_CASES = {
+    "pads/inout_without_three_state.toml": (
+        INOUT, ["three_state = \"c2p_en'\"   # as in the kit's Liberty: undriven while c2p_en = 0"],
+        []),
+    "pads/input_with_three_state.toml": (INOUT, [], ["three_state = \"c2p_en'\""]),
+    "pads/three_state_without_follows.toml": (
+        TRI, ['follows = "c2p"           # design review R1: while enabled, pad = c2p'], []),
+    "pads/three_state_without_active.toml": (
+        TRI, ['active = "high"           # while disabled, the board holds the pad: the '
+              'probability given for pad is that of pad = 1'], []),
+}
+
+
+def _edits(case_rel, source):
+    case_lines = case_text(case_rel).splitlines()[1:]
+    dropped, added = [], []
+    for line in difflib.ndiff(source.read_text(encoding="utf-8").splitlines(), case_lines):
+        if line.startswith("- "):
+            dropped.append(line[2:])
+        elif line.startswith("+ "):
+            added.append(line[2:])
+    return dropped, added
+
+
+@pytest.mark.parametrize("case_rel", list(PAD_CASES))
+def test_case_differs_from_its_pad_file_in_the_stated_lines_only(case_rel):
+    cell, dropped, added = PAD_CASES[case_rel]
+    assert _edits(case_rel, PAD_DIR / f"{cell}.toml") == (dropped, added), \
+        f"tests/cases/{case_rel} is out of step with pads/{KIT}/{cell}.toml"
+
+
+@pytest.mark.parametrize("case_rel, message", [
+    ("pads/inout_without_three_state.toml", "pins.pad: an inout pin states its three_state"),
+    ("pads/input_with_three_state.toml", "pins.c2p: an input pin has no three_state driver"),
+    # one message for both: it names the pin and both keys, not the one missing
+    ("pads/three_state_without_follows.toml", "pins.pad: a three-state pin states"),
+    ("pads/three_state_without_active.toml", "pins.pad: a three-state pin states"),
+])
+def test_three_state_pad_file_refused(tmp_path, monkeypatch, case_rel, message):
+    cell = PAD_CASES[case_rel][0]
+    (tmp_path / "pads" / KIT).mkdir(parents=True)
+    shutil.copyfile(case_path(case_rel), tmp_path / "pads" / KIT / f"{cell}.toml")
+    monkeypatch.setattr(kitmod, "ROOT", tmp_path)
+    with pytest.raises(kitmod.ConfigError, match=message):
+        kitmod.load_pad(KIT, cell)
+
+
+@pytest.mark.parametrize("cell", [TRI, INOUT])
+def test_real_three_state_pad_files_load(cell):
+    pad = _pad(cell)
+    assert pad.three_state() == ["pad"]
+    assert pad.inputs() == ["c2p", "c2p_en"]

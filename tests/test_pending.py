@@ -1,0 +1,330 @@
+"""signoff/pending rows that leave models out of a corner's library (duty_drift.pending), the
+removal of one timing group or table from Liberty text (duty_drift.liberty.drop_part), and merge
+on the committed fragments with such rows. Inputs are cases in tests/cases/pending/."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from duty_drift import cli, header, liberty
+from duty_drift.header import TABLE_NAMES, parse_text
+from duty_drift.pending import Part, PendingError, left_out_cells, left_out_parts
+from tests.casefile import case_path, case_text
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+OUT4, IN = "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"
+TRI, IO30 = "sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA"
+CELLS_LIB = "pending/three_state_cells.lib"
+GARBLED = ("pending/garbled_extra_segment.txt", "pending/garbled_no_pin.txt",
+           "pending/garbled_timing_type.txt", "pending/garbled_table.txt",
+           "pending/garbled_no_reason.txt")
+
+
+# ---------------------------------------------------------------- rows of the pending list
+
+
+def test_cell_rows_by_configuration_and_corner():
+    rows = case_path("pending/rows.txt")
+    assert left_out_cells("sg13g2_pads", "ref", rows) == {
+        IN: "case row: IOPadIn left out of ref (a miss of 30%)"}
+    assert left_out_cells("sg13g2_pads", "eol", rows) == {
+        OUT4: "case row: IOPadOut4mA left out of eol (a miss of 40%)"}
+    assert left_out_cells("other", "ref", rows) == {"cellC": "case row of another configuration"}
+    assert left_out_cells("other", "eol", rows) == {}
+    assert left_out_cells("sg13g2_pads", "t1e5", rows) == {}
+
+
+def test_part_rows_of_the_corner_only_in_file_order():
+    rows = case_path("pending/rows.txt")
+    assert left_out_parts("ref", rows) == [
+        Part(TRI, "ref", "c2p_en", "pad", "three_state_enable", None,
+             "case row: enable arc left out of ref (a miss of 31%)"),
+        Part(TRI, "ref", "c2p", "pad", "combinational", "rise_transition",
+             "case row: rise_transition left out of ref (a miss of 27%)")]
+    assert left_out_parts("eol", rows) == [
+        Part(OUT4, "eol", "c2p", "pad", "combinational", "cell_fall",
+             "case row: cell_fall left out of eol (a miss of 26%)")]
+    assert left_out_parts("t1e5", rows) == []
+
+
+def test_part_labels():
+    arc, table = left_out_parts("ref", case_path("pending/rows.txt"))
+    assert arc.label == f"{TRI} c2p_en->pad three_state_enable"
+    assert table.label == f"{TRI} c2p->pad combinational rise_transition"
+
+
+def test_missing_pending_list_fails(tmp_path):
+    nowhere = tmp_path / "nokit_pending"
+    with pytest.raises(PendingError, match="no pending list"):
+        left_out_parts("ref", nowhere)
+    with pytest.raises(PendingError, match="no pending list"):
+        left_out_cells("sg13g2_pads", "ref", nowhere)
+
+
+@pytest.mark.parametrize("rel", GARBLED)
+@pytest.mark.parametrize("corner", ["eol", "ref"])
+def test_garbled_row_fails_at_every_corner(rel, corner):
+    # the garbled row is an eol row; asking for ref fails as well
+    with pytest.raises(PendingError, match="pending row 'duty-drift:liberty:"):
+        left_out_parts(corner, case_path(rel))
+
+
+def test_garbled_rows_say_what_is_wrong():
+    expect = {"pending/garbled_extra_segment.txt": "not CELL/CORNER",
+              "pending/garbled_no_pin.txt": "not CELL/CORNER",
+              "pending/garbled_timing_type.txt": "unknown timing_type three_state_enabled",
+              "pending/garbled_table.txt": "unknown table rise_power",
+              "pending/garbled_no_reason.txt": "no reason"}
+    assert set(expect) == set(GARBLED)
+    for rel, words in expect.items():
+        with pytest.raises(PendingError, match=words):
+            left_out_parts("ref", case_path(rel))
+
+
+def test_tab_separated_rows_are_read():
+    rows = case_path("pending/tab_separated.txt")
+    assert left_out_cells("sg13g2_pads", "ref", rows) == {
+        IN: "case row: IOPadIn left out of ref, tab-separated"}
+    assert [p.label for p in left_out_parts("ref", rows)] == [
+        f"{OUT4} c2p->pad combinational cell_fall"]
+
+
+def test_cell_row_without_reason_fails():
+    with pytest.raises(PendingError):
+        left_out_cells("sg13g2_pads", "ref", case_path("pending/present_no_reason.txt"))
+
+
+# ---------------------------------------------------------------- drop_part on Liberty text
+
+
+def _block(lines, cell, related_pin, pin, timing_type, table=None):
+    """(first, last) line of a group of the case library, found by its indentation: cell at 2
+    spaces, pin at 4, timing at 6, table at 8; a timing group without timing_type is
+    combinational."""
+    first_cell = lines.index(f"  cell ({cell}) {{")
+    end_cell = lines.index("  }", first_cell)
+    first_pin = lines.index(f"    pin ({pin}) {{", first_cell, end_cell)
+    end_pin = lines.index("    }", first_pin)
+    found = []
+    for k in range(first_pin, end_pin):
+        if lines[k] != "      timing () {":
+            continue
+        end = lines.index("      }", k)
+        body = lines[k + 1:end]
+        ttype = next((ln.strip() for ln in body if "timing_type :" in ln),
+                     "timing_type : combinational;")
+        if f'        related_pin : "{related_pin}";' in body and \
+                ttype == f"timing_type : {timing_type};":
+            found.append((k, end))
+    assert len(found) == 1, "the case library holds the group once"
+    first, last = found[0]
+    if table is not None:
+        first = next(k for k in range(first, last) if lines[k].startswith(f"        {table} ("))
+        last = lines.index("        }", first)
+    return first, last
+
+
+def _timing_groups(text):
+    """(cell, pin, related_pin, timing_type or None, tables) of every timing group, read by
+    the Liberty parser."""
+    out = []
+    for cell in parse_text(text, "dropped").get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = timing.get_attributes("related_pin")[0]
+                ttype = timing.get_attributes("timing_type")
+                out.append((str(cell.args[0]), str(pin.args[0]),
+                            getattr(related, "value", related),
+                            str(ttype[0]) if ttype else None,
+                            tuple(g.group_name for g in timing.groups)))
+    return out
+
+
+# (cell, related_pin, pin, timing_type) of the case library, in file order
+GROUPS = [(TRI, "c2p", "pad", "combinational"),
+          (TRI, "c2p_en", "pad", "three_state_disable"),
+          (TRI, "c2p_en", "pad", "three_state_enable"),
+          (IO30, "c2p_en", "pad", "three_state_enable"),       # enable before disable here
+          (IO30, "c2p_en", "pad", "three_state_disable"),
+          (IO30, "c2p", "pad", "combinational"),               # no timing_type line
+          (IO30, "pad", "p2c", "combinational")]
+
+
+@pytest.mark.parametrize("group", GROUPS, ids=lambda g: f"{g[0]}-{g[1]}-{g[2]}-{g[3]}")
+def test_drop_a_timing_group_removes_its_lines_only(group):
+    text = case_text(CELLS_LIB)
+    lines = text.split("\n")
+    first, last = _block(lines, *group)
+    out = liberty.drop_part(text, *group, where=CELLS_LIB)
+    assert out.split("\n") == lines[:first] + lines[last + 1:]
+    before = _timing_groups(text)
+    after = _timing_groups(out)
+    assert len(before) == 7 and len(after) == 6
+    gone = [g for g in before if g not in after]
+    assert len(gone) == 1
+    cell, pin, related, ttype, tables = gone[0]
+    assert (cell, related, pin, ttype or "combinational") == group
+    assert tables == TABLE_NAMES
+
+
+@pytest.mark.parametrize("table", TABLE_NAMES)
+@pytest.mark.parametrize("group", [GROUPS[1], GROUPS[3], GROUPS[5]],
+                         ids=["tri-disable", "io30-enable", "io30-combinational-untyped"])
+def test_drop_one_table_removes_its_lines_only(group, table):
+    text = case_text(CELLS_LIB)
+    lines = text.split("\n")
+    first, last = _block(lines, *group, table)
+    assert last - first == 2                     # head, values, closing brace
+    out = liberty.drop_part(text, *group, table, CELLS_LIB)
+    assert out.split("\n") == lines[:first] + lines[last + 1:]
+    after = _timing_groups(out)
+    assert len(after) == 7
+    changed = [g for g in after if g not in _timing_groups(text)]
+    assert len(changed) == 1
+    assert changed[0][4] == tuple(t for t in TABLE_NAMES if t != table)
+
+
+def test_drop_the_same_part_twice_fails():
+    text = case_text(CELLS_LIB)
+    once = liberty.drop_part(text, TRI, "c2p_en", "pad", "three_state_enable", None, "frag.lib")
+    with pytest.raises(ValueError, match="frag.lib: .* found 0 times"):
+        liberty.drop_part(once, TRI, "c2p_en", "pad", "three_state_enable", None, "frag.lib")
+    once = liberty.drop_part(text, TRI, "c2p_en", "pad", "three_state_enable", "cell_fall",
+                             "frag.lib")
+    with pytest.raises(ValueError, match="table cell_fall found 0 times"):
+        liberty.drop_part(once, TRI, "c2p_en", "pad", "three_state_enable", "cell_fall",
+                          "frag.lib")
+
+
+@pytest.mark.parametrize("part", [
+    (TRI, "c2p_en", "pad", "combinational"),           # related pin of the three-state groups
+    (TRI, "c2p", "pad", "three_state_enable"),         # timing_type of the other related pin
+    (IO30, "pad", "p2c", "three_state_enable"),
+    (TRI, "pad", "p2c", "combinational"),              # the arc is IO30's, not TRI's
+    (TRI, "c2p", "c2p_en", "combinational"),           # an input pin
+    ("sg13g2_IOPadOut4mA", "c2p", "pad", "combinational")])
+def test_drop_a_part_that_is_not_there_fails(part):
+    text = case_text(CELLS_LIB)
+    with pytest.raises(ValueError, match="found 0 times, not once"):
+        liberty.drop_part(text, *part, where=CELLS_LIB)
+
+
+def test_drop_a_part_that_is_there_twice_fails():
+    text = case_text("pending/arc_twice.lib")
+    with pytest.raises(ValueError, match="found 2 times, not once"):
+        liberty.drop_part(text, TRI, "c2p", "pad", "combinational", where="arc_twice.lib")
+    with pytest.raises(ValueError, match="found 2 times, not once"):
+        liberty.drop_part(text, TRI, "c2p", "pad", "combinational", "cell_rise", "arc_twice.lib")
+
+
+@pytest.mark.parametrize("rel, words", [("pending/unbalanced_close.lib", "unbalanced '}' in line 16"),
+                                        ("pending/unterminated.lib", "unterminated group at line 2")])
+def test_unbalanced_braces_fail(rel, words):
+    with pytest.raises(ValueError, match=words):
+        liberty.drop_part(case_text(rel), OUT4, "c2p", "pad", "combinational", where=rel)
+
+
+# ---------------------------------------------------------------- merge with part rows
+
+
+@pytest.fixture
+def pending_at(monkeypatch):
+    def use(rel):
+        monkeypatch.setattr(cli, "PENDING", case_path(rel))
+    return use
+
+
+def merge_args(corner, out):
+    return ["merge", "--kit", KIT, "--corner", corner, "--name", "sg13g2_pads", "--out", str(out)]
+
+
+def _arc_tables(text, cell, related_pin, pin):
+    return header.header_from_text(text, "merged", [cell]).cell(cell).arc(related_pin, pin).tables
+
+
+def test_merge_eol_leaves_out_the_listed_table(tmp_path, pending_at, capsys):
+    pending_at("pending/no_rows.txt")
+    assert cli.main(merge_args("eol", tmp_path / "whole.lib")) == 0
+    whole = (tmp_path / "whole.lib").read_text()
+    pending_at("pending/merge_eol_rise_transition.txt")
+    assert cli.main(merge_args("eol", tmp_path / "eol.lib")) == 0
+    printed = capsys.readouterr().out
+    assert (f"left out of eol: {OUT4} c2p->pad combinational rise_transition (case row: "
+            "rise_transition left out of eol (a miss of 27%))") in printed
+    assert "cell_fall (" not in printed                      # the ref row is not applied
+    text = (tmp_path / "eol.lib").read_text()
+    lines = whole.split("\n")
+    first, last = _block(lines, OUT4, "c2p", "pad", "combinational", "rise_transition")
+    assert text.split("\n") == lines[:first] + lines[last + 1:]
+    tables = _arc_tables(text, OUT4, "c2p", "pad")
+    assert sorted(tables) == sorted(["cell_rise", "cell_fall", "fall_transition"])
+    frag = (ROOT / "liberty" / KIT / "eol" / f"{OUT4}.lib").read_text()
+    for name, table in tables.items():
+        np.testing.assert_array_equal(table.values,
+                                      _arc_tables(frag, OUT4, "c2p", "pad")[name].values)
+    assert sorted(_arc_tables(text, IN, "pad", "p2c")) == sorted(TABLE_NAMES)
+
+
+def test_merge_ref_applies_the_ref_row_only(tmp_path, pending_at, capsys):
+    pending_at("pending/merge_eol_rise_transition.txt")
+    assert cli.main(merge_args("ref", tmp_path / "ref.lib")) == 0
+    assert "rise_transition (" not in capsys.readouterr().out
+    tables = _arc_tables((tmp_path / "ref.lib").read_text(), OUT4, "c2p", "pad")
+    assert sorted(tables) == sorted(["cell_rise", "rise_transition", "fall_transition"])
+
+
+def test_merge_of_two_table_rows_is_the_same_in_both_orders(tmp_path, pending_at):
+    texts = []
+    for k, rel in enumerate(("pending/merge_eol_two_tables.txt",
+                             "pending/merge_eol_two_tables_reversed.txt")):
+        pending_at(rel)
+        assert cli.main(merge_args("eol", tmp_path / f"eol_{k}.lib")) == 0
+        texts.append((tmp_path / f"eol_{k}.lib").read_text())
+    assert texts[0] == texts[1]
+    assert sorted(_arc_tables(texts[0], OUT4, "c2p", "pad")) == ["cell_rise", "fall_transition"]
+
+
+@pytest.mark.parametrize("rel, words", [
+    ("pending/merge_no_such_group.txt",
+     f"liberty/ihp-sg13g2/eol/{OUT4}.lib: cell {OUT4} arc c2p -> pad three_state_enable: "
+     "found 0 times"),
+    ("pending/merge_no_fragment.txt",
+     "pending row for sg13g2_IOPadOut16mA c2p->pad combinational at eol: no such fragment"),
+    ("pending/garbled_no_reason.txt", "PendingError: .* no reason")])
+def test_merge_with_a_stale_or_garbled_row_fails(tmp_path, pending_at, capsys, rel, words):
+    pending_at(rel)
+    out = tmp_path / "eol.lib"
+    assert cli.main(merge_args("eol", out)) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("duty-drift merge: ")
+    assert re.search(words, err), err
+    assert not out.exists()
+
+
+def test_merge_without_a_pending_list_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "nokit_pending")
+    assert cli.main(merge_args("eol", tmp_path / "eol.lib")) == 2
+    assert "no pending list" in capsys.readouterr().err
+    assert not (tmp_path / "eol.lib").exists()
+
+
+def test_merge_of_an_arc_row_and_its_table_row_is_the_same_in_both_orders(tmp_path,
+                                                                          pending_at, capsys):
+    # an arc row and a row of one of its tables overlap: refused in either order
+    codes = []
+    for k, rel in enumerate(("pending/merge_arc_then_table.txt",
+                             "pending/merge_table_then_arc.txt")):
+        pending_at(rel)
+        codes.append(cli.main(merge_args("eol", tmp_path / f"eol_{k}.lib")))
+        assert "overlaps row" in capsys.readouterr().err
+        assert not (tmp_path / f"eol_{k}.lib").exists()
+    assert codes == [2, 2]
+
+
+def test_merge_with_a_row_of_an_unknown_corner_fails(tmp_path, pending_at, capsys):
+    pending_at("pending/merge_misspelt_corner.txt")
+    assert cli.main(merge_args("eol", tmp_path / "eol.lib")) == 2
+    assert "no corner reff (corners: ref, eol)" in capsys.readouterr().err
+    assert not (tmp_path / "eol.lib").exists()

@@ -3,8 +3,10 @@
 Liberty models of I/O pad macros as their PMOS devices age by NBTI, from the project's own
 ngspice runs on the kits' transistor netlists: one Liberty file per pad, kit and age point,
 merged per kit and age point, and a short report of how far the models sit from the kits' own
-tables. This first slice covers ihp-sg13g2's `sg13g2_IOPadOut4mA` (c2p -> pad) and
-`sg13g2_IOPadIn` (pad -> p2c) at two corners: `ref` (the kit's tt corner, 25 C, fresh) and
+tables. Built so far: ihp-sg13g2's `sg13g2_IOPadOut4mA` (c2p -> pad), `sg13g2_IOPadIn`
+(pad -> p2c), and the three-state `sg13g2_IOPadTriOut16mA` and bidirectional
+`sg13g2_IOPadInOut30mA` (c2p -> pad, c2p_en -> pad three_state_enable and three_state_disable,
+and on the latter pad -> p2c), at two corners: `ref` (the kit's tt corner, 25 C, fresh) and
 `eol` (400 K after 3e8 s of stress at the pin probabilities of `agepoints/default.toml`).
 What is not built yet stands in `signoff/pending`, a row each.
 
@@ -33,7 +35,7 @@ and judges the merged Liberty of each corner. Only a last line `SIGNOFF PASS` is
 | path | what |
 |---|---|
 | `kits/ihp-sg13g2.toml` | model sections, supplies, device classes, oxide thickness and NBTI constants with their sources |
-| `pads/ihp-sg13g2/*.toml` | pins, domains, active levels, arcs |
+| `pads/ihp-sg13g2/*.toml` | pins, domains, active levels, three_state and the pin each pin follows (design review R1), arcs |
 | `agepoints/default.toml` | pin probabilities, eta and its reference device, corners |
 | `decks/*.sp` | SPICE deck templates (string.Template) |
 | `duty_drift/` | netlist preparation, duty cycle, stress model, runner, measurement, Liberty reader and writer, kit-median gate, CLI, report (`python -m duty_drift.report` writes `reports/first-cells.md` from `build/char`, the committed fragments and signoff's `report.json`) |
