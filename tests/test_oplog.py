@@ -153,3 +153,30 @@ def test_follower_not_printed_refused(monkeypatch, tmp_path):
 def test_missing_pattern_block_refused(monkeypatch, tmp_path):
     with pytest.raises(DutyError, match="expected 6 pattern blocks"):
         _compute(monkeypatch, tmp_path, TRI, lambda pad: _printed_log(pad, blocks=5))
+
+
+def test_compute_deck_sources_of_the_inputs_and_the_board_by_hand(monkeypatch, tmp_path):
+    # design review R1: held through 50 ohm while disabled, released (1e12 ohm) while enabled
+    _, _, calls = _compute(monkeypatch, tmp_path, INOUT, _printed_log)
+    deck = calls[0]["deck"]
+    assert ("V_c2p c2p 0 0\nV_c2p_en c2p_en 0 0\nV_pad pad_board 0 0\n"
+            "R_hold_pad pad_board pad 1e+12\n") in deck
+    assert deck.count("alter r_hold_pad = 50\n") == 4
+    assert deck.count("alter r_hold_pad = 1e+12\n") == 2
+
+
+# spice.run scans ngspice's messages: stepping is accepted only when asked for
+
+def test_run_refuses_a_completed_stepping_unless_asked(monkeypatch, tmp_path):
+    import subprocess
+
+    def ngspice(cmd, **kw):
+        return subprocess.CompletedProcess(cmd, 0, stdout="DONE\n",
+                                           stderr=_messages("oplog/stepping_completed.txt"))
+
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/nokit/ngspice")
+    monkeypatch.setattr(spice.subprocess, "run", ngspice)
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        spice.run(_nokit_kit(), tmp_path / "tran", "* nokit deck\n", "tran.sp")
+    res = spice.run(_nokit_kit(), tmp_path / "op", "* nokit deck\n", "op.sp", op_stepping=True)
+    assert res.log == "DONE\n"

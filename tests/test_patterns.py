@@ -384,3 +384,259 @@ def test_real_three_state_pad_files_load(cell):
     pad = _pad(cell)
     assert pad.three_state() == ["pad"]
     assert pad.inputs() == ["c2p", "c2p_en"]
+
+
+# outputs and the arc that gives a pin's capacitance ramp
+
+@pytest.mark.parametrize("cell, outputs", [(TRI, ["pad"]), (INOUT, ["pad", "p2c"]),
+                                           (OUT4, ["pad"]), (PADIN, ["p2c"])])
+def test_outputs_are_output_and_inout_pins(cell, outputs):
+    assert _pad(cell).outputs() == outputs
+
+
+@pytest.mark.parametrize("cell, pin, arc", [
+    (TRI, "c2p", ("c2p", "pad", "combinational")),
+    (TRI, "c2p_en", ("c2p_en", "pad", "three_state_enable")),    # the first of its two arcs
+    (TRI, "pad", ("c2p", "pad", "combinational")),                # ends there only
+    (INOUT, "pad", ("pad", "p2c", "combinational")),              # starts one, ends three
+    (INOUT, "p2c", ("pad", "p2c", "combinational")),
+])
+def test_any_arc_at_prefers_an_arc_that_starts_at_the_pin(cell, pin, arc):
+    assert characterise._any_arc_at(_pad(cell), pin) == arc
+
+
+def test_any_arc_at_a_pin_on_no_arc_refused():
+    pad = _pad(TRI)
+    with pytest.raises(CharError, match="pin c2p_en is on no arc"):
+        characterise._any_arc_at(Pad("nokit", "nokit_tri", pad.ports, pad.pins,
+                                     pad.arcs[:1]), "c2p_en")
+
+
+# characterise's pin entries, with stand-ins for the netlist, the arcs and the capacitance run
+
+@pytest.mark.parametrize("cell, slews", [
+    # the kit's least slew of the arc at the pin: 0.02 ns on c2p->pad and c2p_en->pad,
+    # 0.12 ns on pad->p2c (its last is 3.5 ns)
+    (TRI, {"c2p": 0.02, "c2p_en": 0.02, "pad": 0.02}),
+    (INOUT, {"c2p": 0.02, "c2p_en": 0.02, "pad": 0.12}),
+])
+def test_characterise_pins_of_the_three_state_pads(monkeypatch, tmp_path, cell, slews):
+    from duty_drift import header
+    from duty_drift.agepoint import load_agepoint
+    from duty_drift.netlist import Prepared
+    pad = _pad(cell)
+    kit = kitmod.load_kit(KIT)
+    age = load_agepoint()
+    nl = tmp_path / "nokit.sp"
+    nl.write_text("* stand-in netlist\n")
+    prep = Prepared(kit="nokit", cell=cell, ports=list(pad.ports), leaves=[], pmos=[],
+                    adaptations=[], antenna_text="")
+    taken = {}
+
+    def arc_stand_in(kit, pad, arc, prep, netlist_file, corner, th, i1, i2):
+        return {"arc": characterise.arc_key(arc)}, {"grid": (i1[0], i2[0])}
+
+    def cap_stand_in(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
+        taken[pin] = slew_ns
+        return {"rise_capacitance_pf": 0.5, "fall_capacitance_pf": 0.25}
+
+    monkeypatch.setattr(characterise, "write_netlist",
+                        lambda *a: (nl, prep, characterise.Shifted([], {})))
+    monkeypatch.setattr(characterise, "characterise_arc", arc_stand_in)
+    monkeypatch.setattr(characterise, "pin_capacitance", cap_stand_in)
+    char, figures = characterise.characterise(
+        kit, pad, age, age.corners["ref"], header.read_header(kit.liberty_ref, [cell]),
+        "r20261220T0000Z-000000")
+    caps = {"rise_capacitance_pf": 0.5, "fall_capacitance_pf": 0.25}
+    pins = {"c2p": {"direction": "input", **caps},
+            "c2p_en": {"direction": "input", **caps},
+            "pad": {"direction": pad.pins["pad"]["direction"], **caps, "function": "c2p",
+                    "three_state": "c2p_en'"}}
+    if cell == INOUT:
+        pins["p2c"] = {"direction": "output", "function": "pad"}
+    assert char["pins"] == pins
+    assert taken == slews
+    assert [a["arc"] for a in char["arcs"]] == [characterise.arc_key(a) for a in pad.arcs]
+    assert set(figures) == {a["arc"] for a in char["arcs"]} | {"duty", "netlist_sha256"}
+
+
+# three-state benches with a stand-in for ngspice: the deck's points by hand, and the four
+# values measured from waveforms of known shape
+
+# nokit thresholds: input and output at 50%, slew at 20% and 80%, slew_derate 0.5; a slew of
+# 0.4 ns is a ramp of 0.4 * 0.5 / 0.6 = 0.333333 ns
+NOKIT_TH = characterise.measure.Thresholds(50.0, 50.0, 20.0, 80.0, 0.5)
+# the stand-in pad starts its edge this long after the input's 50% and ramps over this time
+# (ns): rising (0.2, 0.5), falling (0.3, 0.8)
+EDGE_NS = {True: (0.2, 0.5), False: (0.3, 0.8)}
+
+
+def _stand_in_ngspice(decks, v_out=3.3, step_ns=0.0005):
+    """A stand-in for spice.run on decks/three_state.sp: per point, the enable ramp as the deck
+    alters it and a pad that ramps from its start level to its end level EDGE_NS after the
+    input's 50%; enable: from the pull rail to the data level, disable: from the data level to
+    the pull rail."""
+    import re as _re
+    import numpy as np
+
+    def run(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False):
+        decks.append(deck_text)
+        folder.mkdir(parents=True, exist_ok=True)
+        enable = "three_state_enable" in deck_text.split("\n", 1)[0]
+        for block in deck_text.split("alter @ven[pulse] = ")[1:]:
+            en = [float(x.rstrip("n")) for x in _re.match(r"\[ (.*?) \]", block)[1].split()]
+            v1, v2, td, ramp = en[:4]
+            level = float(_re.search(r"alter vdata dc = (\S+)", block)[1]) > 0
+            pull = float(_re.search(r"alter vpullrail dc = (\S+)", block)[1])
+            tstop = float(_re.search(r"^tran \S+ (\S+)n", block, _re.M)[1])
+            wave = _re.search(r"^wrdata (\S+) ", block, _re.M)[1]
+            start, end = (pull, v_out * level) if enable else (v_out * level, pull)
+            delay, slope = EDGE_NS[end > start]
+            t = np.arange(0.0, tstop + step_ns / 2, step_ns)
+            vi = v1 + (v2 - v1) * np.clip((t - td) / ramp, 0.0, 1.0)
+            vo = start + (end - start) * np.clip((t - td - ramp / 2 - delay) / slope, 0.0, 1.0)
+            rows = "\n".join(f"{a * 1e-9:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vi, vo))
+            (folder / wave).write_text("time v(c2p_en) v(pad)\n" + rows + "\n")
+        return characterise.spice.RunResult(folder, "DONE\n", 1.5, 2.5)
+    return run
+
+
+def _sweep(monkeypatch, tmp_path, timing_type, points):
+    pad = _pad(TRI)
+    arc = next(a for a in pad.arcs if a["timing_type"] == timing_type)
+    prep = characterise.netlist.Prepared(kit="nokit", cell=TRI, ports=list(pad.ports),
+                                         leaves=[], pmos=[], adaptations=[], antenna_text="")
+    decks = []
+    monkeypatch.setattr(characterise.spice, "run", _stand_in_ngspice(decks))
+    values = characterise.sweep(_nokit_kit(), pad, arc, prep, Path("nokit.sp"),
+                                characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH, points,
+                                tmp_path / timing_type)
+    return values, decks
+
+
+# one point, slew 0.4 ns (ramp 0.333333 ns), 2 pF: tstop = td + ramp + settle_base_ns 4 +
+# settle_ns_per_pf * 2; enable: 1 + 0.333333 + 4 + 1.6 = 6.93333 ns, disable (3 ns a pF):
+# 0.5 + 0.333333 + 4 + 6 = 10.8333 ns; width 2 tstop, period 4 tstop, steps tstop / 2000
+ENABLE_POINT_1 = """\
+alter @ven[pulse] = [ 0 1.2 1n 0.333333n 0.333333n 13.8667n 27.7333n ]
+alter vdata dc = 1.2
+alter vpullrail dc = 0
+alter @vgpull[pulse] = [ 0.001 0 0.3n 0.2n 0.2n 13.8667n 27.7333n ]
+alter cload = 2p
+tran 0.003467n 6.93333n 0 0.003467n
+wrdata p0h.txt v(c2p_en) v(pad)
+destroy all"""
+DISABLE_POINT_0 = """\
+alter @ven[pulse] = [ 1.2 0 0.5n 0.333333n 0.333333n 21.6667n 43.3333n ]
+alter vdata dc = 0
+alter vpullrail dc = 3.3
+alter @vgpull[pulse] = [ 0.001 0.001 0.3n 0.2n 0.2n 21.6667n 43.3333n ]
+alter cload = 2p
+tran 0.005417n 10.8333n 0 0.005417n
+wrdata p0l.txt v(c2p_en) v(pad)
+destroy all"""
+
+
+@pytest.mark.parametrize("timing_type, first, second", [
+    # c2p_en rises at 1 ns; the 1 kohm pull (0.001 S) is released at 0.3 ns over 0.2 ns
+    ("three_state_enable", ENABLE_POINT_1, "alter vdata dc = 0\nalter vpullrail dc = 3.3\n"),
+    # c2p_en falls at 0.5 ns; the pull stays on
+    ("three_state_disable", DISABLE_POINT_0.replace("vdata dc = 0", "vdata dc = 1.2")
+     .replace("vpullrail dc = 3.3", "vpullrail dc = 0").replace("p0l", "p0h"),
+     "alter vdata dc = 0\nalter vpullrail dc = 3.3\n"),
+])
+def test_three_state_deck_points_by_hand(monkeypatch, tmp_path, timing_type, first, second):
+    _, decks = _sweep(monkeypatch, tmp_path, timing_type, [characterise.Point(0.4, 2.0)])
+    deck = decks[0]
+    assert deck.count("alter @ven[pulse]") == 2            # data at 1, then at 0
+    assert first in deck
+    assert second in deck.split(first)[1]
+    assert "a pull of 1000 ohm" in deck and "by 10% of the swing" in deck
+    assert "V_held_" not in deck and "R_hold_" not in deck     # no other input to hold
+
+
+def test_disable_point_at_data_0_by_hand(monkeypatch, tmp_path):
+    _, decks = _sweep(monkeypatch, tmp_path, "three_state_disable", [characterise.Point(0.4, 2.0)])
+    assert DISABLE_POINT_0 in decks[0]
+
+
+# by hand from EDGE_NS and NOKIT_TH: the pad's 50% is delay + ramp / 2 after the input's, its
+# 20%-80% time 0.6 ramp, / 0.5 (slew_derate); a disable ends 0.1 ramp after the edge starts
+@pytest.mark.parametrize("timing_type, hand", [
+    ("three_state_enable", {"cell_rise": 0.2 + 0.25, "rise_transition": 0.6,
+                            "cell_fall": 0.3 + 0.4, "fall_transition": 0.96}),
+    # cell_rise is 0 -> Z (pulled up, the pad rises), cell_fall 1 -> Z
+    ("three_state_disable", {"cell_rise": 0.2 + 0.05, "rise_transition": 0.6,
+                             "cell_fall": 0.3 + 0.08, "fall_transition": 0.96}),
+])
+def test_three_state_values_from_stand_in_waveforms(monkeypatch, tmp_path, timing_type, hand):
+    points = [characterise.Point(0.4, 2.0), characterise.Point(1.2, 5.0)]
+    values, _ = _sweep(monkeypatch, tmp_path, timing_type, points)
+    assert values.pop("_cost") == {"user_s": 1.5, "wall_s": 2.5, "points": 4}
+    assert set(values) == {(0.4, 2.0), (1.2, 5.0)}
+    for got in values.values():
+        assert set(got) == set(hand)
+        for name, want in hand.items():
+            assert got[name] == pytest.approx(want, abs=1e-6), name
+
+
+# disable_edge on a waveform of known shape: the pad at v0 until 1 ns, then 1 ns ramps to the
+# other rail; the input c2p_en falls 1.2 -> 0 V over 0.5 to 0.7 ns (50% at 0.6 ns)
+
+def _disable_wave(v0, v_end, step_ns=0.001):
+    import numpy as np
+    t = np.arange(0.0, 5.0 + step_ns / 2, step_ns)
+    vi = 1.2 * (1 - np.clip((t - 0.5) / 0.2, 0.0, 1.0))
+    vo = v0 + (v_end - v0) * np.clip(t - 1.0, 0.0, 1.0)
+    return t * 1e-9, vi, vo
+
+
+@pytest.mark.parametrize("level, v0, v_end, delay, transition", [
+    # rising from 0: ends at 0.33 V, at 1.1 ns; 10%-90% from 1.1 to 1.9 ns
+    (0, 0.0, 3.3, 0.5, 0.8),
+    # falling from 3.3 V: ends at 2.97 V
+    (1, 3.3, 0.0, 0.5, 0.8),
+    # from 0.32 V (inside 10% of 3.3 V), 2.98 V a ns: the disable ends at 0.32 + 0.33 V, at
+    # 1 + 0.33 / 2.98 ns; 10%-90% is (2.97 - 0.33) / 2.98 ns
+    (0, 0.32, 3.3, 0.4 + 0.33 / 2.98, (2.97 - 0.33) / 2.98),
+    # 10% of the swing below 0 V, as the check computes it: within, so taken; 3.63 V a ns
+    (0, -0.1 * 3.3, 3.3, 0.4 + 0.33 / 3.63, (2.97 - 0.33) / 3.63),
+])
+def test_disable_edge_by_hand(level, v0, v_end, delay, transition):
+    t, vi, vo = _disable_wave(v0, v_end)
+    e = characterise.disable_edge(t, vi, vo, 1.2, 3.3, False, level, 0.4e-9,
+                                  characterise.measure.Thresholds(), "nokit")
+    assert e.delay == pytest.approx(delay * 1e-9, abs=1e-15)
+    assert e.transition == pytest.approx(transition * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("level, v0", [(0, 0.34), (1, 3.3 - 0.34), (0, -0.34)])
+def test_disable_edge_from_past_10_percent_of_the_driven_level_refused(level, v0):
+    t, vi, vo = _disable_wave(v0, 3.3 * (1 - level))
+    with pytest.raises(characterise.measure.MeasureError,
+                       match=rf"nokit: the pad is at {v0:.4g} V before the disable, not within "
+                             rf"10% of {3.3 * level:g} V"):
+        characterise.disable_edge(t, vi, vo, 1.2, 3.3, False, level, 0.4e-9,
+                                  characterise.measure.Thresholds(), "nokit")
+
+
+def test_held_lines_board_resistance_by_hand():
+    # design review R1 and reports/convergence.md: the board holds a disabled pad through 50 ohm
+    text = characterise.held_lines(_nokit_kit(), _pad(TRI), {"pad": 0})
+    assert text == "V_board_pad pad_board 0 0\nR_hold_pad pad_board pad 50"
+
+
+def test_three_state_bench_holds_another_input_at_0(monkeypatch, tmp_path):
+    # a nokit pad: the three-state pad with one more core input, on no arc
+    pad = _pad(TRI)
+    pins = dict(pad.pins, nokit_in={"direction": "input", "domain": "vdd", "active": "high"})
+    nokit = Pad("nokit", TRI, pad.ports + ["nokit_in"], pins, pad.arcs)
+    prep = characterise.netlist.Prepared(kit="nokit", cell=TRI, ports=list(nokit.ports),
+                                         leaves=[], pmos=[], adaptations=[], antenna_text="")
+    decks = []
+    monkeypatch.setattr(characterise.spice, "run", _stand_in_ngspice(decks))
+    arc = next(a for a in nokit.arcs if a["timing_type"] == "three_state_disable")
+    characterise.sweep(_nokit_kit(), nokit, arc, prep, Path("nokit.sp"),
+                       characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH,
+                       [characterise.Point(0.4, 2.0)], tmp_path / "disable")
+    assert "\nV_held_nokit_in nokit_in 0 0\n" in decks[0]

@@ -328,3 +328,190 @@ def test_merge_with_a_row_of_an_unknown_corner_fails(tmp_path, pending_at, capsy
     assert cli.main(merge_args("eol", tmp_path / "eol.lib")) == 2
     assert "no corner reff (corners: ref, eol)" in capsys.readouterr().err
     assert not (tmp_path / "eol.lib").exists()
+
+
+# ---------------------------------------------------------------- parts, the gate's defaults
+
+
+def test_parts_are_frozen_and_hashable():
+    import dataclasses
+    parts = left_out_parts("ref", case_path("pending/rows.txt"))
+    assert len(set(parts)) == 2
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        parts[0].reason = "edited"
+
+
+def test_kit_median_limit_is_25_percent_unless_given():
+    from duty_drift import kitmedian
+    from duty_drift.kit import load_kit
+    frag = ROOT / "liberty" / KIT / "ref" / f"{OUT4}.lib"
+    res = kitmedian.compare(str(frag), load_kit(KIT).liberty_ref, [OUT4])
+    assert res.limit_pct == 25.0
+
+
+def test_kit_median_help_names_the_pending_list(capsys):
+    from duty_drift import kitmedian
+    with pytest.raises(SystemExit) as exit_:
+        kitmedian.main(["--help"])
+    assert exit_.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert ("--pending PENDING signoff/pending: arcs and tables left out of the corner's "
+            "library are listed, not judged") in text
+    assert "--corner CORNER the corner of the own Liberty" in text
+
+
+# ---------------------------------------------------------------- the report's pending rows
+
+
+REPORT = ROOT / "reports" / "first-cells.md"
+
+
+def _report_section(lines, title):
+    """The lines of a report section (heading to the next heading) whose heading starts so."""
+    first = next(k for k, ln in enumerate(lines) if ln.startswith(f"## {title}"))
+    last = next((k for k in range(first + 1, len(lines)) if lines[k].startswith("## ")),
+                len(lines))
+    return lines[first:last]
+
+
+def _committed_kit_median():
+    """The committed report's kit-median section, and the runs its rows name by cell."""
+    section = _report_section(REPORT.read_text().split("\n"), "Kit median")
+    run = {("ref", ln.split(" | ")[0][2:]): ln.split(" | ")[-1].rstrip(" |")
+           for ln in section if ln.startswith("| sg13g2_")}
+    return section, run
+
+
+def test_committed_report_kit_median_rows_are_the_gate_s_on_the_committed_fragments():
+    from duty_drift import report
+    from duty_drift.kit import load_kit
+    section, run = _committed_kit_median()
+    assert set(run) == {("ref", x) for x in report.CELLS}
+    got = report.kit_median_lines(report.Inputs(), load_kit(KIT), report.CELLS, run)
+    assert got[0] == "" and got[1:-2] == section[:-2]          # rows, pooled rows
+    # the left-out sentence, with the reasons that it quotes from signoff/pending
+    assert got[-2] == section[-2]
+    assert got[-2].startswith("Tables above the limit: sg13g2_IOPadIn pad->p2c cell_rise "
+                              "(67.65%), ")
+    assert f"{IO30} c2p_en->pad three_state_disable cell_fall (31.07%)" in got[-2]
+
+
+def test_committed_report_states_the_three_state_benches():
+    from duty_drift import report
+    section = _report_section(REPORT.read_text().split("\n"), "Three-state arcs")
+    assert report.three_state_lines()[1:] == section[:-1]
+
+
+def test_report_kit_median_with_two_cells_left_out():
+    from duty_drift import report
+    from duty_drift.kit import load_kit
+    _, run = _committed_kit_median()
+    inputs = report.Inputs(pending=case_path("pending/two_cells_left_out.txt"))
+    got = report.kit_median_lines(inputs, load_kit(KIT), (OUT4, IN), run)
+    rows = [ln.split(" | ") for ln in got if ln.startswith("| sg13g2_")]
+    assert len(rows) == 8 and {r[6] for r in rows} == {"left out"}
+    assert not any(ln.startswith(("| delay |", "| transition |", "| combinational |"))
+                   for ln in got)
+    assert got[-2].endswith(
+        f"Cells that signoff/pending leaves out of the ref library: {OUT4} (case row: "
+        f"IOPadOut4mA left out of ref (a miss of 26%)), {IN} (case row: IOPadIn left out of "
+        "ref (a miss of 68%)). Arcs and tables it leaves out: none.")
+
+
+def _case_report(tmp_path, **changes):
+    import dataclasses
+    from duty_drift import report
+    from tests.test_report import _inputs
+    inputs = dataclasses.replace(_inputs(tmp_path), **changes)
+    return inputs, report.lines(inputs)
+
+
+@pytest.fixture(scope="module")
+def case_report(tmp_path_factory):
+    """The report of tests/test_report.py's case inputs: (inputs, lines)."""
+    return _case_report(tmp_path_factory.mktemp("report"))
+
+
+def test_report_markdown_blocks_are_separated_and_tables_square(case_report):
+    _, lines = case_report
+    assert lines[0].startswith("# ") and lines[1] == ""
+    for k, ln in enumerate(lines):
+        if ln.startswith("#"):
+            assert lines[k - 1] == "" or k == 0, ln
+            assert lines[k + 1] == "", ln
+    k = 0
+    while k < len(lines):
+        if not lines[k].startswith("|"):
+            k += 1
+            continue
+        first = k
+        while k < len(lines) and lines[k].startswith("|"):
+            k += 1
+        table = lines[first:k]
+        assert lines[first - 1] == "" and (k == len(lines) or lines[k] == ""), table[0]
+        columns = table[0].count("|")
+        assert table[1] == "|" + "---|" * (columns - 1), table[0]
+        for row in table:
+            assert row.startswith("| ") or row == table[1], row
+            assert row.endswith(" |") or row == table[1], row
+            assert row.count("|") == columns, row
+
+
+def test_report_limit_and_sign_off_runs(case_report):
+    _, lines = case_report
+    text = "\n".join(lines)
+    # the case records' cell_fall of sg13g2_IOPadOut4mA misses 25% by a little
+    assert ("Tables above the limit: sg13g2_IOPadOut4mA c2p->pad cell_fall (26.07%), "
+            "sg13g2_IOPadIn pad->p2c cell_rise (89.14%).") in text
+    # ref then eol, the cells in their order
+    assert ("on the merged libraries of the fragments of runs r20261201T0000Z-0a0001, "
+            "r20261201T0000Z-0b0001, r20261201T0000Z-0a0002, r20261201T0000Z-0b0002 and the "
+            "netlists") in text
+
+
+def test_report_of_one_cell(tmp_path):
+    _, lines = _case_report(tmp_path, cells=(OUT4,))
+    assert lines[0] == f"# ihp-sg13g2 pads: {OUT4}; ref and eol"
+    assert any("eta = 0.000206363 V s^-1/4" in ln for ln in lines)
+    assert not any(IN in ln for ln in lines if ln.startswith("| "))
+
+
+def test_report_aged_rows_are_the_first_and_last_grid_points(tmp_path):
+    """sg13g2_IOPadOut4mA's records with a third load, 5 pF, between 1 and 10 pF: the rows
+    stay at (0.02 ns, 1 pF) and (2.5 ns, 10 pF)."""
+    import json
+    from tests.test_report import _inputs
+    inputs = _inputs(tmp_path)
+    for corner in ("ref", "eol"):
+        path = inputs.char_dir / corner / f"{OUT4}.json"
+        rec = json.loads(path.read_text())
+        arc = rec["char"]["arcs"][0]
+        assert arc["index_2"] == [1.0, 10.0]
+        arc["index_2"] = [1.0, 5.0, 10.0]
+        for name, table in arc["tables"].items():
+            arc["tables"][name] = [[row[0], 99.0, row[1]] for row in table]
+        path.write_text(json.dumps(rec))
+    from duty_drift import report
+    rows = [ln for ln in _report_section(report.lines(inputs), "Aged against ref")
+            if ln.startswith(f"| {OUT4} |")]
+    assert [r.split(" | ")[2:5] for r in rows] == [
+        ["0.02", "1", "cell_rise"], ["0.02", "1", "cell_fall"],
+        ["2.5", "10", "cell_rise"], ["2.5", "10", "cell_fall"]]
+    assert rows[3].split(" | ")[5:7] == ["5.13", "6.59"]
+
+
+def test_report_main_writes_the_report(tmp_path, case_report):
+    from duty_drift import report
+    inputs, lines = case_report
+    out = tmp_path / "r.md"
+    assert report.main(["--out", str(out), "--char-dir", str(inputs.char_dir),
+                        "--lib-dir", str(inputs.lib_dir), "--signoff-json",
+                        str(inputs.signoff_json), "--pending", str(inputs.pending),
+                        "--cells", f"{OUT4},{IN}"]) == 0
+    assert out.read_text() == "\n".join(lines) + "\n"
+
+
+def test_report_cells_are_the_pads_of_the_kit():
+    from duty_drift import report
+    pads = {p.stem for p in (ROOT / "pads" / KIT).glob("*.toml")}
+    assert len(report.CELLS) == len(pads) == 4 and set(report.CELLS) == pads

@@ -108,7 +108,7 @@ Pooled over the judged tables of all cells:
 | combinational | 12 | 504 | 6.19 | 14.54 | r20261219T2240Z-3775f7, r20261219T2240Z-25afab, r20261219T2240Z-168844 |
 | enable | 8 | 336 | 8.31 | 14.98 | r20261219T2240Z-25afab, r20261219T2240Z-168844 |
 
-Tables above the limit: sg13g2_IOPadIn pad->p2c cell_rise (67.65%), sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition (529.31%), sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition (430.25%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (31.07%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable rise_transition (466.45%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable fall_transition (296.64%), sg13g2_IOPadInOut30mA pad->p2c cell_rise (67.70%). Cells that signoff/pending leaves out of the ref library: sg13g2_IOPadIn (kit-median gate missed on pad->p2c cell_rise: median 67.65% against the kit's table (limit 25%; fragment of run r20261219T2212Z-31a053, reports/first-cells.md). ngspice gives cell_rise falling with slew to -0.62 ns at 3.5 ns and 0.24 pF (the 1.2 V input stage switches near 0.6 V while the delay is timed from the pad's 1.65 V), where the kit's table rises by 1e-6 ns a row; the other three tables of this arc meet the gate (1.5% to 6.5%). The committed fragment liberty/ihp-sg13g2/ref/sg13g2_IOPadIn.lib is the record; the ref library leaves the cell out). Arcs and tables it leaves out: sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable (kit-median gate missed on rise_transition: median 529.31% and fall_transition 430.25% against the kit's tables (limit 25%; fragment of run r20261219T2240Z-25afab, reports/first-cells.md). Our disable transition is the pad's 10-90% slope as the 1 kohm pull takes it after the driver lets go (decks/three_state.sp), about 2.2 ns a pF; the kit's disable transition tables equal its disable delay tables entry by entry and move by at most 25 ps from 1 to 10 pF. The delays meet the gate (cell_rise 16.94%, cell_fall 23.99%), but OpenSTA warns on a timing group without its transition tables (missing rise_transition, missing fall_transition: signoff's liberty check, run of this session), so the whole arc is left out of the ref library), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable (kit-median gate missed on cell_fall: median 31.07% (limit 25%; run r20261219T2240Z-168844), and on rise_transition 466.45% and fall_transition 296.64% (the cause of the TriOut16mA rows); cell_rise 19.71% meets it. Our disable delay runs to the pad leaving its driven level by 10% of the swing through a 1 kohm pull and grows with the load (0.1 ns a pF); the kit's disable tables move by at most 25 ps from 1 to 10 pF. The whole arc is left out of the ref library), sg13g2_IOPadInOut30mA pad->p2c combinational (kit-median gate missed on cell_rise: median 67.70% (limit 25%; run r20261219T2240Z-168844), the miss of sg13g2_IOPadIn's pad->p2c (the same sg13g2_LevelDown input stage: cell_rise falls with slew and turns negative, the kit's table rises by 1e-6 ns a row); cell_fall 1.16%, rise_transition 4.42%, fall_transition 5.96% meet it).
+Tables above the limit: sg13g2_IOPadIn pad->p2c cell_rise (67.65%), sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable rise_transition (529.31%), sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable fall_transition (430.25%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable cell_fall (31.07%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable rise_transition (466.45%), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable fall_transition (296.64%), sg13g2_IOPadInOut30mA pad->p2c cell_rise (67.70%). Cells that signoff/pending leaves out of the ref library: sg13g2_IOPadIn (kit-median gate missed on pad->p2c cell_rise: median 67.65% against the kit's table (limit 25%; fragment of run r20261219T2240Z-f16f46, reports/first-cells.md). ngspice gives cell_rise falling with slew to -0.62 ns at 3.5 ns and 0.24 pF (the 1.2 V input stage switches near 0.6 V while the delay is timed from the pad's 1.65 V), where the kit's table rises by 1e-6 ns a row; the other three tables of this arc meet the gate (1.5% to 6.5%). The committed fragment liberty/ihp-sg13g2/ref/sg13g2_IOPadIn.lib is the record; the ref library leaves the cell out). Arcs and tables it leaves out: sg13g2_IOPadTriOut16mA c2p_en->pad three_state_disable (kit-median gate missed on rise_transition: median 529.31% and fall_transition 430.25% against the kit's tables (limit 25%; fragment of run r20261219T2240Z-25afab, reports/first-cells.md). Our disable transition is the pad's 10-90% slope as the 1 kohm pull takes it after the driver lets go (decks/three_state.sp), about 2.2 ns a pF; the kit's disable transition tables equal its disable delay tables entry by entry and move by at most 25 ps from 1 to 10 pF. The delays meet the gate (cell_rise 16.94%, cell_fall 23.99%), but OpenSTA warns on a timing group without its transition tables (missing rise_transition, missing fall_transition: signoff's liberty check, run of this session), so the whole arc is left out of the ref library), sg13g2_IOPadInOut30mA c2p_en->pad three_state_disable (kit-median gate missed on cell_fall: median 31.07% (limit 25%; run r20261219T2240Z-168844), and on rise_transition 466.45% and fall_transition 296.64% (the cause of the TriOut16mA rows); cell_rise 19.71% meets it. Our disable delay runs to the pad leaving its driven level by 10% of the swing through a 1 kohm pull and grows with the load (0.1 ns a pF); the kit's disable tables move by at most 25 ps from 1 to 10 pF. The whole arc is left out of the ref library), sg13g2_IOPadInOut30mA pad->p2c combinational (kit-median gate missed on cell_rise: median 67.70% (limit 25%; run r20261219T2240Z-168844), the miss of sg13g2_IOPadIn's pad->p2c (the same sg13g2_LevelDown input stage: cell_rise falls with slew and turns negative, the kit's table rises by 1e-6 ns a row); cell_fall 1.16%, rise_transition 4.42%, fall_transition 5.96% meet it).
 
 ## Pin capacitance
 
