@@ -253,16 +253,8 @@ def disable_edge(t, vi, vo, v_in: float, v_out: float, in_rising: bool, level: i
     t_in = measure.crossing(t, vi, v_in * th.input_pct / 100, in_rising, after, what + " input")
     target = v0 + DISABLE_SHARE * v_out * (1 if rising else -1)
     t_out = measure.crossing(t, vo, target, rising, after, what + " output")
-    lo, hi = v_out * th.slew_lower_pct / 100, v_out * th.slew_upper_pct / 100
-    if rising:
-        t_lo = measure.crossing(t, vo, lo, True, after, what + " output lower")
-        t_hi = measure.crossing(t, vo, hi, True, t_lo, what + " output upper")
-        slew = t_hi - t_lo
-    else:
-        t_hi = measure.crossing(t, vo, hi, False, after, what + " output upper")
-        t_lo = measure.crossing(t, vo, lo, False, t_hi, what + " output lower")
-        slew = t_lo - t_hi
-    return measure.Edge(t_out - t_in, slew / th.slew_derate)
+    return measure.Edge(t_out - t_in,
+                        measure.transition(t, vo, v_out, rising, after, th, what))
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

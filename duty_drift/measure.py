@@ -71,6 +71,13 @@ def edge(t, vin, vout, in_swing: float, out_swing: float, in_rising: bool, out_r
     as where a 3.3 V pad drives a 1.2 V input stage)."""
     t_in = crossing(t, vin, in_swing * th.input_pct / 100, in_rising, after, what + " input")
     t_out = crossing(t, vout, out_swing * th.output_pct / 100, out_rising, after, what + " output")
+    return Edge(t_out - t_in, transition(t, vout, out_swing, out_rising, after, th, what))
+
+
+def transition(t, vout, out_swing: float, out_rising: bool, after: float, th: Thresholds,
+               what: str) -> float:
+    """Time between the slew thresholds of the first output edge after `after`, divided by
+    slew_derate_from_library."""
     lo = out_swing * th.slew_lower_pct / 100
     hi = out_swing * th.slew_upper_pct / 100
     if out_rising:
@@ -81,7 +88,7 @@ def edge(t, vin, vout, in_swing: float, out_swing: float, in_rising: bool, out_r
         t_hi = crossing(t, vout, hi, False, after, what + " output upper")
         t_lo = crossing(t, vout, lo, False, t_hi, what + " output lower")
         slew = t_lo - t_hi
-    return Edge(t_out - t_in, slew / th.slew_derate)
+    return slew / th.slew_derate
 
 
 def settled(t, v, at: float, target: float, swing: float, what: str, tol: float = 0.02) -> None:
