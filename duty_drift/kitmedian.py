@@ -218,17 +218,24 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
         raise KitMedianError(f"no table to compare for cells {cells}")
     order = {c: k for k, c in enumerate(cells)}
     result.tables.sort(key=lambda r: (order[r.cell], r.arc, TABLE_NAMES.index(r.table)))
-    for arc_class, names in ARC_CLASSES.items():
-        pooled = [r.errors for r in result.tables if r.table in names]
-        if not pooled:
-            raise KitMedianError(f"no {arc_class} table ({' + '.join(names)}) to compare")
-        result.classes.append(ClassResult(arc_class=arc_class, errors=np.concatenate(pooled)))
-    for arc_class, timing_type in TIMING_CLASSES.items():
-        pooled = [r.errors for r in result.tables if r.timing_type == timing_type]
-        if pooled:
-            result.classes.append(ClassResult(arc_class=arc_class,
-                                              errors=np.concatenate(pooled)))
+    for arc_class, members in class_members(result.tables):
+        if not members:
+            if arc_class in ARC_CLASSES:
+                raise KitMedianError(f"no {arc_class} table "
+                                     f"({' + '.join(ARC_CLASSES[arc_class])}) to compare")
+            continue
+        result.classes.append(ClassResult(arc_class=arc_class,
+                                          errors=np.concatenate([r.errors for r in members])))
     return result
+
+
+def class_members(tables: list[TableResult]) -> list[tuple[str, list[TableResult]]]:
+    """The tables of each arc class: ARC_CLASSES by table name, then TIMING_CLASSES by
+    timing_type (a class may have none)."""
+    out = [(name, [r for r in tables if r.table in names]) for name, names in ARC_CLASSES.items()]
+    out += [(name, [r for r in tables if r.timing_type == tt])
+            for name, tt in TIMING_CLASSES.items()]
+    return out
 
 
 def report_lines(result: KitMedianResult) -> list[str]:

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import characterise as ch
 from . import cli, header, kitmedian, netlist, pending as pending_mod
 from .kit import ROOT, load_kit
 
@@ -161,7 +162,6 @@ def lines(inputs: Inputs | None = None) -> list[str]:
 
 def three_state_lines() -> list[str]:
     """How the enable and disable arcs are measured (decks/three_state.sp states the same)."""
-    from . import characterise as ch
     return ["", "## Three-state arcs", "",
             f"three_state_enable, as signoff simulates it: c2p is held at the level the pad goes "
             f"to; while c2p_en = 0 a pull of {ch.PULL_OHM:g} ohm holds the pad at the other rail "
@@ -208,18 +208,13 @@ def kit_median_lines(inputs: Inputs, kit, cells, run) -> list[str]:
                        f"{run[('ref', x)]} |")
     out += ["", "Pooled over the judged tables of all cells:", "",
             "| arc class | tables | n | median % | max % | runs |", "|---|---|---|---|---|---|"]
-    classes = [(name, lambda t, names=names: t.table in names)
-               for name, names in kitmedian.ARC_CLASSES.items()]
-    classes += [(name, lambda t, tt=tt: t.timing_type == tt)
-                for name, tt in kitmedian.TIMING_CLASSES.items()]
-    for name, member in classes:
-        rows = [(x, t) for x, t in judged if member(t)]
-        if not rows:
+    for name, members in kitmedian.class_members([t for _, t in judged]):
+        if not members:
             continue
-        errors = np.concatenate([t.errors for _, t in rows])
-        runs = ", ".join(dict.fromkeys(run[("ref", x)] for x, _ in rows))
-        out.append(f"| {name} | {len(rows)} | {errors.size} | {np.median(errors) * 100:.2f} | "
-                   f"{np.max(errors) * 100:.2f} | {runs} |")
+        errors = np.concatenate([t.errors for t in members])
+        runs = ", ".join(dict.fromkeys(run[("ref", t.cell)] for t in members))
+        out.append(f"| {name} | {len(members)} | {errors.size} | "
+                   f"{np.median(errors) * 100:.2f} | {np.max(errors) * 100:.2f} | {runs} |")
     out += ["", "Tables above the limit: " + (", ".join(missed) or "none") + ". Cells that "
             "signoff/pending leaves out of the ref library: "
             + (", ".join(f"{c} ({why})" for c, why in left_cells.items()) or "none")
