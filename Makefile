@@ -11,10 +11,16 @@ SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.t
 FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
 NETLISTS  = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/netlists/$(c)/$(x).sp))
 KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
+# Duty tables of all five pads, both kits (issue 3): reports/duty/<kit>/<cell>.csv
+SKY_KIT   = sky130
+SKY_CELLS = sky130_fd_io__top_gpiov2
+DUTY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/*.toml pads/*/*.toml) agepoints/default.toml
+DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
+               $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
-.PHONY: all characterise netlists merge kit-median test signoff clean
+.PHONY: all characterise netlists duty merge kit-median test signoff clean
 all:
-	$(MAKE) characterise
+	$(MAKE) characterise duty
 	$(MAKE) merge kit-median
 
 # The project's Python and the packages it imports (pyproject.toml), in a venv of its own.
@@ -31,6 +37,13 @@ liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
 netlists: $(NETLISTS)
 build/netlists/%.sp: $(SOURCES) | $(PYTHON)
 	$(DD) netlist --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+
+# The duty table of each pad at the end-of-life corner, then reports/duty/summary.md. The
+# operating points come from the run cache (build/cache) when their decks and inputs are unchanged.
+duty: $(DUTY_TABLES)
+	$(DD) duty-summary
+reports/duty/%.csv: $(DUTY_SOURCES) | $(PYTHON)
+	$(DD) duty --kit $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
 
 # Merged per corner from the committed fragments; cells that signoff/pending lists as left
 # out of a corner (NAME:liberty:CELL/CORNER/present) are not merged.

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import stress
-from .kit import ROOT, ConfigError, Kit
+from .kit import ROOT, ConfigError, Kit, load_pad
 
 
 @dataclass(frozen=True)
@@ -41,22 +41,46 @@ class AgePoint:
             raise ConfigError(f"{self.source}: no corner {name!r} (has {sorted(self.corners)})")
         return self.corners[name]
 
-    def describe(self, corner: Corner) -> dict:
+    def describe(self, corner: Corner, kit_name: str | None = None) -> dict:
         """What the corner's models depend on besides the sources: for a fresh corner only its
-        temperature; for an aged one also probabilities and eta."""
+        temperature; for an aged one also probabilities and eta. With kit_name, only the
+        probabilities of pins that the kit's pads have (the age point holds both kits' pins)."""
         d = {"corner": corner.name, "temp_k": corner.temp_k, "lifetime_s": corner.lifetime_s}
         if corner.lifetime_s > 0:
-            d["probabilities"] = dict(sorted(self.probabilities.items()))
+            pins = kit_pins(kit_name) if kit_name is not None else set(self.probabilities)
+            d["probabilities"] = {pin: p for pin, p in sorted(self.probabilities.items())
+                                  if pin in pins}
             d["eta"] = {k: v for k, v in sorted(self.eta_raw.items()) if k != "source"}
         return d
 
     def hash(self, corner: Corner, kit_raw: dict | None = None) -> str:
-        d = self.describe(corner)
+        d = self.describe(corner, kit_raw["name"] if kit_raw is not None else None)
         if kit_raw is not None and corner.lifetime_s > 0:
             d["nbti"] = kit_raw.get("nbti")
             d["oxide"] = kit_raw.get("oxide")
         text = json.dumps(d, sort_keys=True, separators=(",", ":"))
         return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def kit_pins(kit_name: str) -> set[str]:
+    """The pin names of every pad file of the kit (pads/<kit>/*.toml)."""
+    folder = ROOT / "pads" / kit_name
+    files = sorted(folder.glob("*.toml"))
+    if not files:
+        raise ConfigError(f"unknown kit {kit_name!r}: no pad files in pads/{kit_name}")
+    pins: set[str] = set()
+    for f in files:
+        pins |= set(load_pad(kit_name, f.stem).pins)
+    return pins
+
+
+def all_pins() -> set[str]:
+    """The pin names of every pad file of every kit."""
+    pins: set[str] = set()
+    for folder in sorted((ROOT / "pads").iterdir()):
+        if folder.is_dir():
+            pins |= kit_pins(folder.name)
+    return pins
 
 
 def load_agepoint(path: Path | str = ROOT / "agepoints" / "default.toml",
@@ -74,7 +98,11 @@ def load_agepoint(path: Path | str = ROOT / "agepoints" / "default.toml",
     probs = {k: float(v) for k, v in raw["probabilities"].items()}
     if overrides:
         probs.update(overrides.get("probabilities", {}))
+    known = all_pins()
     for pin, p in probs.items():
+        if pin not in known:
+            raise ConfigError(f"{path.name}: probability given for {pin!r}, which is no pin of "
+                              "any pad file (pads/*/*.toml)")
         if not (0.0 <= p <= 1.0) or math.isnan(p):
             raise ConfigError(f"{path.name}: probability of {pin} is {p}, outside [0, 1]")
     corners = {}

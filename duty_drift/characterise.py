@@ -38,6 +38,7 @@ def run_folder(kit: str, cell: str, corner: str, what: str) -> Path:
 class Shifted:
     duties: list[duty.DeviceDuty]
     shifts_v: dict[str, float]
+    run: duty.DutyRun
 
 
 def shifts_for(kit: Kit, pad: Pad, prep: netlist.Prepared, age: AgePoint, corner: Corner
@@ -47,8 +48,9 @@ def shifts_for(kit: Kit, pad: Pad, prep: netlist.Prepared, age: AgePoint, corner
     fresh = BUILD / "netlists" / "_fresh" / f"{pad.cell}.sp"
     fresh.parent.mkdir(parents=True, exist_ok=True)
     fresh.write_text(netlist.render(prep, {}, [f"fresh netlist of {pad.cell} for the duty run"]))
-    duties, _ = duty.compute(kit, pad, prep, fresh, age.probabilities, corner.temp_k,
-                             run_folder(kit.name, pad.cell, corner.name, "logic_op"))
+    done = duty.run(kit, pad, prep, fresh, age.probabilities, corner.temp_k,
+                    run_folder(kit.name, pad.cell, corner.name, "logic_op"))
+    duties = done.duties
     shifts = {}
     for d in duties:
         if corner.lifetime_s == 0 or d.ps == 0:
@@ -57,7 +59,7 @@ def shifts_for(kit: Kit, pad: Pad, prep: netlist.Prepared, age: AgePoint, corner
         tox = stress.tox_nm_from_toml(kit.raw, kit.devices[d.model]["oxide"])
         shifts[d.path] = stress.delta_vth(d.ps, corner.lifetime_s, d.vth0_v, d.stress_vgs_v,
                                           tox, corner.temp_k, age.eta_ref, age.nbti(kit))
-    return Shifted(duties, shifts)
+    return Shifted(duties, shifts, done)
 
 
 def write_netlist(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, run_id: str
@@ -82,15 +84,19 @@ def supply_and_static(kit: Kit, prep: netlist.Prepared) -> str:
 
 def held_lines(kit: Kit, pad: Pad, held: dict[str, int]) -> str:
     """Sources that hold pins at a level while another pin is timed: an input directly, a
-    three-state pin through the board's duty.R_HELD (as in the .op of its legal patterns)."""
+    three-state pin through the board's duty.R_HELD (as in the .op of its legal patterns); and
+    the pad's static control pins at their operating level (duty.static_lines)."""
     lines = []
     for pin, level in held.items():
         volts = kit.supplies[pad.pins[pin]["domain"]] * level
+        n = netlist.spice_name(pin)
         if pin in pad.three_state():
-            lines += [f"V_board_{pin} {pin}_board 0 {volts:g}",
-                      f"R_hold_{pin} {pin}_board {pin} {duty.R_HELD:g}"]
+            lines += [f"V_board_{n} {n}_board 0 {volts:g}",
+                      f"R_hold_{n} {n}_board {n} {duty.R_HELD:g}"]
         else:
-            lines.append(f"V_held_{pin} {pin} 0 {volts:g}")
+            lines.append(f"V_held_{n} {n} 0 {volts:g}")
+    if pad.static:
+        lines.append(duty.static_lines(kit, pad))
     return "\n".join(lines)
 
 
@@ -404,7 +410,7 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
         "corner": {"name": corner.name, "temp_c": round(corner.temp_k - 273.15, 4),
                    "process": kit.process, "lifetime_s": corner.lifetime_s,
                    "stress_temp_k": corner.temp_k},
-        "age_point_hash": age.hash(corner, kit.raw), "age_point": age.describe(corner),
+        "age_point_hash": age.hash(corner, kit.raw), "age_point": age.describe(corner, kit.name),
         "supplies": dict(kit.supplies), "pins": pins, "arcs": arcs,
     }
     devices = {p.path: p for p in prep.pmos}

@@ -9,9 +9,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import spice, switchlevel
 from .kit import Kit, Pad
-from .netlist import Prepared
+from .netlist import Prepared, spice_name
 
 
 class DutyError(Exception):
@@ -21,6 +21,7 @@ class DutyError(Exception):
 R_HELD = 50.0        # ohm: the board holds a disabled three-state pin through this (a 50 ohm source;
                      # at 10 ohm and below the .op of c2p_en = 0, pad = 1 did not converge)
 R_RELEASED = 1e12    # ohm: released while the driver is enabled
+PRINT_BATCH = 40     # vectors a print command of the operating-point deck
 FOLLOW_SHARE = 0.1   # a following pin settles within this share of its rail in every pattern
 
 
@@ -188,6 +189,36 @@ def top_node(prep: Prepared, node: str) -> str:
     return node if node in prep.ports else f"xdut.{node}"
 
 
+def vth_vector(path: str, inner: str) -> str:
+    """ngspice's name of the vth of a device of the prepared cell: its kit subckt's inner
+    instance (kit [devices.*] inner, e.g. an OSDI n... or a BSIM4 m... line) under xdut.<path>."""
+    return f"@{inner[0]}.xdut.{path}.{inner}[vth]"
+
+
+def static_lines(kit: Kit, pad: Pad) -> str:
+    """Sources that hold the pad's static control pins at their operating level in every deck
+    (architecture section 2, design review R8): the level times the volts of the pin's domain.
+    Ports that the pad file leaves open get no line."""
+    lines = []
+    for pin, spec in pad.static.items():
+        if spec["domain"] not in kit.supplies:
+            raise DutyError(f"{pad.cell} static pin {pin}: domain {spec['domain']!r} is no "
+                            f"supply of kit {kit.name}")
+        node = spice_name(pin)
+        lines.append(f"V_static_{node} {node} 0 {kit.supplies[spec['domain']] * spec['level']:g}")
+    return "\n".join(lines)
+
+
+def check_ports(kit: Kit, pad: Pad, prep: Prepared) -> None:
+    """Every port of the prepared cell is a supply of the kit, a pin, a static pin or a port
+    that the pad file leaves open; any other would float unstated."""
+    known = set(kit.supplies) | {spice_name(p) for p in [*pad.pins, *pad.static, *pad.open]}
+    stray = [port for port in prep.ports if port not in known]
+    if stray:
+        raise DutyError(f"{pad.cell}: port(s) {stray} are no supply, pin, static pin or open "
+                        "port of the pad file")
+
+
 @dataclass
 class DeviceDuty:
     path: str
@@ -206,38 +237,76 @@ def supply_lines(kit: Kit, ports: list[str]) -> str:
     return "\n".join(lines)
 
 
+def fixed_nets(kit: Kit, pad: Pad, prep: Prepared, pat: Pattern) -> dict[str, float]:
+    """The nets that the bench drives in a pattern, with their volts: the supplies, the static
+    control pins at their operating levels, and the pins that the pattern holds (inputs, and
+    three-state pins while disabled); net names as the prepared netlist writes them."""
+    fixed = {net: volts for net, volts in kit.supplies.items() if net in prep.ports}
+    for pin, spec in pad.static.items():
+        fixed[spice_name(pin)] = kit.supplies[spec["domain"]] * spec["level"]
+    for pin in pat.held:
+        fixed[spice_name(pin)] = kit.supplies[pad.pins[pin]["domain"]] * pat.values[pin]
+    return fixed
+
+
+@dataclass
+class DutyRun:
+    duties: list[DeviceDuty]
+    records: list[dict]          # one a PMOS and pattern
+    patterns: list[Pattern]
+    user_s: float                # ngspice seconds of the run that made the operating points
+    wall_s: float
+    cached: bool                 # the operating points came from the run cache
+    made_at: str                 # of cached operating points: when their run was made (UTC)
+    check: switchlevel.Check     # what the switch-level cross-check compared
+
+
 def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: dict[str, float],
             temp_k: float, folder: Path) -> tuple[list[DeviceDuty], list[dict]]:
     """Duty cycle of every PMOS of the prepared cell, and the per-pattern records."""
+    done = run(kit, pad, prep, netlist, probabilities, temp_k, folder)
+    return done.duties, done.records
+
+
+def run(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: dict[str, float],
+        temp_k: float, folder: Path) -> DutyRun:
+    """Duty cycle of every PMOS of the prepared cell from one operating point a legal pattern,
+    cross-checked against the switch-level logic of the network (architecture section 6)."""
     patterns = legal_patterns(pad, probabilities)
     inner = {name: spec["inner"] for name, spec in kit.devices.items()}
     three_state = pad.three_state()
     followers = [pin for pin in pad.pins if pin not in pad.inputs()]
+    vectors = [f"v({spice_name(pin)})" for pin in followers]
+    for p in prep.pmos:
+        vectors += [f"v({top_node(prep, node)})" for node in (p.drain, p.gate, p.source)]
+        vectors.append(vth_vector(p.path, inner[p.model]))
+    vectors = list(dict.fromkeys(vectors))          # each once: a print costs time per vector
+    prints = [f"print {' '.join(vectors[i:i + PRINT_BATCH])}"
+              for i in range(0, len(vectors), PRINT_BATCH)]
     loop = []
     for k, pat in enumerate(patterns):
         for pin in pad.inputs() + three_state:
             volts = kit.supplies[pad.pins[pin]["domain"]] * pat.values[pin]
-            loop.append(f"alter v_{pin} dc = {volts:g}")
+            loop.append(f"alter v_{spice_name(pin)} dc = {volts:g}")
         for pin in three_state:   # held by the board while disabled, else released (R1)
-            loop.append(f"alter r_hold_{pin} = {R_HELD if pin in pat.held else R_RELEASED:g}")
+            loop.append(f"alter r_hold_{spice_name(pin)} = "
+                        f"{R_HELD if pin in pat.held else R_RELEASED:g}")
         loop.append("op")
         loop.append(f"echo PATTERN {k}")
-        for pin in followers:
-            loop.append(f"print v({pin})")
-        for p in prep.pmos:
-            for node in (p.drain, p.gate, p.source):
-                loop.append(f"print v({top_node(prep, node)})")
-            loop.append(f"print @n.xdut.{p.path}.{inner[p.model]}[vth]")
+        loop += prints
         loop.append("destroy all")
-    inputs = [f"V_{pin} {pin} 0 0" for pin in pad.inputs()]
-    inputs += [f"V_{pin} {pin}_board 0 0\nR_hold_{pin} {pin}_board {pin} {R_RELEASED:g}"
-               for pin in three_state]
+    check_ports(kit, pad, prep)
+    inputs = [f"V_{spice_name(pin)} {spice_name(pin)} 0 0" for pin in pad.inputs()]
+    inputs += [f"V_{n} {n}_board 0 0\nR_hold_{n} {n}_board {n} {R_RELEASED:g}"
+               for n in map(spice_name, three_state)]
+    if pad.static:
+        inputs.append(static_lines(kit, pad))
     deck = spice.render("logic_op.sp", cell=pad.cell, corner=f"{temp_k:g} K",
                         model_lines=spice.model_lines(kit), netlist=str(netlist),
                         temp_c=f"{temp_k - 273.15:.4f}", options=kit.spice_options,
                         supply_lines=supply_lines(kit, prep.ports), input_lines="\n".join(inputs),
                         ports=" ".join(prep.ports), loop="\n".join(loop))
-    result = spice.run(kit, folder, deck, "logic_op.sp", op_stepping=True)
+    result = spice.run(kit, folder, deck, "logic_op.sp", op_stepping=True, cache=True)
     blocks = re.split(r"^PATTERN (\d+)\s*$", result.log, flags=re.M)
     if len(blocks) != 2 * len(patterns) + 1:
         raise DutyError(f"{folder}: expected {len(patterns)} pattern blocks in the log")
@@ -248,7 +317,7 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
             if pin in pat.held:
                 continue
             rail = kit.supplies[pad.pins[pin]["domain"]]
-            got = vals.get(f"v({pin})")
+            got = vals.get(f"v({spice_name(pin)})")
             if got is None or abs(got - rail * pat.values[pin]) > FOLLOW_SHARE * rail:
                 raise DutyError(f"{pad.cell} pattern {pat.when(pad)}: {pin} is at {got} V, "
                                 f"not within {FOLLOW_SHARE:.0%} of {rail * pat.values[pin]:g} V "
@@ -256,6 +325,8 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
         per_pattern.append(vals)
     duties: list[DeviceDuty] = []
     records = []
+    stressed_in: list[dict[str, bool]] = [{} for _ in patterns]
+    vth_in: list[dict[str, float]] = [{} for _ in patterns]
     for p in prep.pmos:
         ps = wvgs = wvth = 0.0
         vth_any = None
@@ -265,7 +336,7 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
                 vd = vals[f"v({top_node(prep, p.drain)})"]
                 vg = vals[f"v({top_node(prep, p.gate)})"]
                 vs = vals[f"v({top_node(prep, p.source)})"]
-                vth = abs(vals[f"@n.xdut.{p.path}.{inner[p.model]}[vth]"])
+                vth = abs(vals[vth_vector(p.path, inner[p.model])])
             except KeyError as err:
                 raise DutyError(f"{p.path}, pattern {pat.values}: {err.args[0]} not printed") \
                     from None
@@ -274,6 +345,8 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
             stressed = vgs < -vth
             records.append({"device": p.path, "pattern": pat.values, "p": pat.probability,
                             "vgs_v": vgs, "vth_v": vth, "stressed": stressed})
+            stressed_in[k][p.path] = stressed
+            vth_in[k][p.path] = vth
             vth_any = vth if vth_any is None else vth_any
             if stressed:
                 ps += pat.probability
@@ -284,4 +357,26 @@ def compute(kit: Kit, pad: Pad, prep: Prepared, netlist: Path, probabilities: di
             duties.append(DeviceDuty(p.path, p.model, domain, wvth / ps, wvgs / ps, ps))
         else:
             duties.append(DeviceDuty(p.path, p.model, domain, vth_any, 0.0, 0.0))
-    return duties, records
+    check = cross_check(kit, pad, prep, patterns, per_pattern, vth_in, stressed_in)
+    return DutyRun(duties, records, patterns, result.user_s, result.wall_s,
+                   result.cached, result.made_at, check)
+
+
+def cross_check(kit: Kit, pad: Pad, prep: Prepared, patterns: list[Pattern],
+                per_pattern: list[dict[str, float]], vth_in: list[dict[str, float]],
+                stressed_in: list[dict[str, bool]]) -> switchlevel.Check:
+    """The switch-level logic against the operating points, pattern by pattern, on every PMOS
+    whose gate is a digital net (switchlevel.cross_check); an error names device and pattern."""
+    net = switchlevel.network(kit, prep)
+    top_rail = max(kit.supplies.values())
+    bulk_volts = {p.path: kit.supplies.get(p.bulk, top_rail) for p in prep.pmos}
+    check = switchlevel.Check()
+    for k, pat in enumerate(patterns):
+        levels = switchlevel.evaluate(net, fixed_nets(kit, pad, prep, pat))
+        op_volts = {}
+        for p in prep.pmos:
+            for node in (p.gate, p.drain, p.source):
+                op_volts[node] = per_pattern[k][f"v({top_node(prep, node)})"]
+        switchlevel.cross_check(pad.cell, prep.pmos, pat.when(pad), levels, op_volts, vth_in[k],
+                                bulk_volts, stressed_in[k], check)
+    return check

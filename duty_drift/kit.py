@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +30,7 @@ def _check_keys(table: dict, allowed: set[str], where: str, required: set[str] |
 
 KIT_KEYS = {"name", "cell_spice", "liberty_ref", "liberty_ref_corner", "diode_models",
             "model_dir", "models", "process", "supplies", "devices", "osdi",
-            "oxide", "nbti", "spice_options"}
+            "oxide", "nbti", "spice_options", "switch_level", "spiceinit"}
 KIT_REQUIRED = {"name", "cell_spice", "liberty_ref", "model_dir", "models", "process", "supplies", "devices"}
 
 
@@ -49,6 +49,8 @@ class Kit:
     substrate: str
     devices: dict[str, dict]
     spice_options: str
+    spiceinit: list[str] = field(default_factory=list)   # lines of the kit's own ngspice
+                                                          # start-up file that every run uses
 
 
 def load_kit(name: str) -> Kit:
@@ -82,11 +84,14 @@ def load_kit(name: str) -> Kit:
         substrate=substrate,
         devices=raw["devices"],
         spice_options=raw.get("spice_options", ""),
+        spiceinit=list(raw.get("spiceinit", [])),
     )
 
 
 PAD_KEYS = {"cell", "ports", "pins", "arcs"}
+PAD_OPTIONAL = {"static", "open"}
 PIN_KEYS = {"direction", "domain", "active", "function", "follows", "three_state"}
+STATIC_KEYS = {"level", "domain"}
 ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "settle_ns_per_pf",
             "settle_base_ns"}
 
@@ -98,6 +103,11 @@ class Pad:
     ports: list[str]
     pins: dict[str, dict]
     arcs: list[dict]
+    # static control pins (architecture section 2, design review R8): pin -> {"level": 0 or 1,
+    # "domain": supply net}; held at level * that supply's volts in every deck
+    static: dict[str, dict] = field(default_factory=dict)
+    # analog ports that the design leaves unconnected: port -> why the bench leaves it open
+    open: dict[str, str] = field(default_factory=dict)
 
     def inputs(self) -> list[str]:
         return [p for p, s in self.pins.items() if s["direction"] == "input"]
@@ -117,7 +127,7 @@ def load_pad(kit: str, cell: str) -> Pad:
         raise ConfigError(f"unknown pad {cell!r} of kit {kit!r}: no {path.relative_to(ROOT)}")
     raw = tomllib.loads(path.read_text())
     where = str(path.relative_to(ROOT))
-    _check_keys(raw, PAD_KEYS, where)
+    _check_keys(raw, PAD_KEYS | PAD_OPTIONAL, where, PAD_KEYS)
     if raw["cell"] != cell:
         raise ConfigError(f"{where}: cell {raw['cell']!r} is not {cell!r}")
     for pin, spec in raw["pins"].items():
@@ -152,4 +162,27 @@ def load_pad(kit: str, cell: str) -> Pad:
         for end in ("related_pin", "pin"):
             if arc[end] not in raw["pins"]:
                 raise ConfigError(f"{where} arcs: {end} {arc[end]!r} is not a pin")
-    return Pad(kit, cell, list(raw["ports"]), raw["pins"], raw["arcs"])
+    static = raw.get("static", {})
+    for pin, spec in static.items():
+        if not isinstance(spec, dict):
+            raise ConfigError(f"{where} static.{pin}: a table of level and domain, got {spec!r}")
+        _check_keys(spec, STATIC_KEYS, f"{where} static.{pin}")
+        if type(spec["level"]) is not int or spec["level"] not in (0, 1):
+            raise ConfigError(f"{where} static.{pin}: level is 0 or 1, got {spec['level']!r}")
+        if not isinstance(spec["domain"], str) or not spec["domain"]:
+            raise ConfigError(f"{where} static.{pin}: domain names a supply net")
+        if pin in raw["pins"]:
+            raise ConfigError(f"{where} static.{pin}: also a signal pin ([pins.{pin}]); a pin "
+                              "is static or a signal, not both")
+        if pin not in raw["ports"]:
+            raise ConfigError(f"{where} static.{pin}: not a port of the cell")
+    opened = raw.get("open", {})
+    for port, why in opened.items():
+        if not isinstance(why, str) or not why.strip():
+            raise ConfigError(f"{where} open.{port}: states why the bench leaves it open")
+        if port in raw["pins"] or port in static:
+            raise ConfigError(f"{where} open.{port}: also a signal or static pin")
+        if port not in raw["ports"]:
+            raise ConfigError(f"{where} open.{port}: not a port of the cell")
+    return Pad(kit, cell, list(raw["ports"]), raw["pins"], raw["arcs"], dict(static),
+               dict(opened))

@@ -133,7 +133,7 @@ def lines(inputs: Inputs | None = None) -> list[str]:
                        f"{d['gate']} | {d['vth0_v']:.4f} | {d['stress_vgs_v']:.3f} | "
                        f"{d['ps']:.2f} | {d['dvth_mv']:.2f} | {run[('eol', x)]} |")
     out += ["", "## Adaptations of the kit's netlist", ""]
-    for a in netlist.ADAPTATIONS:
+    for a in (a for a in netlist.ADAPTATIONS if a["kit"] == KIT):
         out += [f"- **{a['name']}** ({a['kit']}): {a['what']}. Why: {a['reason']}. "
                 f"Effect: {a['effect']}.", ""]
     sign = Path(inputs.signoff_json)

@@ -13,6 +13,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import cache as run_cache
 from .kit import ROOT, Kit
 
 DECKS = ROOT / "decks"
@@ -38,6 +39,8 @@ class RunResult:
     log: str
     user_s: float
     wall_s: float
+    cached: bool = False      # from the ngspice run cache (duty_drift.cache): no ngspice ran
+    made_at: str = ""         # of a cached result: UTC time of the run that made it
 
 
 def model_lines(kit: Kit) -> str:
@@ -46,8 +49,10 @@ def model_lines(kit: Kit) -> str:
 
 
 def spiceinit_text(kit: Kit) -> str:
-    """ngspice's start-up file for a run folder: the kit's compiled models and one thread."""
+    """ngspice's start-up file for a run folder: one thread, the kit's start-up lines and its
+    compiled models."""
     lines = ["* written by duty-drift for this run folder", "set num_threads=1"]
+    lines += list(kit.spiceinit)
     lines += [f"osdi '{p}'" for p in kit.osdi]
     return "\n".join(lines) + "\n"
 
@@ -92,19 +97,55 @@ def failure_lines(text: str, op_stepping: bool = False) -> list[str]:
 
 
 def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
-        timeout_s: float | None = None, op_stepping: bool = False) -> RunResult:
+        timeout_s: float | None = None, op_stepping: bool = False,
+        cache: bool = False) -> RunResult:
     """Run one deck in folder (emptied first). Raises SpiceError on any failure line,
     a non-zero exit, or no output at all. RunResult.log is ngspice's standard output (what the
     deck prints); its messages (standard error) are kept apart, so that a warning cannot split a
-    printed line, and both are scanned for failures."""
+    printed line, and both are scanned for failures.
+
+    With cache, the run is looked up in the ngspice run cache (duty_drift.cache) first: a hit
+    writes the deck, .spiceinit and run.log into folder as a run would, passes the stored output
+    through the same failure checks, and returns it with the stored user and wall seconds and
+    cached = True, without running ngspice. A miss runs ngspice and stores the run once it is
+    accepted."""
     exe = shutil.which("ngspice")
-    if exe is None:
+    if exe is None and not cache:
         raise SpiceError("ngspice is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit_text(kit))
+    init = spiceinit_text(kit)
+    (folder / ".spiceinit").write_text(init)
     (folder / deck_name).write_text(deck_text)
+
+    def accepted(log: str, messages: str, returncode: int, where: str) -> None:
+        (folder / "run.log").write_text(log + "\n* ngspice messages:\n" + messages)
+        for text in (messages, log):
+            bad = failure_lines(text, op_stepping)
+            if bad:
+                raise SpiceError(f"{where}: {bad[0]}")
+        if returncode != 0:
+            raise SpiceError(f"{where}: ngspice exited {returncode}")
+        if "DONE" not in log:
+            raise SpiceError(f"{where}: the deck did not reach its end (no DONE line)")
+
+    if cache:
+        version = run_cache.ngspice_version(exe)
+        if version is None:
+            raise SpiceError("ngspice is not on PATH (and its version, part of the cache key, "
+                             "was not read in this process)")
+        inputs = run_cache.key_inputs(folder, deck_name, deck_text, init, version)
+        key = run_cache.key_of(inputs)
+        hit = run_cache.lookup(key, inputs)
+        if hit is not None:
+            accepted(hit.log, hit.messages, 0,
+                     f"{folder}/{deck_name} (cache entry {hit.folder})")
+            (folder / "cache.txt").write_text(f"ngspice run cache hit: entry {hit.folder}\n")
+            return RunResult(folder, hit.log, hit.user_s, hit.wall_s, cached=True,
+                             made_at=hit.made_at)
+        if exe is None:
+            raise SpiceError("ngspice is not on PATH")
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
@@ -117,16 +158,11 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
     wall = time.monotonic() - t0
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = proc.stdout
-    (folder / "run.log").write_text(log + "\n* ngspice messages:\n" + proc.stderr)
-    for text in (proc.stderr, log):
-        bad = failure_lines(text, op_stepping)
-        if bad:
-            raise SpiceError(f"{folder}/{deck_name}: {bad[0]}")
-    if proc.returncode != 0:
-        raise SpiceError(f"{folder}/{deck_name}: ngspice exited {proc.returncode}")
-    if "DONE" not in log:
-        raise SpiceError(f"{folder}/{deck_name}: the deck did not reach its end (no DONE line)")
-    return RunResult(folder, log, after.ru_utime - before.ru_utime, wall)
+    accepted(log, proc.stderr, proc.returncode, f"{folder}/{deck_name}")
+    user = after.ru_utime - before.ru_utime
+    if cache:
+        run_cache.store(key, inputs, log, proc.stderr, user, wall, folder)
+    return RunResult(folder, log, user, wall)
 
 
 def printed_values(log: str) -> dict[str, float]:

@@ -42,6 +42,9 @@ AGE_CASES = {
     "agepoints/misspelt_eta_key.toml": (["eta_v_per_s4 = 2.063626242836e-4"],
                                         ["eta_v = 2.063626242836e-4"]),
     "agepoints/probability_0p31.toml": (["c2p = 0.3"], ["c2p = 0.31"]),
+    "agepoints/unknown_pin.toml": (["c2p_en = 0.8      # the driver enabled"],
+                                   ["c2pen = 0.8      # the driver enabled"]),
+    "agepoints/out_0p31.toml": (["OUT = 0.3"], ["OUT = 0.31"]),
 }
 
 
@@ -97,6 +100,7 @@ def test_arc_on_an_unknown_pin_is_refused(tmp_path, monkeypatch):
     ("agepoints/zero_kelvin.toml", "corner eol temperature"),
     ("agepoints/misspelt_section.toml", "unknown key"),
     ("agepoints/misspelt_eta_key.toml", "eta"),
+    ("agepoints/unknown_pin.toml", "probability given for 'c2pen', which is no pin"),
 ])
 def test_nonsense_age_points_are_refused(case_rel, message):
     with pytest.raises((kit.ConfigError, ValueError), match=message):
@@ -170,3 +174,18 @@ def test_pad_file_builds_every_arc_of_the_kit_liberty(cell):
         assert spec["direction"] == attrs["direction"]
         assert spec.get("function") == attrs.get("function")
         assert spec.get("three_state") == attrs.get("three_state")
+
+
+def test_age_point_hash_of_a_kit_follows_its_own_pins_only():
+    """The age point holds both kits' pins; a kit's netlists and fragments depend on its own."""
+    base = agepoint.load_agepoint()
+    other = agepoint.load_agepoint(case_path("agepoints/out_0p31.toml"))
+    eol = base.corner("eol")
+    ihp, sky = kit.load_kit("ihp-sg13g2"), kit.load_kit("sky130")
+    assert other.hash(other.corner("eol"), ihp.raw) == base.hash(eol, ihp.raw)
+    assert other.hash(other.corner("eol"), sky.raw) != base.hash(eol, sky.raw)
+    assert base.describe(eol, "ihp-sg13g2")["probabilities"] == {"c2p": 0.3, "c2p_en": 0.8,
+                                                                 "pad": 0.3}
+    assert base.describe(eol, "sky130")["probabilities"] == {"OE_N": 0.8, "OUT": 0.3, "PAD": 0.3}
+    with pytest.raises(kit.ConfigError, match="unknown kit 'nokit'"):
+        base.describe(eol, "nokit")

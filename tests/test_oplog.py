@@ -65,7 +65,7 @@ PROBS = {"c2p": 0.3, "c2p_en": 0.8, "pad": 0.3}
 
 
 def _nokit_kit():
-    return Kit(name="nokit", raw={}, cell_spice="", liberty_ref="", diode_models="",
+    return Kit(name="nokit", raw={"switch_level": {"conducting": [], "open": []}}, cell_spice="", liberty_ref="", diode_models="",
                model_dir="", models=[], osdi=[], process="tt", supplies=dict(RAIL),
                substrate="iovss", devices={}, spice_options="")
 
@@ -95,7 +95,8 @@ def _compute(monkeypatch, tmp_path, cell, log):
                             adaptations=[], antenna_text="")
     calls = []
 
-    def run(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False):
+    def run(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False,
+            cache=False):
         calls.append({"deck": deck_text, "name": deck_name, "op_stepping": op_stepping})
         return spice.RunResult(folder, log(pad), 0.0, 0.0)
 

@@ -441,7 +441,7 @@ def test_characterise_pins_of_the_three_state_pads(monkeypatch, tmp_path, cell, 
         return {"rise_capacitance_pf": 0.5, "fall_capacitance_pf": 0.25}
 
     monkeypatch.setattr(characterise, "write_netlist",
-                        lambda *a: (nl, prep, characterise.Shifted([], {})))
+                        lambda *a: (nl, prep, characterise.Shifted([], {}, None)))
     monkeypatch.setattr(characterise, "characterise_arc", arc_stand_in)
     monkeypatch.setattr(characterise, "pin_capacitance", cap_stand_in)
     char, figures = characterise.characterise(
@@ -640,3 +640,31 @@ def test_three_state_bench_holds_another_input_at_0(monkeypatch, tmp_path):
                        characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH,
                        [characterise.Point(0.4, 2.0)], tmp_path / "disable")
     assert "\nV_held_nokit_in nokit_in 0 0\n" in decks[0]
+
+
+def test_gpiov2_oe_n_active_low():
+    """Design review R13: sky130_fd_io__top_gpiov2's OE_N is active low, so the age point's
+    OE_N = 0.8 is the probability of OE_N = 0, the driver enabled. Its legal patterns: enabled,
+    OUT at 0 or 1 with PAD following (2); disabled, OUT and PAD each at 0 or 1 (4)."""
+    import copy
+    from duty_drift import duty
+    from duty_drift.kit import load_pad
+    pad = load_pad("sky130", "sky130_fd_io__top_gpiov2")
+    probs = {"OUT": 0.3, "OE_N": 0.8, "PAD": 0.3}
+    pats = duty.legal_patterns(pad, probs)
+    enabled = [p for p in pats if p.values["OE_N"] == 0]
+    disabled = [p for p in pats if p.values["OE_N"] == 1]
+    assert (len(enabled), len(disabled)) == (2, 4)
+    assert sum(p.probability for p in enabled) == pytest.approx(0.8, abs=1e-12)
+    assert sum(p.probability for p in disabled) == pytest.approx(0.2, abs=1e-12)
+    for p in enabled:
+        assert p.values["PAD"] == p.values["OUT"] and "PAD" not in p.held
+        assert p.values["IN"] == p.values["IN_H"] == p.values["PAD"]
+    # OUT = 1 and PAD = 1 while disabled: 0.2 * 0.3 * 0.3
+    one = [p for p in disabled if p.values["OUT"] == 1 and p.values["PAD"] == 1]
+    assert one[0].probability == pytest.approx(0.018, abs=1e-12)
+    # read as active high, the same 0.8 would disable the driver 80% of the time
+    swapped = copy.deepcopy(pad)
+    swapped.pins["OE_N"]["active"] = "high"
+    pats = duty.legal_patterns(swapped, probs)
+    assert sum(p.probability for p in pats if p.values["OE_N"] == 0) == pytest.approx(0.2)

@@ -4,9 +4,14 @@
 # into every netlist and Liberty fragment made for it (second review of the plan, case 2).
 
 [probability]   # per pin name: the probability that the pin is at its active level (pad file)
+# ihp-sg13g2 pads
 c2p = 0.3
-c2p_en = 0.8
+c2p_en = 0.8      # the driver enabled
 pad = 0.3
+# sky130 gpiov2: OE_N is active low, so 0.8 is the probability of OE_N = 0, the driver enabled
+OUT = 0.3
+OE_N = 0.8
+PAD = 0.3
 
 # Corners of the characterisation. ref: the kit's shipped typical corner, fresh.
 [[corners]]
