@@ -152,9 +152,11 @@ class _Scan:
                     continue
                 if len(words) < 2:
                     raise CacheError(f"{where} line {k + 1}: {head} names no file")
-                path = self._name(where, k + 1, words[1], folder, head)
-                if head == "source":
-                    self.file(path, title=True)
+                # osdi and pre_osdi load every file the line names (ngspice 45)
+                for name in (words[1:] if head != "source" else words[1:2]):
+                    path = self._name(where, k + 1, name, folder, head)
+                    if head == "source":
+                        self.file(path, title=True)
                 continue
             if INCLUDE.match(head):
                 if len(words) < 2:

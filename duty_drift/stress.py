@@ -1,10 +1,26 @@
 """NBTI threshold shift of a PMOS: the NBTI paper, Section III.2, Eqs. (3)-(5).
 
 Reading of Eq. (3): the extracted "where ξ(ps) = p0.27p" with the lines "s +0.28" and "s"
-is a fraction in TeX's symbol font, whose radical sign extracts as 'p' and whose subscript
-s drops to a line of its own: numerator 'p' + 's' = sqrt(ps), denominator '0.27p' + 's +0.28'
-= 0.27*sqrt(ps) + 0.28; Eq. (4) repeats the same tokens. So xi(ps) = sqrt(ps)/(0.27*sqrt(ps)
+is read as a fraction whose subscripts s drop to lines of their own and whose radical signs
+over p_s leave no glyph of their own: numerator 'p' + 's' = sqrt(ps), denominator '0.27p' +
+'s +0.28' = 0.27*sqrt(ps) + 0.28; Eq. (4) repeats the same tokens. So xi(ps) = sqrt(ps)/(0.27*sqrt(ps)
 + 0.28): 0 at ps = 0, rising in ps, and 1.69 / 1.19 at ps = 0.76 / 0.24 as design review R2.
+
+Candidate readings of the same tokens, and the paper's own statements (Sections III-V):
+  (a) sqrt(ps) / (0.27*sqrt(ps) + 0.28)   radicals over each ps (the reading used)
+  (b) ps / (0.27*ps + 0.28)               no radicals, both p letters
+  (c) sqrt(ps / (0.27*ps + 0.28))         one radical over the whole fraction
+The paper states only that the shift depends on ps (Section III.3), that the largest shift is
+50 mV after ten years (Section III.2, read as ps = 1, where eta is calibrated, so only
+xi(ps)/xi(1) reaches a device), and that ps comes from input probabilities by logic simulation;
+all three readings are 0 at ps = 0 and rise in ps, so none of these statements tells them
+apart. xi(ps)/xi(1) at ps = 0.3 is 0.704 (a), 0.457 (b), 0.676 (c); at ps = 0.5, 0.826, 0.663,
+0.814. The tokens (two p, two subscripts s: one on the line of "+0.28", the denominator's, one
+alone, the numerator's) place a p_s in the numerator and one in the denominator, as (a) and (b)
+do; (c) has its radical outside the fraction. Between (a) and (b) they do not decide: a radical
+sign may extract as a letter (Eq. (3)'s sqrt(kf*N0/kr) is the lone 'q' line above it) or not at
+all. (a) is used, as in the plan's design review (R2's 1.69 and 1.19); (b) would make the
+end-of-life shift at ps = 0.3 0.65 times (a)'s. The reading is a choice among these, stated here.
 
 Model: dVth = eta * xi(ps) * t^(1/4) (Eq. (4)). Eq. (5), eta = A*Tox*sqrt(Cox*(Vgs - Vth))
 * exp(Eox/E0) * exp(-Ea/(k*T)) with Eox = (Vgs - Vth)/Tox and Cox = eps_ox/Tox, carries A

@@ -332,3 +332,140 @@ def test_a_second_store_of_a_key_keeps_the_first_entry(root, parts, tmp_path):
     assert cache.store(key, inputs, "second\nDONE\n", "", 2.0, 2.0, tmp_path / "run2") == first
     assert _entries(root) == [first] and _temporaries(root) == []
     assert cache.lookup(key, inputs).log == "first\nDONE\n"
+
+
+# ---------------------------------------------------------------- the cache's folder and format
+
+def test_the_cache_folder_is_build_cache_spice_unless_the_environment_names_one(tmp_path,
+                                                                                 monkeypatch):
+    monkeypatch.delenv(cache.ENV, raising=False)
+    assert cache.cache_root() == kitmod.ROOT / "build" / "cache" / "spice"
+    monkeypatch.setenv(cache.ENV, "")
+    assert cache.cache_root() == kitmod.ROOT / "build" / "cache" / "spice"
+    monkeypatch.setenv(cache.ENV, str(tmp_path / "nokit_cache"))
+    assert cache.cache_root() == tmp_path / "nokit_cache"
+
+
+def test_an_entry_of_format_1_is_filed_and_written_as_the_module_says(root, parts, tmp_path):
+    """<root>/<key[:2]>/<key>/entry.json, with the fields of format 1 and the key's inputs."""
+    k, deck = _nokit(), _divider(parts)
+    first = spice.run(k, tmp_path / "run1", deck, cache=True)
+    [entry] = _entries(root)
+    assert entry.parent == root / entry.name[:2]
+    record = json.loads((entry / "entry.json").read_text())
+    assert cache.entry_folder(record["key"]) == entry
+    assert set(record) == {"format", "key", "inputs", "log", "messages", "user_s", "wall_s",
+                           "made_in", "made_at"}
+    assert record["format"] == cache.FORMAT == 1
+    assert set(record["inputs"]) == {"deck_name", "deck_sha256", "spiceinit", "files",
+                                     "ngspice_version"}
+    assert record["inputs"]["deck_name"] == "deck.sp"
+    assert record["made_in"] == str(tmp_path / "run1")
+    # a run of ngspice has no made_at; a hit has the entry's
+    assert (first.cached, first.made_at) == (False, "")
+    second = spice.run(k, tmp_path / "run2", deck, cache=True)
+    assert (second.cached, second.made_at) == (True, record["made_at"])
+    assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\d\+00:00", record["made_at"])
+
+
+@pytest.mark.parametrize("field, value", [("user_s", -1e-9), ("wall_s", -1.0),
+                                          ("user_s", float("inf")), ("wall_s", float("inf"))])
+def test_a_negative_or_infinite_stored_time_is_an_error(root, parts, tmp_path, field, value):
+    k, deck = _nokit(), _divider(parts)
+    spice.run(k, tmp_path / "run1", deck, cache=True)
+    [entry] = _entries(root)
+    record = json.loads((entry / "entry.json").read_text())
+    record[field] = value
+    (entry / "entry.json").write_text(json.dumps(record))
+    with pytest.raises(cache.CacheError, match=re.escape(f"cache entry {entry}: {field} = ")):
+        spice.run(k, tmp_path / "run2", deck, cache=True)
+
+
+def test_no_ngspice_and_no_version_read_names_the_key(root, parts, tmp_path, monkeypatch):
+    monkeypatch.setattr(cache, "_VERSIONS", {})
+    _without_ngspice(monkeypatch, tmp_path)
+    with pytest.raises(spice.SpiceError, match=re.escape(
+            "ngspice is not on PATH (and its version, part of the cache key, was not read in "
+            "this process)")):
+        spice.run(_nokit(), tmp_path / "run1", _divider(parts), cache=True)
+
+
+# ---------------------------------------------------------------- what the key's scan reads
+
+def _case_deck(rel, parts):
+    """A case deck less its describing first line, its $inputs set to the parts' folder."""
+    body = case_text(rel).split("\n", 1)[1]
+    return string.Template(body).substitute(inputs=parts)
+
+
+def _named(inputs):
+    return [(f["file"], f["as"]) for f in inputs["files"]]
+
+
+def test_a_deck_s_title_line_is_never_read(parts, tmp_path):
+    deck = _case_deck("cache/title_like_include.sp", parts)
+    assert deck.startswith(".include nokit_absent.sp\n")
+    inputs = cache.key_inputs(tmp_path / "run", "deck.sp", deck, "", "ngspice-nokit")
+    assert _named(inputs) == [(str(parts / "divider_upper.sp"), "include"),
+                              (str(parts / "divider_leaf.sp"), "include")]
+
+
+def test_the_key_follows_control_and_endc(parts, tmp_path):
+    """source inside the control block names a file (read as a deck: its title is skipped);
+    after .endc, .include is a netlist line again."""
+    shutil.copyfile(case_path("cache/sourced.sp"), parts / "sourced.sp")
+    deck = _case_deck("cache/control_block.sp", parts)
+    inputs = cache.key_inputs(tmp_path / "run", "deck.sp", deck, "", "ngspice-nokit")
+    assert _named(inputs) == [(str(parts / "sourced.sp"), "source"),
+                              (str(parts / "divider_leaf.sp"), "include"),
+                              (str(parts / "divider_upper.sp"), "include")]
+
+
+def _two_osdi(tmp_path):
+    """Two stand-in OSDI files and a .spiceinit that loads both in one osdi line."""
+    files = [tmp_path / "models" / f"nokit_{k}.osdi" for k in (1, 2)]
+    files[0].parent.mkdir()
+    for f in files:
+        shutil.copyfile(case_path("cache/osdi_stand_in.txt"), f)
+    return files, f"set num_threads=1\nosdi '{files[0]}' '{files[1]}'\n"
+
+
+def test_an_osdi_line_of_two_files_names_its_first(tmp_path):
+    files, init = _two_osdi(tmp_path)
+    inputs = cache.key_inputs(tmp_path / "run", "deck.sp", "* nokit deck\n", init,
+                              "ngspice-nokit")
+    assert _named(inputs)[0] == (str(files[0]), "osdi")
+
+
+def test_an_osdi_line_of_two_files_names_both(tmp_path):
+    """ngspice 45 loads every file of one osdi line (probe: osdi r3_cmc.osdi mosvar.osdi,
+    devhelp lists both), so the key names both; it named only the first until this was mended."""
+    files, init = _two_osdi(tmp_path)
+    inputs = cache.key_inputs(tmp_path / "run", "deck.sp", "* nokit deck\n", init,
+                              "ngspice-nokit")
+    assert _named(inputs) == [(str(files[0]), "osdi"), (str(files[1]), "osdi")]
+
+
+@pytest.mark.parametrize("command", ["osdi", "pre_osdi"])
+def test_the_spiceinit_s_first_line_is_a_command(tmp_path, command):
+    """A .spiceinit has no title: a first line that loads a file names it."""
+    osdi = tmp_path / "models" / "nokit.osdi"
+    osdi.parent.mkdir()
+    shutil.copyfile(case_path("cache/osdi_stand_in.txt"), osdi)
+    init = f"{command} '{osdi}'\nset num_threads=1\n"
+    inputs = cache.key_inputs(tmp_path / "run", "deck.sp", "* nokit deck\n", init,
+                              "ngspice-nokit")
+    assert _named(inputs) == [(str(osdi), command)]
+
+
+def test_a_missing_file_names_the_spiceinit_or_the_deck_and_the_line(tmp_path):
+    folder = tmp_path / "run"
+    init = "* nokit start-up\nosdi 'nokit_absent.osdi'\n"
+    with pytest.raises(cache.CacheError, match=re.escape(
+            f"{folder / '.spiceinit'} line 2: osdi names 'nokit_absent.osdi', and there is no "
+            "file")):
+        cache.key_inputs(folder, "deck.sp", "* nokit deck\n", init, "ngspice-nokit")
+    with pytest.raises(cache.CacheError, match=re.escape(
+            f"{folder / 'deck.sp'} line 3: lib names 'nokit_absent.lib', and there is no file")):
+        cache.key_inputs(folder, "deck.sp", case_text("cache/missing_lib.sp"), "",
+                         "ngspice-nokit")

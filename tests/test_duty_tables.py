@@ -1,11 +1,14 @@
 """Duty tables (duty_drift/dutytable.py, `duty-drift duty`): a hand check on
-sg13g2_IOPadTriOut16mA, the committed tables under reports/duty against a new run, and the
-table reader's refusals."""
+sg13g2_IOPadTriOut16mA, the committed tables under reports/duty against a new run, the
+table reader's refusals, and duty-drift duty and duty-summary without ngspice (the committed
+tables written again from their own figures, the committed summary made again from them)."""
+import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from duty_drift import characterise, cli, duty, dutytable, kit as kitmod, netlist
+from duty_drift import characterise, cli, duty, dutytable, kit as kitmod, netlist, switchlevel
 from duty_drift.agepoint import load_agepoint
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -173,3 +176,106 @@ def test_gpiov2_pull_up_fingers_by_hand():
     assert len(fingers) == 16
     assert all(ps[p.path] == pytest.approx(0.24, abs=1e-12) for p in fingers)
     assert len(ps) == len(prep.pmos) == 424
+
+
+# ---------------------------------------------------------------- duty-drift duty without ngspice
+# cli.duty_table with characterise.shifts_for standing in for the run: the stand-in returns the
+# figures of a committed table (its rows, its ngspice seconds, cache and switch-level lines), so
+# that the table written again must be the committed one, less its run line.
+
+COMMITTED = sorted((ROOT / "reports" / "duty").glob("*/*.csv"))
+
+
+def _committed_figures(path):
+    """DeviceDuty rows, shifts (V), ngspice line and switch-level figures of a committed table."""
+    header, rows = dutytable.read(path)
+    duties = [duty.DeviceDuty(r["device"], r["model"], r["domain"], r["vth0_v"],
+                              r["stress_vgs_v"], r["ps"]) for r in rows]
+    shifts = {r["device"]: r["dvth_eol_mv"] / 1e3 for r in rows}
+    cost = re.fullmatch(r"([0-9.]+) s user / ([0-9.]+) s wall of (\d+) operating points; "
+                        r"from the run cache: (no|yes, made (\S+))",
+                        dutytable.header_value(header, "ngspice"))
+    check = re.fullmatch(r"(\d+) PMOS-pattern pairs with a digital gate agree; (\d+) PMOS have "
+                         r"a gate that is not digital in some pattern(?: \((.*)\))?",
+                         dutytable.header_value(header, "switch-level"))
+    analog = check.group(3).split(", ") if check.group(3) else []
+    assert len(analog) == int(check.group(2))
+    return duties, shifts, cost, switchlevel.Check(int(check.group(1)),
+                                                   {d: ["nokit: unknown"] for d in analog})
+
+
+def _stand_in(monkeypatch, duties, shifts, user_s, wall_s, cached, made_at, check):
+    calls = []
+
+    def shifts_for(kit, pad, prep, age, corner):
+        calls.append(corner.name)
+        patterns = duty.legal_patterns(pad, age.probabilities)
+        run = duty.DutyRun(duties, [], patterns, user_s, wall_s, cached, made_at, check)
+        return characterise.Shifted(duties, shifts, run)
+
+    monkeypatch.setattr(characterise, "shifts_for", shifts_for)
+    return calls
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda p: p.stem)
+def test_duty_table_writes_a_committed_table_again_from_its_figures(path, tmp_path, monkeypatch):
+    kit_name, cell = path.parent.name, path.stem
+    duties, shifts, cost, check = _committed_figures(path)
+    calls = _stand_in(monkeypatch, duties, shifts, float(cost.group(1)), float(cost.group(2)),
+                      cost.group(4) != "no", cost.group(5) or "", check)
+    assert cli.main(["duty", "--kit", kit_name, "--cell", cell, "--out-dir",
+                     str(tmp_path / "duty")]) == 0          # the corner: eol unless given
+    assert calls == ["eol"]
+    new = (tmp_path / "duty" / kit_name / f"{cell}.csv").read_text().splitlines()
+    old = path.read_text().splitlines()
+    assert re.fullmatch(r"# run r\d{8}T\d{4}Z-[0-9a-f]{6}", new[1])
+    assert new[:1] + new[2:] == old[:1] + old[2:]
+
+
+@pytest.mark.parametrize("count, tail", [(20, "x19)"), (21, "x19, ...)")])
+def test_duty_table_lists_twenty_analog_gates_at_most(count, tail, tmp_path, monkeypatch):
+    duties, shifts, _, _ = _committed_figures(ROOT / "reports" / "duty" / "ihp-sg13g2" /
+                                              f"{TRI16}.csv")
+    analog = {f"x{k:02d}": ["nokit: fight"] for k in range(count)}
+    _stand_in(monkeypatch, duties, shifts, 0.5, 0.5, False, "",
+              switchlevel.Check(7, analog))
+    path = cli.duty_table("ihp-sg13g2", TRI16, "eol", str(ROOT / "agepoints" / "default.toml"),
+                          "", tmp_path / "duty")
+    header, _ = dutytable.read(path)
+    names = ", ".join(f"x{k:02d}" for k in range(20))
+    assert dutytable.header_value(header, "switch-level") == (
+        f"7 PMOS-pattern pairs with a digital gate agree; {count} PMOS have a gate that is not "
+        f"digital in some pattern ({names}" + tail[len("x19"):])
+    assert dutytable.header_value(header, "switch-level").endswith(tail)
+
+
+def test_duty_and_summary_write_under_reports_duty_unless_told():
+    assert cli.DUTY_DIR == ROOT / "reports" / "duty"
+    assert cli._args(["duty", "--kit", "nokit", "--cell", "c"]).out_dir == str(cli.DUTY_DIR)
+    assert cli._args(["duty-summary"]).out_dir == str(cli.DUTY_DIR)
+
+
+def test_active_lines_of_a_three_state_pad_by_hand():
+    pad = kitmod.load_pad("ihp-sg13g2", TRI16)
+    assert dutytable.active_lines(pad, {"c2p": 0.3, "c2p_en": 0.8, "pad": 0.25}) == [
+        "c2p (active high): P(c2p = 1) = 0.3",
+        "c2p_en (active high): P(c2p_en = 1) = 0.8",
+        "pad (active high while the driver is disabled): P(pad = 1) = 0.25"]
+
+
+def test_committed_summary_is_duty_summary_of_the_committed_tables(tmp_path, capsys):
+    out = tmp_path / "duty"
+    for path in COMMITTED:
+        (out / path.parent.name).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, out / path.parent.name / path.name)
+    assert cli.main(["duty-summary", "--out-dir", str(out)]) == 0
+    assert capsys.readouterr().out.strip() == str(out / "summary.md")
+    assert (out / "summary.md").read_text() == \
+        (ROOT / "reports" / "duty" / "summary.md").read_text()
+
+
+def test_duty_summary_without_tables_is_refused(tmp_path, capsys):
+    (tmp_path / "duty" / "nokit").mkdir(parents=True)
+    assert cli.main(["duty-summary", "--out-dir", str(tmp_path / "duty")]) == 2
+    assert f"no duty tables under {tmp_path / 'duty'}" in capsys.readouterr().err
+    assert not (tmp_path / "duty" / "summary.md").exists()

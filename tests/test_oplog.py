@@ -181,3 +181,29 @@ def test_run_refuses_a_completed_stepping_unless_asked(monkeypatch, tmp_path):
         spice.run(_nokit_kit(), tmp_path / "tran", "* nokit deck\n", "tran.sp")
     res = spice.run(_nokit_kit(), tmp_path / "op", "* nokit deck\n", "op.sp", op_stepping=True)
     assert res.log == "DONE\n"
+
+
+# characterise.shifts_for hands duty.run the fresh netlist and the run folder of the corner
+
+def test_shifts_for_runs_the_operating_points_in_the_corner_s_logic_op_folder(monkeypatch,
+                                                                              tmp_path):
+    from duty_drift import characterise
+    from duty_drift.agepoint import load_agepoint
+    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    kit = kitmod.load_kit("ihp-sg13g2")
+    pad = kitmod.load_pad("ihp-sg13g2", TRI)
+    prep = netlist.prepare(kit, TRI)
+    age = load_agepoint()
+    calls = []
+
+    def run(*args):
+        calls.append(args)
+        return duty.DutyRun([], [], [], 0.0, 0.0, False, "", None)
+
+    monkeypatch.setattr(characterise.duty, "run", run)
+    shifted = characterise.shifts_for(kit, pad, prep, age, age.corner("eol"))
+    [(_, _, _, fresh, probabilities, temp_k, folder)] = calls
+    assert fresh == tmp_path / "build" / "netlists" / "_fresh" / f"{TRI}.sp" and fresh.is_file()
+    assert (probabilities, temp_k) == (age.probabilities, age.corner("eol").temp_k)
+    assert folder == tmp_path / "build" / "run" / "ihp-sg13g2" / TRI / "eol" / "logic_op"
+    assert (shifted.duties, shifted.shifts_v) == ([], {})

@@ -287,6 +287,11 @@ PAD_CASES = {
                                    ['"DM[0]" = { level = 2, domain = "vccd" }']),
     "sky130/open_not_a_port.toml": ([], ['AMUXBUS_C = "no such port"']),
     "sky130/open_port_dropped.toml": (['AMUXBUS_B = "analog mux bus B: as AMUXBUS_A"'], []),
+    "sky130/static_empty_domain.toml": (['SLOW = { level = 0, domain = "vccd" }'],
+                                        ['SLOW = { level = 0, domain = "" }']),
+    "sky130/open_blank_reason.toml": (['AMUXBUS_B = "analog mux bus B: as AMUXBUS_A"'],
+                                      ['AMUXBUS_B = "  "']),
+    "sky130/open_also_signal.toml": ([], ['OUT = "nokit: a signal pin named open"']),
 }
 
 
@@ -313,6 +318,9 @@ def _load_case(tmp_path, monkeypatch, case_rel):
     ("sky130/static_not_a_port.toml", r"static.DM\[3\]: not a port of the cell"),
     ("sky130/static_level_2.toml", r"static.DM\[0\]: level is 0 or 1, got 2"),
     ("sky130/open_not_a_port.toml", r"open.AMUXBUS_C: not a port of the cell"),
+    ("sky130/static_empty_domain.toml", r"static.SLOW: domain names a supply net"),
+    ("sky130/open_blank_reason.toml", r"open.AMUXBUS_B: states why the bench leaves it open"),
+    ("sky130/open_also_signal.toml", r"open.OUT: also a signal or static pin"),
 ])
 def test_garbled_static_and_open_tables_are_refused(tmp_path, monkeypatch, case_rel, message):
     with pytest.raises(kitmod.ConfigError, match=message):
@@ -398,3 +406,71 @@ def test_ihp_netlists_are_unchanged(cell):
     prep = netlist.prepare(kitmod.load_kit("ihp-sg13g2"), cell)
     text = netlist.render(prep, {}, [f"fresh netlist of {cell} for the duty run"])
     assert hashlib.sha256(text.encode()).hexdigest() == IHP_FRESH_SHA256[cell]
+
+
+# ---------------------------------------------------------------- instances without m, scale
+
+def test_an_instance_without_m_is_taken_as_m_1(kit):
+    k = dataclasses.replace(kit, cell_spice=str(case_path("sky130/esd_no_m.sp")))
+    prep = netlist.prepare(k, "esdcell_no_m")
+    assert prep.adaptations == ["esd_nfet_bin"]
+    [esd] = [leaf for leaf in prep.leaves if leaf.model == netlist.ESD_NFET]
+    # m = 1 * 5.4 / 17.5, appended after the kit's parameters
+    assert esd.params == "w=17.5 l=0.6 mult=1 m=0.308571429"
+    [p] = prep.pmos
+    assert (p.path, p.w_um, p.l_um, p.m) == ("xp", 7.0, 0.5, 1.0)
+
+
+def test_ihp_models_set_no_scale_and_a_pmos_is_read_as_written():
+    """ihp-sg13g2's models set no .option scale: w and l are read as written, in metres
+    (sg13g2_Clamp_P20N0D: "l=0.6um w=6.66um", no m)."""
+    ihp = kitmod.load_kit("ihp-sg13g2")
+    assert netlist.model_scale(ihp) == 1.0
+    prep = netlist.prepare(ihp, "sg13g2_IOPadOut4mA")
+    p = next(p for p in prep.pmos if p.path == "xpclamp.xclamp_g0_r0")
+    assert next(leaf.params for leaf in prep.leaves if leaf.path == p.path) == "l=0.6um w=6.66um"
+    assert (p.w_um, p.l_um, p.m) == (pytest.approx(6.66), pytest.approx(0.6), 1.0)
+
+
+def test_model_texts_follow_a_lib_line_inside_a_section(kit, tmp_path):
+    """models_top.sp section tt -> .lib models_inner.sp inner -> .include models_leaf.sp; the
+    section other of models_inner.sp is not loaded, so its scale does not count. A byte that is
+    not UTF-8 in a model file (here a Latin-1 sign in a comment) is read, not refused."""
+    for name in ("models_top.sp", "models_inner.sp", "models_leaf.sp"):
+        shutil.copyfile(case_path(f"sky130/{name}"), tmp_path / name)
+    with open(tmp_path / "models_leaf.sp", "ab") as fh:
+        fh.write(b"* \xa9 nokit\n")
+    k = dataclasses.replace(kit, model_dir=str(tmp_path), models=[("models_top.sp", "tt")])
+    texts = netlist.model_texts(k)
+    assert [where for where, _ in texts] == [f"{tmp_path / 'models_top.sp'} section tt",
+                                             f"{tmp_path / 'models_inner.sp'} section inner",
+                                             str(tmp_path / "models_leaf.sp")]
+    assert ".model nokit_res r" in texts[2][1] and "\ufffd nokit" in texts[2][1]
+    assert netlist.model_scale(k) == pytest.approx(1e-6)
+
+
+# ---------------------------------------------------------------- the adaptation rows
+
+def test_adaptation_rows_have_the_report_s_fields():
+    for row in netlist.ADAPTATIONS:
+        assert set(row) == {"name", "kit", "what", "reason", "effect"}, row.get("name")
+        assert all(isinstance(v, str) and v for v in row.values()), row["name"]
+
+
+def test_esd_nfet_bin_row_states_the_instances_and_values_that_prepare_writes(prep):
+    row = next(a for a in netlist.ADAPTATIONS if a["name"] == "esd_nfet_bin")
+    names = ", ".join(sorted(path.split("xipath_q0.xi120.")[1] for path in ADAPTED))
+    assert (f"in {CELL} these are the two instances under xipath_q0.xi120 ({names}), w=5.4 l=0.6 "
+            "m=1, written w=17.5 m=0.308571429") in row["what"]
+    written = {leaf.path: leaf.params.split()[:2] for leaf in prep.leaves if leaf.path in ADAPTED}
+    assert written == {path: ["m=0.308571429", "w=17.5"] for path in ADAPTED}
+    assert row["effect"].endswith("without it the cell does not load at all")
+
+
+def test_the_ihp_report_lists_the_ihp_adaptations_only(tmp_path):
+    from duty_drift import report
+    from tests.test_report import _inputs
+    text = report.lines(_inputs(tmp_path))
+    listed = [line.split("**")[1] for line in text if line.startswith("- **")]
+    assert listed == [a["name"] for a in netlist.ADAPTATIONS if a["kit"] == "ihp-sg13g2"]
+    assert listed == ["antenna_tt0", "rppd_bulk"]

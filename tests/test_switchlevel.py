@@ -208,3 +208,36 @@ def test_tri16_level_shifter_inputs_by_hand():
         levels = switchlevel.evaluate(net, duty.fixed_nets(kit, pad, prep, pat))
         assert levels["xgatedec.pgate_core"].volts == 1.2 * (1 - (c & e))
         assert levels["xgatedec.ngate_core"].volts == 1.2 * ((1 - c) & e)
+
+
+# On and off against the bulk: ON_MARGIN_V = 0.5 V, just at and just past it, and an NMOS whose
+# bulk is not at 0 V (the rule is the gate against the bulk, not against ground)
+
+@pytest.mark.parametrize("gate, on", [(0.5, False), (0.5 + 1e-9, True)])
+def test_nmos_on_only_past_the_margin_above_its_bulk(gate, on):
+    net = _net(("n", "y g vss vss", "nch"))
+    got = switchlevel.evaluate(net, {"vss": 0.0, "g": gate})["y"]
+    assert got == (switchlevel.Level(0.0, "driven") if on else switchlevel.Level(None, "floating"))
+
+
+@pytest.mark.parametrize("gate, on", [(1.0, False), (1.0 - 1e-9, True)])
+def test_pmos_on_only_past_the_margin_below_its_bulk(gate, on):
+    net = _net(("p", "y g vb vb", "pch"))
+    got = switchlevel.evaluate(net, {"vb": 1.5, "g": gate})["y"]
+    assert got == (switchlevel.Level(1.5, "driven") if on else switchlevel.Level(None, "floating"))
+
+
+@pytest.mark.parametrize("gate, on", [(1.2, False), (3.3, True)])
+def test_nmos_with_its_bulk_at_a_high_level(gate, on):
+    # bulk at 1.2 V: a gate at 1.2 V is 0 V above it (off), at 3.3 V 2.1 V above it (on)
+    net = _net(("n", "y g vss bb", "nch"))
+    got = switchlevel.evaluate(net, {"vss": 0.0, "bb": 1.2, "g": gate})["y"]
+    assert got == (switchlevel.Level(0.0, "driven") if on else switchlevel.Level(None, "floating"))
+
+
+def test_cross_check_gate_with_no_level_is_an_error():
+    levels = _levels()
+    del levels["g"]
+    with pytest.raises(switchlevel.SwitchLevelError,
+                       match=r"^tiny: xp's gate net g has no switch-level level$"):
+        _check(levels, {"g": 0.0, "s": 3.3, "d": 0.0}, True)
