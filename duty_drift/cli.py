@@ -9,7 +9,7 @@ from pathlib import Path
 from . import characterise as char_mod
 from . import dutytable, header, liberty, netlist
 from . import pending as pending_mod
-from .agepoint import load_agepoint
+from .agepoint import kit_pins, load_agepoint
 from .kit import ROOT, ConfigError, load_kit, load_pad
 
 PENDING = ROOT / "signoff" / "pending"
@@ -63,15 +63,21 @@ def _overrides(text: str) -> dict:
     return {"probabilities": probs} if probs else {}
 
 
+def _age_point(kit_name: str, agepoint: str, prob: str):
+    """The age point of the file, with --prob's probabilities, each naming a pin of the kit."""
+    overrides = _overrides(prob)
+    pins = kit_pins(kit_name)
+    for pin in overrides.get("probabilities", {}):
+        if pin not in pins:
+            raise ConfigError(f"--prob: no pad of kit {kit_name} has a pin {pin!r}")
+    return load_agepoint(agepoint, overrides)
+
+
 def _one(job):
     kit_name, cell, corner_name, agepoint, prob, what = job
     kit = load_kit(kit_name)
     pad = load_pad(kit_name, cell)
-    overrides = _overrides(prob)
-    age = load_agepoint(agepoint, overrides)
-    for pin in overrides.get("probabilities", {}):
-        if pin not in _all_pins(kit_name):
-            raise ConfigError(f"--prob: no pad of kit {kit_name} has a pin {pin!r}")
+    age = _age_point(kit_name, agepoint, prob)
     corner = age.corner(corner_name)
     rid = char_mod.run_id(kit_name, cell, corner_name, what)
     if what == "netlist":
@@ -94,11 +100,7 @@ def duty_table(kit_name: str, cell: str, corner_name: str, agepoint: str, prob: 
     the operating points of its legal patterns at the corner's stress temperature."""
     kit = load_kit(kit_name)
     pad = load_pad(kit_name, cell)
-    overrides = _overrides(prob)
-    for pin in overrides.get("probabilities", {}):
-        if pin not in _all_pins(kit_name):
-            raise ConfigError(f"--prob: no pad of kit {kit_name} has a pin {pin!r}")
-    age = load_agepoint(agepoint, overrides)
+    age = _age_point(kit_name, agepoint, prob)
     corner = age.corner(corner_name)
     if corner.lifetime_s <= 0:
         raise ConfigError(f"corner {corner_name} is fresh (lifetime 0 s): a duty table is made "
@@ -141,13 +143,6 @@ def figures_cost(figures: dict) -> dict:
                 user += c["user_s"]
                 wall += c["wall_s"]
     return {"user_s": user, "wall_s": wall}
-
-
-def _all_pins(kit_name: str) -> set[str]:
-    pins = set()
-    for f in (ROOT / "pads" / kit_name).glob("*.toml"):
-        pins |= set(load_pad(kit_name, f.stem).pins)
-    return pins
 
 
 def _corners() -> tuple[str, ...]:
