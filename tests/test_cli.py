@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duty_drift import characterise, cli, header, liberty
+from duty_drift import agepoint, characterise, cli, header, liberty
 from tests.casefile import case_path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,8 +84,10 @@ def test_figures_cost_sums_arc_records_only():
 @pytest.mark.ngspice
 def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, capsys):
     """duty-drift characterise on the kit's first grid point of c2p -> pad at eol: the fragment
-    is written where merge reads it, and its four values are those of the committed fragment's
-    run at that point (a second simulation of the same point, in its own session)."""
+    is written where merge reads it, its four values are those of the committed fragment's
+    run at that point (a second simulation of the same point, in its own session), and its
+    age_point comment is describe() with the kit's name, the committed fragment's line
+    (ihp-sg13g2 pins only, not sky130's OUT, OE_N, PAD)."""
     first_grid = characterise.arc_grid
 
     def one_point(kit_header, cell, related_pin, pin, timing_type="combinational"):
@@ -106,6 +108,11 @@ def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, caps
     frag = tmp_path / "liberty" / KIT / "eol" / f"{OUT4}.lib"
     assert liberty.read_age_point_hash(frag.read_text()) == liberty.read_age_point_hash(
         (ROOT / "liberty" / KIT / "eol" / f"{OUT4}.lib").read_text())
+    age = agepoint.load_agepoint()
+    line = liberty.age_point_line(age.describe(age.corner("eol"), KIT))
+    assert '"probabilities":{"c2p":0.3,"c2p_en":0.8,"pad":0.3}' in line
+    assert frag.read_text().splitlines()[1] == (
+        ROOT / "liberty" / KIT / "eol" / f"{OUT4}.lib").read_text().splitlines()[1] == line
     assert (tmp_path / "build" / "char" / KIT / "eol" / f"{OUT4}.json").is_file()
     assert (tmp_path / "build" / "netlists" / "eol" / f"{OUT4}.sp").is_file()
     got = header.read_header(str(frag), [OUT4]).cell(OUT4).arc("c2p", "pad")

@@ -197,30 +197,3 @@ def test_an_unknown_pin_s_probability_is_refused_naming_the_pad_files():
             "unknown_pin.toml: probability given for 'c2pen', which is no pin of any pad file "
             "(pads/*/*.toml)") + r"$"):
         agepoint.load_agepoint(case_path("agepoints/unknown_pin.toml"))
-
-
-@pytest.mark.ngspice
-def test_a_fragment_s_age_point_line_holds_the_kit_s_own_pins(tmp_path, monkeypatch, capsys):
-    """duty-drift characterise of sg13g2_IOPadOut4mA at eol on the first grid point of its arc
-    (about 6 s of ngspice): the fragment's age_point comment is describe() with the kit's name,
-    the committed fragment's line (ihp-sg13g2 pins only, not sky130's OUT, OE_N, PAD)."""
-    from duty_drift import characterise, cli, liberty
-    cell = "sg13g2_IOPadOut4mA"
-    first_grid = characterise.arc_grid
-
-    def one_point(kit_header, cell, related_pin, pin, timing_type="combinational"):
-        i1, i2 = first_grid(kit_header, cell, related_pin, pin, timing_type)
-        return i1[:1], i2[:1]
-
-    monkeypatch.setattr(characterise, "arc_grid", one_point)
-    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    assert cli.main(["characterise", "--kit", "ihp-sg13g2", "--corner", "eol", "--cell", cell,
-                     "--agepoint", str(ROOT / "agepoints" / "default.toml")]) == 0, \
-        capsys.readouterr().err
-    age = agepoint.load_agepoint()
-    line = liberty.age_point_line(age.describe(age.corner("eol"), "ihp-sg13g2"))
-    assert '"probabilities":{"c2p":0.3,"c2p_en":0.8,"pad":0.3}' in line
-    new = (tmp_path / "liberty" / "ihp-sg13g2" / "eol" / f"{cell}.lib").read_text().splitlines()
-    old = (ROOT / "liberty" / "ihp-sg13g2" / "eol" / f"{cell}.lib").read_text().splitlines()
-    assert new[1] == old[1] == line
