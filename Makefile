@@ -1,6 +1,19 @@
 # duty-drift. `make` runs the main job: characterise every pad at every corner (one target a
 # kit, pad and corner, each ending in a committed Liberty fragment), merge, and the kit-median
 # gate. `make test` runs the tests and the checks that CI runs, on the committed fragments.
+#
+# Targets run side by side on JOBS jobs, by default the machine's count of cores (nproc); set a
+# count with `make JOBS=N` (make's own -jN is taken as it stands). Each job is one process
+# running one ngspice at a time on one thread (spice.py: num_threads=1, OMP_NUM_THREADS=1).
+# Jobs share no path: run folders and intermediate netlists are named by corner and target, and
+# output files are written whole under a temporary name, then renamed (duty_drift/atomic.py).
+# The sub-makes of `all` join the top make's job slots.
+ifeq ($(MAKELEVEL),0)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
+endif
+endif
 VENV   ?= .venv
 PYTHON  = $(VENV)/bin/python
 DD      = $(PYTHON) -m duty_drift.cli
@@ -19,6 +32,8 @@ DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
                $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
 .PHONY: all characterise netlists duty merge kit-median test signoff clean
+# Two sub-makes one after the other: every fragment and duty table first (side by side), then
+# merge and the kit-median gate, which reads the merged library (kit-median depends on merge).
 all:
 	$(MAKE) characterise duty
 	$(MAKE) merge kit-median

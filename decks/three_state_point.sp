@@ -4,5 +4,5 @@ alter vpullrail dc = $pull_rail
 alter @vgpull[pulse] = [ $g_v1 $g_v2 $release $release_ramp $release_ramp $hold $period ]
 alter cload = $load
 tran $tstep $tstop 0 $tmax
-wrdata $wave v($related_pin) v($pin)
+wrdata $wave v($related_pin) v($pin) i(vsense)
 destroy all

@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import characterise as char_mod
-from . import dutytable, header, liberty, netlist
+from . import atomic, dutytable, header, liberty, netlist
 from . import pending as pending_mod
 from .agepoint import kit_pins, load_agepoint
 from .kit import ROOT, ConfigError, load_kit, load_pad
@@ -81,14 +81,13 @@ def _one(job):
     corner = age.corner(corner_name)
     rid = char_mod.run_id(kit_name, cell, corner_name, what)
     if what == "netlist":
-        path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid)
+        path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid, "netlist")
         return f"{path.relative_to(ROOT)}"
     kit_header = header.read_header(kit.liberty_ref, [cell])
     char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid)
     saved = char_mod.save(char, figures)
     frag = ROOT / "liberty" / kit_name / corner_name / f"{cell}.lib"
-    frag.parent.mkdir(parents=True, exist_ok=True)
-    frag.write_text(liberty.write_cell_fragment(char, kit_header))
+    atomic.write_text(frag, liberty.write_cell_fragment(char, kit_header))
     cost = figures_cost(figures)
     return (f"{frag.relative_to(ROOT)} (run {rid}; {saved.relative_to(ROOT)}; ngspice "
             f"{cost['user_s']:.0f} s user / {cost['wall_s']:.0f} s wall)")
@@ -107,7 +106,7 @@ def duty_table(kit_name: str, cell: str, corner_name: str, agepoint: str, prob: 
                           "at an aged corner")
     rid = char_mod.run_id(kit_name, cell, corner_name, "duty")
     prep = netlist.prepare(kit, cell)
-    shifted = char_mod.shifts_for(kit, pad, prep, age, corner)
+    shifted = char_mod.shifts_for(kit, pad, prep, age, corner, "duty")
     run = shifted.run
     rows = [{"device": d.path, "model": d.model, "domain": d.domain, "vth0_v": d.vth0_v,
              "stress_vgs_v": d.stress_vgs_v, "ps": d.ps,
@@ -178,7 +177,7 @@ def main(argv=None) -> int:
             tables = sorted(out.glob("*/*.csv"))
             if not tables:
                 raise ConfigError(f"no duty tables under {out}")
-            (out / "summary.md").write_text("\n".join(dutytable.summary_lines(tables)))
+            atomic.write_text(out / "summary.md", "\n".join(dutytable.summary_lines(tables)))
             print(out / "summary.md")
         elif a.cmd == "included":
             left = left_out(a.name, a.corner)
@@ -195,6 +194,12 @@ def main(argv=None) -> int:
             texts = {f.stem: f.read_text() for f in frags if f.stem not in left}
             for cell, why in left.items():
                 print(f"left out of {a.corner}: {cell} ({why})")
+            for part in pending_mod.kept_against_ref(a.corner, PENDING, _corners()):
+                raise ConfigError(f"{a.corner} keeps {part.cell} {part.related_pin}->{part.pin} "
+                                  f"{part.timing_type}, which ref leaves out ({part.label}): "
+                                  f"a pending row duty-drift:liberty:{part.cell}/{a.corner}/"
+                                  f"{part.related_pin}-{part.pin}/{part.timing_type} leaves it "
+                                  "out with the ref figure as its reason")
             for part in pending_mod.left_out_parts(a.corner, PENDING, _corners()):
                 if part.cell not in texts:
                     raise ConfigError(f"pending row for {part.label} at {a.corner}: "
@@ -207,8 +212,8 @@ def main(argv=None) -> int:
             if not texts:
                 raise ConfigError(f"every fragment of {a.corner} is left out")
             out = Path(a.out)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(liberty.merge(texts, f"{a.kit.replace('-', '_')}_pads_{a.corner}"))
+            atomic.write_text(out, liberty.merge(texts,
+                                                 f"{a.kit.replace('-', '_')}_pads_{a.corner}"))
             print(out)
     except Exception as err:            # every failure is an error with its message
         print(f"duty-drift {a.cmd}: {type(err).__name__}: {err}", file=sys.stderr)

@@ -9,6 +9,8 @@ import io
 import re
 from pathlib import Path
 
+from . import atomic
+
 COLUMNS = ("device", "model", "domain", "vth0_v", "stress_vgs_v", "ps", "dvth_eol_mv")
 NUMBERS = ("vth0_v", "stress_vgs_v", "ps", "dvth_eol_mv")
 
@@ -41,8 +43,7 @@ def write(path: Path, header: list[str], rows: list[dict]) -> None:
     for r in rows:
         w.writerow([r["device"], r["model"], r["domain"], f"{r['vth0_v']:.4f}",
                     f"{r['stress_vgs_v']:.4f}", f"{r['ps']:.6f}", f"{r['dvth_eol_mv']:.3f}"])
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(buf.getvalue())
+    atomic.write_text(path, buf.getvalue())
 
 
 def read(path: Path) -> tuple[list[str], list[dict]]:

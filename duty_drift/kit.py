@@ -1,6 +1,7 @@
 """Kit and pad descriptions: kits/<kit>.toml and pads/<kit>/<cell>.toml. Unknown keys are refused."""
 from __future__ import annotations
 
+import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -30,7 +31,10 @@ def _check_keys(table: dict, allowed: set[str], where: str, required: set[str] |
 
 KIT_KEYS = {"name", "cell_spice", "liberty_ref", "liberty_ref_corner", "diode_models",
             "model_dir", "models", "process", "supplies", "devices", "osdi",
-            "oxide", "nbti", "spice_options", "switch_level", "spiceinit"}
+            "oxide", "nbti", "spice_options", "switch_level", "spiceinit", "transient"}
+# Arc classes of the transient settings: a combinational arc from the core to the pad, one from
+# the pad into the core (into a lower supply than its related pin's), an enable, a disable.
+STEP_CLASSES = ("core_to_pad", "pad_to_core", "three_state_enable", "three_state_disable")
 KIT_REQUIRED = {"name", "cell_spice", "liberty_ref", "model_dir", "models", "process", "supplies", "devices"}
 
 
@@ -51,6 +55,8 @@ class Kit:
     spice_options: str
     spiceinit: list[str] = field(default_factory=list)   # lines of the kit's own ngspice
                                                           # start-up file that every run uses
+    # per arc class (STEP_CLASSES): a transient's max step is its stop time over this count
+    steps_per_stop: dict[str, float] = field(default_factory=dict)
 
 
 def load_kit(name: str) -> Kit:
@@ -67,6 +73,14 @@ def load_kit(name: str) -> Kit:
         _check_keys(spec, {"kind", "oxide", "inner"}, f"{path.name} devices.{dev}")
         if spec["kind"] not in ("pmos", "nmos"):
             raise ConfigError(f"{path.name} devices.{dev}: kind {spec['kind']!r}")
+    steps = raw.get("transient", {})
+    _check_keys(steps, {"steps_per_stop"}, f"{path.name} transient", set())
+    steps = steps.get("steps_per_stop", {})
+    _check_keys(steps, set(STEP_CLASSES), f"{path.name} transient.steps_per_stop", set())
+    for cls, n in steps.items():
+        if isinstance(n, bool) or not isinstance(n, (int, float)) or not 1 <= n < math.inf:
+            raise ConfigError(f"{path.name} transient.steps_per_stop.{cls}: {n!r} is not a "
+                              "count of at least 1")
     models = [tuple(m) for m in raw["models"]]
     for m in models:
         if len(m) != 2:
@@ -85,6 +99,7 @@ def load_kit(name: str) -> Kit:
         devices=raw["devices"],
         spice_options=raw.get("spice_options", ""),
         spiceinit=list(raw.get("spiceinit", [])),
+        steps_per_stop={k: float(v) for k, v in steps.items()},
     )
 
 

@@ -18,13 +18,15 @@ from __future__ import annotations
 
 import argparse
 import csv
+import io
 import math
 import sys
 from dataclasses import dataclass, field
+from types import SimpleNamespace
 
 import numpy as np
 
-from . import pending
+from . import atomic, pending
 from .header import TABLE_NAMES, CellInfo, LibertyReadError, read_header
 from .tables import lookup
 
@@ -128,6 +130,18 @@ def _arc_map(cell: CellInfo) -> dict[tuple, object]:
                                  f"{_arc_label(*key)} twice")
         out[key] = arc
     return out
+
+
+def table_errors(index_1, index_2, values, kit, where: str) -> np.ndarray:
+    """Relative errors of an own table, given as its indices and values, at the kit table's
+    grid points (as the gate takes them)."""
+    own = SimpleNamespace(index_1=np.asarray(index_1, dtype=float),
+                          index_2=np.asarray(index_2, dtype=float),
+                          values=np.asarray(values, dtype=float))
+    if own.values.shape != (own.index_1.size, own.index_2.size):
+        raise KitMedianError(f"{where}: values of shape {own.values.shape} on a "
+                             f"{own.index_1.size} x {own.index_2.size} grid")
+    return _table_errors(own, kit, where)
 
 
 def _table_errors(own, kit, where: str) -> np.ndarray:
@@ -259,17 +273,18 @@ def report_lines(result: KitMedianResult) -> list[str]:
 
 
 def write_csv(result: KitMedianResult, path: str) -> None:
-    with open(path, "w", newline="", encoding="utf-8") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "arc", "table", "n", "median_pct", "max_pct", "limit_pct", "pass"])
-        for r in result.tables:
-            writer.writerow([r.cell, r.arc, r.table, r.n, f"{r.median * 100:.4f}",
-                             f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
-                             r.median * 100 <= result.limit_pct])
-        for r in result.classes:
-            writer.writerow(["(all)", "(all)", r.name, r.n, f"{r.median * 100:.4f}",
-                             f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
-                             r.median * 100 <= result.limit_pct])
+    handle = io.StringIO()
+    writer = csv.writer(handle)
+    writer.writerow(["cell", "arc", "table", "n", "median_pct", "max_pct", "limit_pct", "pass"])
+    for r in result.tables:
+        writer.writerow([r.cell, r.arc, r.table, r.n, f"{r.median * 100:.4f}",
+                         f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
+                         r.median * 100 <= result.limit_pct])
+    for r in result.classes:
+        writer.writerow(["(all)", "(all)", r.name, r.n, f"{r.median * 100:.4f}",
+                         f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
+                         r.median * 100 <= result.limit_pct])
+    atomic.write_text(path, handle.getvalue())
 
 
 def main(argv: list[str] | None = None) -> int:

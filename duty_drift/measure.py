@@ -114,3 +114,65 @@ def charge_conserved(t, i, start: float, stop: float) -> float:
         k = n[-1] + 1
         q += float(i[k] * (stop - t[n[-1]]))
     return q
+
+
+PAD_SHARE_MAX = 0.5   # the pad's own capacitance may take at most this share of the pull's current
+
+
+def driver_current(t, v_pad, i_out, c_pad_f: float) -> tuple[np.ndarray, np.ndarray]:
+    """The driver's current out of the pad pin: the pin's current out (i_out) plus what the pad's
+    own capacitance delivers, C_pad dv/dt (central differences). Repeated time points, which
+    ngspice writes at some breakpoints, are dropped first. Returns (t, i_driver)."""
+    t, v_pad, i_out = (np.asarray(x, dtype=float) for x in (t, v_pad, i_out))
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    t, v_pad, i_out = t[keep], v_pad[keep], i_out[keep]
+    if t.size < 3:
+        raise MeasureError("driver current: fewer than 3 distinct time points")
+    return t, i_out + c_pad_f * np.gradient(v_pad, t)
+
+
+@dataclass
+class Release:
+    delay: float        # s: input threshold to the driver's current at its share of i0
+    transition: float   # s: the driver's current from the upper to the lower slew threshold
+    i0: float           # A: the driver's current just before the edge, out of the pad pin
+
+
+def release(t, vi, v_pad, i_out, c_pad_f: float, c_load_f: float, v_in: float,
+            in_rising: bool, level: int, i_min: float, after: float, share: float,
+            th: Thresholds, what: str) -> Release:
+    """The release of a three-state driver that holds the pad at `level` (0 or 1) against a
+    pull to the other rail (decks/three_state.sp states the definition).
+
+    The driver's current is the pad pin's current out (i_out) plus C_pad dv/dt; i0 is its value
+    at `after` (the enable edge's start), and it must push towards `level` by at least i_min.
+    delay: from the input's input_threshold_pct to the first fall of the current to `share`
+    of i0, after which it must not rise past that share again. transition: from the current's
+    fall through slew_upper_threshold_pct to slew_lower_threshold_pct of i0, divided by
+    slew_derate_from_library. The pad's own capacitance must take no more than PAD_SHARE_MAX of
+    the pull's current at this load (C_pad / (C_pad + C_load))."""
+    if not 0 < share < 1:
+        raise MeasureError(f"{what}: share {share:g} is not between 0 and 1")
+    if not (c_pad_f >= 0 and c_load_f > 0):
+        raise MeasureError(f"{what}: pad capacitance {c_pad_f:g} F, load {c_load_f:g} F")
+    floor = c_pad_f / (c_pad_f + c_load_f)
+    if floor > PAD_SHARE_MAX:
+        raise MeasureError(f"{what}: the pad's own capacitance takes {floor:.1%} of the pull's "
+                           f"current at {c_load_f:g} F, more than {PAD_SHARE_MAX:.0%}")
+    t_in = crossing(t, vi, v_in * th.input_pct / 100, in_rising, after, what + " input")
+    td, i_drv = driver_current(t, v_pad, i_out, c_pad_f)
+    i0 = float(np.interp(after, td, i_drv))
+    toward = i0 if level else -i0
+    if not toward >= i_min:
+        raise MeasureError(f"{what}: the driver carries {i0 * 1e3:.4g} mA out of the pad before "
+                           f"the disable; holding it at {level} against the pull needs "
+                           f"{'+' if level else '-'}{i_min * 1e3:.4g} mA or more")
+    ratio = i_drv / i0
+    t_rel = crossing(td, ratio, share, False, after, what + " driver current")
+    back = np.nonzero((ratio[:-1] <= share) & (ratio[1:] > share) & (td[:-1] >= t_rel))[0]
+    if back.size:
+        raise MeasureError(f"{what}: the driver's current rises past {share:.0%} of its value "
+                           f"again at {td[back[0] + 1]:.4g} s, after its release at {t_rel:.4g} s")
+    t_hi = crossing(td, ratio, th.slew_upper_pct / 100, False, after, what + " current upper")
+    t_lo = crossing(td, ratio, th.slew_lower_pct / 100, False, t_hi, what + " current lower")
+    return Release(t_rel - t_in, (t_lo - t_hi) / th.slew_derate, i0)

@@ -101,3 +101,21 @@ def left_out_parts(corner: str, pending: Path | None = None,
             parts.append(Part(m["cell"], m["corner"], m["related"], m["pin"],
                               m["timing_type"], m["table"], reason))
     return parts
+
+
+# An aged corner writes an arc of these timing types only where ref writes the same arc (issue
+# 16): a disable arc whose fresh tables miss the kit has no standing at end of life.
+FOLLOW_REF = ("three_state_disable",)
+
+
+def kept_against_ref(corner: str, pending: Path | None = None,
+                     corners: tuple[str, ...] | None = None) -> list[Part]:
+    """The rows that leave a FOLLOW_REF arc (or a table of it) out at ref, where `corner` does
+    not leave that whole arc out too. Empty at ref."""
+    if corner == "ref":
+        return []
+    here = {(p.cell, p.related_pin, p.pin, p.timing_type)
+            for p in left_out_parts(corner, pending, corners) if p.table is None}
+    return [p for p in left_out_parts("ref", pending, corners)
+            if p.timing_type in FOLLOW_REF
+            and (p.cell, p.related_pin, p.pin, p.timing_type) not in here]

@@ -3,11 +3,17 @@ the committed fragments, signoff's report.json and signoff/pending:
 
     python -m duty_drift.report [--out reports/first-cells.md] [--char-dir DIR] [--lib-dir DIR]
                                 [--signoff-json FILE] [--pending FILE] [--cells A,B]
+                                [--before FILE]
+    python -m duty_drift.report --medians-csv OUT [--lib-dir DIR] [--cells A,B]
+
+The second form writes the kit median of every table of the committed ref fragments (left-out
+ones included) to a CSV, the record that a later report compares its medians with (--before).
 
 Every table row names the run that made its figures."""
 from __future__ import annotations
 
 import argparse
+import csv
 import json
 import os
 import sys
@@ -17,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as ch
-from . import cli, header, kitmedian, netlist, pending as pending_mod
+from . import cli, header, kitmedian, liberty, netlist, tables, pending as pending_mod
 from .kit import ROOT, load_kit
 
 KIT = "ihp-sg13g2"
@@ -34,6 +40,8 @@ class Inputs:
     signoff_json: Path = ROOT / "build" / "signoff" / "sg13g2_pads" / "report.json"
     pending: Path = ROOT / "signoff" / "pending"
     cells: tuple = CELLS
+    # kit medians of the fragments before the step study's settings (--medians-csv)
+    before: Path = ROOT / "reports" / "kit-median-r20261219T2240Z.csv"
 
 
 def _shown(path: Path) -> str:
@@ -96,6 +104,7 @@ def lines(inputs: Inputs | None = None) -> list[str]:
                            f"{w['ratio']:.3f} | {run[(c, x)]} |")
     out += three_state_lines()
     out += kit_median_lines(inputs, kit, cells, run)
+    out += disable_definitions_lines(kit, cells, rec, run)
     out += pin_capacitance_lines(kit, cells, rec, run)
     out += ["## Aged against ref at two grid points", "",
             "eol (400 K, 3e8 s) against ref (25 C, fresh): the change mixes temperature and "
@@ -168,26 +177,79 @@ def three_state_lines() -> list[str]:
             f"and is released ({ch.RELEASE_AT_NS:g} ns, over {ch.RELEASE_RAMP_NS:g} ns) before "
             f"c2p_en rises at {ch.ENABLE_TD_NS:g} ns; cell_rise and rise_transition with c2p = 1, "
             "cell_fall and fall_transition with c2p = 0. three_state_disable, which signoff does "
-            f"not simulate: the pad is driven at c2p's level against a {ch.PULL_OHM:g} ohm pull "
-            "to the other rail, present throughout; the delay runs from c2p_en at "
-            "input_threshold_pct to the pad leaving its driven level by "
-            f"{ch.DISABLE_SHARE * 100:g}% of the swing; cell_rise is 0 -> Z (c2p = 0, pulled "
-            "up), cell_fall is 1 -> Z (c2p = 1, pulled down); the transitions are the pad's "
-            "slope between the slew thresholds as the pull takes it, which is the pull's and the "
-            "load's rather than the cell's. The kit's disable transition tables equal its disable "
-            "delay tables entry by entry."]
+            f"not simulate, is the driver's release: the pad is driven at c2p's level against a "
+            f"{ch.PULL_OHM:g} ohm pull to the other rail, present throughout, with the index "
+            "load; the driver's current is the pad pin's current less C_pad dv/dt (C_pad: the "
+            "pad's own capacitance with the driver off, of the same characterisation); the delay "
+            "runs from c2p_en at input_threshold_pct to that current falling to "
+            f"{ch.RELEASE_SHARE * 100:g}% of its value before the edge; the transition is that "
+            "current's fall from slew_upper_threshold_pct to slew_lower_threshold_pct of it "
+            "(divided by slew_derate_from_library); cell_rise is 0 -> Z (c2p = 0, pulled up), "
+            "cell_fall is 1 -> Z (c2p = 1, pulled down). Second figure, in the table of the two "
+            f"definitions below: the pad leaving its driven level by {ch.VOLTAGE_SHARE * 100:g}% "
+            "of the swing through the pull (the definition of the fragments of runs "
+            "r20261219T2240Z), which adds the pull's R C. The kit's disable transition tables "
+            "equal its disable delay tables entry by entry.", ""]
+
+
+def read_before(path: Path) -> dict[tuple[str, str, str], tuple[float, str]]:
+    """(cell, arc, table) -> (median %, run) of a --medians-csv record."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{_shown(path)}: no kit-median record to compare with")
+    rows = [r for r in path.read_text().splitlines() if r and not r.startswith("#")]
+    out = {}
+    for row in csv.DictReader(rows):
+        try:
+            out[(row["cell"], row["arc"], row["table"])] = (float(row["median_pct"]), row["run"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{_shown(path)}: garbled row {row}") from None
+    if not out:
+        raise ValueError(f"{_shown(path)}: no row")
+    return out
+
+
+def fragment_medians(lib_dir: Path, kit, cells) -> list[tuple[str, kitmedian.TableResult, str]]:
+    """Every table of the committed ref fragments against the kit's, with the fragment's run."""
+    out = []
+    for x in cells:
+        frag = Path(lib_dir) / "ref" / f"{x}.lib"
+        run_id = liberty.fragment_run_id(frag.read_text())
+        for t in kitmedian.compare(str(frag), kit.liberty_ref, [x], 25.0).tables:
+            out.append((x, t, run_id))
+    return out
+
+
+def write_medians_csv(lib_dir: Path, cells, out: Path) -> None:
+    kit = load_kit(KIT)
+    rows = fragment_medians(lib_dir, kit, cells)
+    with open(out, "w", newline="") as fh:
+        fh.write("# generated by python -m duty_drift.report --medians-csv: the kit median of "
+                 "every table of the ref fragments of the runs named in the rows\n")
+        w = csv.writer(fh)
+        w.writerow(["cell", "arc", "table", "n", "median_pct", "run"])
+        for x, t, run_id in rows:
+            w.writerow([x, t.arc, t.table, t.n, f"{t.median * 100:.4f}", run_id])
+
+
+UNCHANGED_POINTS = 0.1    # issue 16: tables measured as before keep their median within this
 
 
 def kit_median_lines(inputs: Inputs, kit, cells, run) -> list[str]:
-    """Per table, and per arc class pooled over the cells and tables that the gate judges."""
+    """Per table, and per arc class pooled over the cells and tables that the gate judges; each
+    table's median beside the one of the record `inputs.before`."""
+    before = read_before(inputs.before)
+    before_runs = sorted({r for _, r in before.values()})
     out = ["", "## Kit median (fresh ref tables against the kit's sg13g2_io_typ_1p2V_3p3V_25C)",
            "", "Each committed ref fragment compared at the kit's grid points by "
            "`duty_drift/kitmedian.py`; the gate is every median at most 25%, per table and per "
            "arc class (CI: `make kit-median`, on the merged ref library, which leaves out the "
            "cells, arcs and tables that signoff/pending lists; they are shown here with their "
-           "measured error and are not pooled).", "",
-           "| cell | arc | table | n | median % | max % | judged | run |",
-           "|---|---|---|---|---|---|---|---|"]
+           "measured error and are not pooled). Before: the same table's median in the "
+           f"fragments of runs {', '.join(before_runs)} ({_shown(inputs.before)}).", "",
+           "| cell | arc | table | n | median % | max % | judged | run | before % | change |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    unchanged = []
     left_cells = cli.left_out("sg13g2_pads", "ref", inputs.pending)
     parts = pending_mod.left_out_parts("ref", inputs.pending)
     judged, missed = [], []
@@ -203,9 +265,20 @@ def kit_median_lines(inputs: Inputs, kit, cells, run) -> list[str]:
                 judged.append((x, t))
             if t.median * 100 > res.limit_pct:
                 missed.append(f"{x} {t.arc} {t.table} ({t.median * 100:.2f}%)")
+            if (x, t.arc, t.table) not in before:
+                raise ValueError(f"{_shown(inputs.before)}: no median of {x} {t.arc} {t.table}")
+            was = before[(x, t.arc, t.table)][0]
+            change = t.median * 100 - was
+            if t.timing_type != "three_state_disable":
+                unchanged.append((abs(change), f"{x} {t.arc} {t.table}"))
             out.append(f"| {x} | {t.arc} | {t.table} | {t.n} | {t.median * 100:.2f} | "
                        f"{t.max * 100:.2f} | {'left out' if out_of else 'yes'} | "
-                       f"{run[('ref', x)]} |")
+                       f"{run[('ref', x)]} | {was:.2f} | {change:+.2f} |")
+    most, where = max(unchanged)
+    out += ["", f"Tables whose measurement is unchanged (every arc but three_state_disable, "
+            f"{len(unchanged)} tables): the largest change of a median is {most:.2f} points "
+            f"({where}), against a bound of {UNCHANGED_POINTS:g} point: "
+            f"{'within' if most <= UNCHANGED_POINTS else 'past'} it.", ""]
     out += ["", "Pooled over the judged tables of all cells:", "",
             "| arc class | tables | n | median % | max % | runs |", "|---|---|---|---|---|---|"]
     for name, members in kitmedian.class_members([t for _, t in judged]):
@@ -221,6 +294,48 @@ def kit_median_lines(inputs: Inputs, kit, cells, run) -> list[str]:
             + ". Arcs and tables it leaves out: "
             + (", ".join(f"{p.label} ({p.reason})" for p in parts) or "none") + ".", ""]
     return out
+
+
+def disable_definitions_lines(kit, cells, rec, run) -> list[str]:
+    """The kit medians of the release (the fragments' disable delays) and of the voltage
+    criterion (the second figures of the same runs), side by side."""
+    kit_header = header.read_header(kit.liberty_ref, list(cells))
+    out = ["## The two disable definitions against the kit", "",
+           "Kit median of each ref disable delay table by the release (the fragment's tables) "
+           "and by the voltage criterion (the second figure of the same run), and how far each "
+           "moves from the least to the largest load of the kit's grid (the largest over slews; "
+           "the kit's own tables in the last column).", "",
+           "| cell | table | release median % | voltage median % | release moves ns | "
+           "voltage moves ns | kit moves ns | run |", "|---|---|---|---|---|---|---|---|"]
+    for x in cells:
+        r = rec[("ref", x)]
+        for arc in r["char"]["arcs"]:
+            if arc["timing_type"] != "three_state_disable":
+                continue
+            second = r["figures"][_arc_name(arc)].get("second_figures")
+            if second is None:
+                raise ValueError(f"{x} {_arc_name(arc)}: the record has no second figures")
+            for table in ("cell_rise", "cell_fall"):
+                kit_t = kit_header.cell(x).table(arc["related_pin"], arc["pin"], table,
+                                                 arc["timing_type"])
+                where = f"{x} {_arc_name(arc)} {table}"
+                own = kitmedian.table_errors(arc["index_1"], arc["index_2"],
+                                             arc["tables"][table], kit_t, where)
+                volt = kitmedian.table_errors(second["index_1"], second["index_2"],
+                                              second["tables"][f"voltage_{table}"], kit_t, where)
+
+                def moves(i1, i2, values):
+                    v = np.array([[tables.lookup(i1, i2, np.array(values), s, c)
+                                   for c in (kit_t.index_2[0], kit_t.index_2[-1])]
+                                  for s in kit_t.index_1])
+                    return float(np.max(np.abs(v[:, 1] - v[:, 0])))
+                kit_moves = float(np.max(np.abs(kit_t.values[:, -1] - kit_t.values[:, 0])))
+                out.append(f"| {x} | {table} | {np.median(own) * 100:.2f} | "
+                           f"{np.median(volt) * 100:.2f} | "
+                           f"{moves(arc['index_1'], arc['index_2'], arc['tables'][table]):.3f} | "
+                           f"{moves(second['index_1'], second['index_2'], second['tables']['voltage_' + table]):.3f} | "
+                           f"{kit_moves:.3f} | {run[('ref', x)]} |")
+    return out + [""]
 
 
 def pin_capacitance_lines(kit, cells, rec, run) -> list[str]:
@@ -253,11 +368,17 @@ def main(argv=None) -> int:
     ap.add_argument("--signoff-json", type=Path, default=Inputs.signoff_json)
     ap.add_argument("--pending", type=Path, default=Inputs.pending)
     ap.add_argument("--cells", default=",".join(CELLS))
+    ap.add_argument("--before", type=Path, default=Inputs.before)
+    ap.add_argument("--medians-csv", type=Path)
     a = ap.parse_args(argv)
     try:
         cells = tuple(c for c in a.cells.split(",") if c)
+        if a.medians_csv:
+            write_medians_csv(a.lib_dir, cells, a.medians_csv)
+            print(os.path.relpath(a.medians_csv, ROOT))
+            return 0
         text = "\n".join(lines(Inputs(a.char_dir, a.lib_dir, a.signoff_json, a.pending,
-                                      cells))) + "\n"
+                                      cells, a.before))) + "\n"
     except Exception as err:
         print(f"report: {type(err).__name__}: {err}", file=sys.stderr)
         return 2

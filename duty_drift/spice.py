@@ -9,7 +9,9 @@ import resource
 import shutil
 import string
 import subprocess
+import threading
 import time
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -96,9 +98,35 @@ def failure_lines(text: str, op_stepping: bool = False) -> list[str]:
     return bad
 
 
+def _run_reading_lines(args: list[str], folder: Path, env: dict,
+                       on_line: Callable[[str], None]) -> subprocess.CompletedProcess:
+    """ngspice with its standard output read line by line while it runs, each line (without its
+    line break) handed to on_line; its messages are read by a thread beside it, so that neither
+    pipe fills. If on_line raises, ngspice is killed and the error goes on."""
+    proc = subprocess.Popen(args, cwd=folder, env=env, text=True, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    messages: list[str] = []
+    reader = threading.Thread(target=lambda: messages.append(proc.stderr.read()))
+    reader.start()
+    lines = []
+    try:
+        for line in proc.stdout:
+            lines.append(line)
+            on_line(line.rstrip("\n"))
+    except BaseException:
+        proc.kill()
+        raise
+    finally:
+        proc.stdout.close()
+        proc.wait()
+        reader.join()
+        proc.stderr.close()
+    return subprocess.CompletedProcess(args, proc.returncode, "".join(lines), "".join(messages))
+
+
 def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
-        timeout_s: float | None = None, op_stepping: bool = False,
-        cache: bool = False) -> RunResult:
+        op_stepping: bool = False, cache: bool = False,
+        on_line: Callable[[str], None] | None = None) -> RunResult:
     """Run one deck in folder (emptied first). Raises SpiceError on any failure line,
     a non-zero exit, or no output at all. RunResult.log is ngspice's standard output (what the
     deck prints); its messages (standard error) are kept apart, so that a warning cannot split a
@@ -108,7 +136,11 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
     writes the deck, .spiceinit and run.log into folder as a run would, passes the stored output
     through the same failure checks, and returns it with the stored user and wall seconds and
     cached = True, without running ngspice. A miss runs ngspice and stores the run once it is
-    accepted."""
+    accepted.
+
+    With on_line, each line of ngspice's standard output is handed to on_line as ngspice prints
+    it (characterise's progress); a cache hit hands it the stored output's lines once they are
+    accepted. The RunResult is the same with or without on_line."""
     exe = shutil.which("ngspice")
     if exe is None and not cache:
         raise SpiceError("ngspice is not on PATH")
@@ -142,6 +174,9 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
             accepted(hit.log, hit.messages, 0,
                      f"{folder}/{deck_name} (cache entry {hit.folder})")
             (folder / "cache.txt").write_text(f"ngspice run cache hit: entry {hit.folder}\n")
+            if on_line is not None:
+                for line in hit.log.splitlines():
+                    on_line(line)
             return RunResult(folder, hit.log, hit.user_s, hit.wall_s, cached=True,
                              made_at=hit.made_at)
         if exe is None:
@@ -149,12 +184,12 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
     env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
-    try:
+    if on_line is None:
         proc = subprocess.run([exe, "-b", deck_name], cwd=folder, env=env, text=True,
                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                              timeout=timeout_s, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as err:
-        raise SpiceError(f"{folder}/{deck_name}: ngspice timed out") from err
+                              stdin=subprocess.DEVNULL)
+    else:
+        proc = _run_reading_lines([exe, "-b", deck_name], folder, env, on_line)
     wall = time.monotonic() - t0
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = proc.stdout

@@ -469,3 +469,11 @@ def test_a_missing_file_names_the_spiceinit_or_the_deck_and_the_line(tmp_path):
             f"{folder / 'deck.sp'} line 3: lib names 'nokit_absent.lib', and there is no file")):
         cache.key_inputs(folder, "deck.sp", case_text("cache/missing_lib.sp"), "",
                          "ngspice-nokit")
+
+
+def test_spice_run_takes_no_limit_in_seconds():
+    """Limits are counts: spice.run has no time-out parameter (issue 16, item 4)."""
+    import inspect
+    from duty_drift import spice
+    params = inspect.signature(spice.run).parameters
+    assert not [p for p in params if "timeout" in p or p.endswith("_s")], list(params)

@@ -83,7 +83,7 @@ def eol_shifts(kit, tmp_path_factory):
     prep = netlist.prepare(kit, OUT4)
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(characterise, "BUILD", tmp_path_factory.mktemp("build"))
-        shifted = characterise.shifts_for(kit, pad, prep, age, corner)
+        shifted = characterise.shifts_for(kit, pad, prep, age, corner, "duty")
     return age, corner, {d.path: d for d in shifted.duties}, shifted.shifts_v
 
 

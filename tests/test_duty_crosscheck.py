@@ -50,8 +50,7 @@ def _log(kit, pad, prep, moved=()):
 def _run(monkeypatch, tmp_path, cell, log):
     kit, pad, prep = cell
 
-    def run(kit_, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False,
-            cache=False):
+    def run(kit_, folder, deck_text, deck_name="deck.sp", op_stepping=False, cache=False):
         return spice.RunResult(folder, log, 0.0, 0.0)
 
     monkeypatch.setattr(duty.spice, "run", run)

@@ -207,7 +207,8 @@ def _committed_figures(path):
 def _stand_in(monkeypatch, duties, shifts, user_s, wall_s, cached, made_at, check):
     calls = []
 
-    def shifts_for(kit, pad, prep, age, corner):
+    def shifts_for(kit, pad, prep, age, corner, target):
+        assert target == "duty"              # the duty table's own run folder and netlist
         calls.append(corner.name)
         patterns = duty.legal_patterns(pad, age.probabilities)
         run = duty.DutyRun(duties, [], patterns, user_s, wall_s, cached, made_at, check)

@@ -1,4 +1,5 @@
-"""Reading the kit's shipped pad Liberty (ihp-sg13g2, typical 1.2 V / 3.3 V / 25 C)."""
+"""Reading the kit's shipped pad Liberty (ihp-sg13g2, typical 1.2 V / 3.3 V / 25 C), and the
+library units of Liberty headers written for these tests (tests/cases/header/)."""
 
 import os
 
@@ -7,6 +8,7 @@ import pytest
 
 from duty_drift.header import (LibertyCellMissing, LibertyFileMissing, LibertyGarbled,
                                LibertyReadError, read_header)
+from tests.casefile import case_path
 
 KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 CELLS = ["sg13g2_IOPadOut4mA", "sg13g2_IOPadIn"]
@@ -105,3 +107,53 @@ def test_missing_cell_names_it():
 def test_missing_arc_and_table(kit):
     with pytest.raises(LibertyReadError, match="p2c -> pad"):
         kit.cell("sg13g2_IOPadOut4mA").arc("p2c", "pad")
+
+
+# ---------------------------------------------------------------- library units
+# One header per unit that the reader has a factor for (TIME_UNITS_S, CAP_UNITS_F,
+# VOLTAGE_UNITS_V in duty_drift/header.py), each factor written in by hand.
+
+@pytest.mark.parametrize("case, unit, seconds", [
+    ("header/time_1ps.lib", "1ps", 1e-12),
+    ("header/time_10ps.lib", "10ps", 1e-11),
+    ("header/time_100ps.lib", "100ps", 1e-10),
+    ("header/time_1ns.lib", "1ns", 1e-9),
+], ids=["1ps", "10ps", "100ps", "1ns"])
+def test_time_unit_in_seconds(case, unit, seconds):
+    lib = read_header(str(case_path(case)))
+    assert lib.units["time_unit"] == unit
+    assert lib.time_unit_s == pytest.approx(seconds, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("case, unit, farads", [
+    ("header/cap_1ff.lib", (1.0, "ff"), 1e-15),
+    ("header/cap_10pf.lib", (10.0, "pf"), 1e-11),
+], ids=["1ff", "10pf"])
+def test_capacitive_load_unit_in_farads(case, unit, farads):
+    lib = read_header(str(case_path(case)))
+    assert lib.units["capacitive_load_unit"] == unit
+    assert lib.capacitance_unit_f == pytest.approx(farads, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("case, unit, volts", [
+    ("header/voltage_1mv.lib", "1mV", 1e-3),
+    ("header/voltage_1v.lib", "1V", 1.0),
+], ids=["1mV", "1V"])
+def test_voltage_unit_in_volts(case, unit, volts):
+    lib = read_header(str(case_path(case)))
+    assert lib.units["voltage_unit"] == unit
+    assert lib.voltage_unit_v == pytest.approx(volts, rel=1e-12, abs=0)
+
+
+# A unit the reader has no factor for is read as written, and refused when its factor is asked
+# for, with the file and the unit in the message.
+@pytest.mark.parametrize("case, factor, message", [
+    ("header/time_1us.lib", "time_unit_s", r"time_1us\.lib: time_unit '1us'"),
+    ("header/cap_1nf.lib", "capacitance_unit_f",
+     r"cap_1nf\.lib: capacitive_load_unit \(1\.0, nf\)"),
+    ("header/voltage_1kv.lib", "voltage_unit_v", r"voltage_1kv\.lib: voltage_unit '1kV'"),
+], ids=["time_1us", "cap_1nf", "voltage_1kV"])
+def test_unit_without_factor_is_refused(case, factor, message):
+    lib = read_header(str(case_path(case)))
+    with pytest.raises(LibertyReadError, match=message):
+        getattr(lib, factor)

@@ -368,8 +368,8 @@ def _with_gates(render):
         text = render(template, **values)
         if template in ("three_state_point.sp", "delay_slew_point.sp"):
             plain = f"wrdata {values['wave']} v({values['related_pin']}) v({values['pin']})"
-            assert text.count(plain) == 1, template
-            text = text.replace(plain, f"{plain}\nwrdata g_{values['wave']} "
+            (line,) = [x for x in text.splitlines() if x.startswith(plain)]
+            text = text.replace(line, f"{line}\nwrdata g_{values['wave']} "
                                 f"v({values['related_pin']}) v({values['pin']}) "
                                 "v(xdut.ngate) v(xdut.pgate)")
         return text
@@ -381,8 +381,8 @@ def _op_stepping(run, refused: list):
     solves (as it does for operating-point decks). The lines for which spice.run as the product
     calls it (op_stepping False) raises SpiceError, spice.failure_lines of ngspice's output and
     of its messages, are appended to `refused`."""
-    def wrapped(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False):
-        res = run(kit, folder, deck_text, deck_name, timeout_s, op_stepping=True)
+    def wrapped(kit, folder, deck_text, deck_name="deck.sp", op_stepping=False, on_line=None):
+        res = run(kit, folder, deck_text, deck_name, op_stepping=True, on_line=on_line)
         messages = (folder / "run.log").read_text().split("\n* ngspice messages:\n", 1)[1]
         refused.extend(spice.failure_lines(messages) + spice.failure_lines(res.log))
         return res
@@ -563,17 +563,13 @@ def test_three_state_enable_sweeps_run_clean_at_eol(ts_runs):
         assert ts_runs[key]["enable_refused"] == [], key
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "characterise.sweep of sg13g2_IOPadTriOut16mA c2p_en->pad three_state_enable on the fresh "
-    "netlist at 400 K raises SpiceError 'Warning: singular matrix: check node "
-    "n.xdut.xgatedec.xngate_levelup.xp_lvld_n_inv.nsg13_hv_pmos#SI' (seen at both points, "
-    "0.02 ns / 1 pF and 1.26 ns / 7 pF): the operating point of each c2p = 1 transient "
-    "(c2p_en = 0, pad pulled to 0 V) meets a singular matrix that dynamic gmin stepping then "
-    "solves, and spice.run accepts that only for operating-point decks (op_stepping). The same "
-    "arc runs clean at ref (25 C) and eol (400 K, shifted), and InOut30mA's at all three"))
 def test_tri16_enable_sweep_runs_at_fresh400(ts_runs):
     """The fixture ran characterise.sweep of this arc with spice.run's op_stepping and kept the
     lines for which spice.run as the product calls it raises SpiceError (spice.failure_lines of
-    ngspice's output and messages): there should be none. (A direct characterise.sweep call
-    raises SpiceError on the first of them; it is not repeated here for CPU.)"""
+    ngspice's output and messages): there are none. (A direct characterise.sweep call
+    raises SpiceError on the first of them; it is not repeated here for CPU.) With a max step
+    of a two-thousandth of the stop time (before the step study) the operating point of each
+    c2p = 1 transient met a singular matrix at n.xdut.xgatedec.xngate_levelup.xp_lvld_n_inv
+    that dynamic gmin stepping then solved, which spice.run refuses in transients; with the
+    study's count for the class (kits/ihp-sg13g2.toml) it meets none."""
     assert ts_runs[(TRI16, "fresh400")]["enable_refused"] == []

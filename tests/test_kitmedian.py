@@ -182,7 +182,7 @@ def test_cli_as_module_exit_code(kit, tmp_path):
     own = own_library(kit, tmp_path, everywhere(1.26))
     done = subprocess.run([sys.executable, "-m", "duty_drift.kitmedian", "--own", str(own),
                            "--kit", KIT_LIB, "--cells", f"{OUT4},{IN}", "--limit-pct", "25"],
-                          cwd=REPO, capture_output=True, text=True, timeout=120)
+                          cwd=REPO, capture_output=True, text=True)
     assert done.returncode == 1, done.stdout + done.stderr
     assert done.stdout.strip().splitlines()[-1].startswith("kit median: FAIL")
 

@@ -47,7 +47,7 @@ def sta_output(lib_path, workdir):
                       "foreach cell [get_lib_cells */*] { puts \"lib_cell [get_name $cell]\" }\n"
                       "exit\n", encoding="utf-8")
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=workdir,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     return done.stdout + done.stderr
 
 

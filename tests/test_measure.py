@@ -295,3 +295,115 @@ def test_charge_conserved_window_inside_one_step():
     # [1.25, 1.75] ns lies in the step that ends at 2 ns (4 mA): 4 mA * 0.5 ns = 2 pC
     assert measure.charge_conserved(t, i, 1.25 * NS, 1.75 * NS) == \
         pytest.approx(2e-12, rel=1e-12, abs=0)
+
+
+# release: the driver's current of a three-state disable (measure.release)
+
+RELEASE = case_toml("measure/release.toml")
+_RAX = RELEASE["axis"]
+T_REL = np.arange(0, round(_RAX["stop_ns"] / _RAX["step_ns"]) + 1) * _RAX["step_ns"] * NS
+EN_REL = pwl(RELEASE["enable"]["v"], T_REL)
+PAD_REL = pwl(RELEASE["pad"]["v"], T_REL)
+C_PAD = RELEASE["capacitance"]["c_pad_pf"] * 1e-12
+C_LOAD = RELEASE["capacitance"]["c_load_pf"] * 1e-12
+TH_REL = Thresholds(50.0, 50.0, 10.0, 90.0, 1.0)
+I_MIN = 1.65 * MA            # half of 3.3 V / 1 kohm
+
+
+def pin_current(case="driver", c_pad=C_PAD, pad=PAD_REL):
+    """The pad pin's current out: the driver's less C_pad dv/dt (the pad's own capacitance
+    gives current out while the pad falls)."""
+    return pwl(RELEASE[case]["i_ma"], T_REL) * MA - c_pad * np.gradient(pad, T_REL)
+
+
+def release(i_out, pad=PAD_REL, level=1, c_pad=C_PAD, c_load=C_LOAD, share=0.1, i_min=I_MIN,
+            t=T_REL, en=EN_REL):
+    return measure.release(t, en, pad, i_out, c_pad, c_load, 1.2, False, level, i_min,
+                           0.5 * NS, share, TH_REL, "release case")
+
+
+def test_release_hand_values():
+    # driver at 10% of 3 mA: 2 + 0.9 x 1 ns = 2.9 ns; enable at 0.6 V: 1.5 ns -> delay 1.4 ns
+    # 90% at 2.1 ns, 10% at 2.9 ns -> transition 0.8 ns
+    r = release(pin_current())
+    assert r.delay == pytest.approx(1.4 * NS, abs=1e-3 * NS)
+    assert r.transition == pytest.approx(0.8 * NS, abs=1e-3 * NS)
+    assert r.i0 == pytest.approx(3 * MA, rel=1e-9)
+
+
+def test_release_subtracts_the_pad_capacitance_once():
+    # the pin's current, taken whole (C_pad = 0 in the measurement): i_drv + 0.2 mA = 0.3 mA at
+    # i_drv = 0.1 mA, 2 + (1 - 0.1/3) ns = 2.96667 ns -> 1.46667 ns
+    assert release(pin_current(), c_pad=0.0).delay == pytest.approx(1.46667 * NS, abs=2e-3 * NS)
+    # C_pad counted twice: i_drv - 0.2 mA = 0.3 mA at i_drv = 0.5 mA, 2 + (1 - 0.5/3) ns
+    # = 2.83333 ns -> 1.33333 ns
+    assert release(pin_current(), c_pad=2 * C_PAD).delay == \
+        pytest.approx(1.33333 * NS, abs=2e-3 * NS)
+
+
+def test_release_from_level_0_mirrors_level_1():
+    # driven at 0 against a pull to 3.3 V: every current and the pad's motion mirrored
+    pad0 = 3.3 - PAD_REL
+    r0 = release(-pin_current(pad=PAD_REL), pad=pad0, level=0)
+    assert r0.delay == pytest.approx(1.4 * NS, abs=1e-3 * NS)
+    assert r0.transition == pytest.approx(0.8 * NS, abs=1e-3 * NS)
+    assert r0.i0 == pytest.approx(-3 * MA, rel=1e-9)
+
+
+def test_release_current_just_short_of_and_just_past_the_share():
+    with pytest.raises(MeasureError, match="driver current"):
+        release(pin_current("driver_short_of_share"))
+    # 3 -> 0.297 mA over 2..2.901 ns: 0.3 mA at 2 + 2.7/2.703 x 0.901 ns = 2.9000 ns
+    r = release(pin_current("driver_just_past_share"))
+    assert r.delay == pytest.approx(1.4 * NS, abs=2e-3 * NS)
+
+
+def test_release_current_rising_past_the_share_again_fails():
+    with pytest.raises(MeasureError, match="rises past 10%"):
+        release(pin_current("driver_rebound"))
+    assert release(pin_current("driver_rebound_below_share")).delay == \
+        pytest.approx(1.4 * NS, abs=1e-3 * NS)
+
+
+def test_release_pad_capacitance_share_just_inside_and_just_past():
+    # C_pad / (C_pad + C_load) = 0.5 exactly at C_load = C_pad: inside; 0.2 / 0.3999 past
+    release(pin_current(), c_load=C_PAD)
+    with pytest.raises(MeasureError, match="pad's own capacitance takes 50.0"):
+        release(pin_current(), c_load=0.1999e-12)
+
+
+def test_release_pull_on_the_wrong_side_fails():
+    # the current flows the way that holds the other level: the measurement was told the
+    # wrong level, or the pull pushes the pad towards the level the driver holds (then the
+    # driver carries almost nothing, the case of the least current below)
+    with pytest.raises(MeasureError, match="against the pull"):
+        release(-pin_current(), level=1)
+    with pytest.raises(MeasureError, match="against the pull"):
+        release(pin_current(), pad=3.3 - PAD_REL, level=0)
+
+
+def test_release_driver_current_just_below_and_above_its_least():
+    with pytest.raises(MeasureError, match="against the pull"):
+        release(pin_current(), i_min=3.0001 * MA)
+    release(pin_current(), i_min=2.9999 * MA)
+
+
+def test_release_share_outside_0_1_and_garbled_waveform_fail():
+    for share in (0.0, 1.0):
+        with pytest.raises(MeasureError, match="between 0 and 1"):
+            release(pin_current(), share=share)
+    with pytest.raises(MeasureError, match="input"):            # no enable edge at all
+        release(pin_current(), en=np.full_like(T_REL, 1.2))
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        t = np.array([0.0, 0.0, 1.0]) * NS
+        measure.driver_current(t, np.zeros(3), np.zeros(3), C_PAD)
+
+
+def test_driver_current_drops_repeated_time_points():
+    # a time point written twice (as ngspice does at some breakpoints) changes nothing
+    t2 = np.insert(T_REL, 2600, T_REL[2600])
+    pad2 = np.insert(PAD_REL, 2600, PAD_REL[2600])
+    i2 = np.insert(pin_current(), 2600, pin_current()[2600])
+    t_a, i_a = measure.driver_current(T_REL, PAD_REL, pin_current(), C_PAD)
+    t_b, i_b = measure.driver_current(t2, pad2, i2, C_PAD)
+    assert np.array_equal(t_a, t_b) and np.allclose(i_a, i_b, rtol=0, atol=1e-12)

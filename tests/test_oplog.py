@@ -95,8 +95,7 @@ def _compute(monkeypatch, tmp_path, cell, log):
                             adaptations=[], antenna_text="")
     calls = []
 
-    def run(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False,
-            cache=False):
+    def run(kit, folder, deck_text, deck_name="deck.sp", op_stepping=False, cache=False):
         calls.append({"deck": deck_text, "name": deck_name, "op_stepping": op_stepping})
         return spice.RunResult(folder, log(pad), 0.0, 0.0)
 
@@ -183,10 +182,12 @@ def test_run_refuses_a_completed_stepping_unless_asked(monkeypatch, tmp_path):
     assert res.log == "DONE\n"
 
 
-# characterise.shifts_for hands duty.run the fresh netlist and the run folder of the corner
+# characterise.shifts_for hands duty.run the fresh netlist and the run folder of the corner and
+# the make target, one pair a (corner, target), so that make's jobs side by side share no path
 
+@pytest.mark.parametrize("target", ["netlist", "characterise", "duty"])
 def test_shifts_for_runs_the_operating_points_in_the_corner_s_logic_op_folder(monkeypatch,
-                                                                              tmp_path):
+                                                                              tmp_path, target):
     from duty_drift import characterise
     from duty_drift.agepoint import load_agepoint
     monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
@@ -201,9 +202,12 @@ def test_shifts_for_runs_the_operating_points_in_the_corner_s_logic_op_folder(mo
         return duty.DutyRun([], [], [], 0.0, 0.0, False, "", None)
 
     monkeypatch.setattr(characterise.duty, "run", run)
-    shifted = characterise.shifts_for(kit, pad, prep, age, age.corner("eol"))
+    shifted = characterise.shifts_for(kit, pad, prep, age, age.corner("eol"), target)
     [(_, _, _, fresh, probabilities, temp_k, folder)] = calls
-    assert fresh == tmp_path / "build" / "netlists" / "_fresh" / f"{TRI}.sp" and fresh.is_file()
+    assert fresh == tmp_path / "build" / "netlists" / "_fresh" / "eol" / target / f"{TRI}.sp"
+    assert fresh.read_text() == netlist.render(prep, {},
+                                               [f"fresh netlist of {TRI} for the duty run"])
     assert (probabilities, temp_k) == (age.probabilities, age.corner("eol").temp_k)
-    assert folder == tmp_path / "build" / "run" / "ihp-sg13g2" / TRI / "eol" / "logic_op"
+    assert folder == tmp_path / "build" / "run" / "ihp-sg13g2" / TRI / "eol" / target / "logic_op"
+    assert [p.name for p in fresh.parent.iterdir()] == [f"{TRI}.sp"]     # no temporary file
     assert (shifted.duties, shifted.shifts_v) == ([], {})

@@ -308,7 +308,8 @@ def _nokit_kit():
     return Kit(name="nokit", raw={}, cell_spice="", liberty_ref="", diode_models="",
                model_dir="", models=[], osdi=[], process="tt",
                supplies={"vdd": 1.2, "iovdd": 3.3, "vss": 0.0, "iovss": 0.0},
-               substrate="iovss", devices={}, spice_options="")
+               substrate="iovss", devices={}, spice_options="",
+               steps_per_stop={c: 2000 for c in kitmod.STEP_CLASSES})
 
 
 def test_held_lines_input_directly_three_state_pin_through_the_board():
@@ -433,7 +434,10 @@ def test_characterise_pins_of_the_three_state_pads(monkeypatch, tmp_path, cell, 
                     adaptations=[], antenna_text="")
     taken = {}
 
-    def arc_stand_in(kit, pad, arc, prep, netlist_file, corner, th, i1, i2):
+    c_pads = {}
+
+    def arc_stand_in(kit, pad, arc, prep, netlist_file, corner, th, i1, i2, c_pad_pf=None):
+        c_pads[characterise.arc_key(arc)] = c_pad_pf
         return {"arc": characterise.arc_key(arc)}, {"grid": (i1[0], i2[0])}
 
     def cap_stand_in(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
@@ -458,6 +462,9 @@ def test_characterise_pins_of_the_three_state_pads(monkeypatch, tmp_path, cell, 
     assert taken == slews
     assert [a["arc"] for a in char["arcs"]] == [characterise.arc_key(a) for a in pad.arcs]
     assert set(figures) == {a["arc"] for a in char["arcs"]} | {"duty", "netlist_sha256"}
+    # the disable arc gets the pad pin's own capacitance, the mean of 0.5 and 0.25 pF; no other
+    assert c_pads.pop("c2p_en->pad three_state_disable") == 0.375
+    assert set(c_pads.values()) == {None}
 
 
 # three-state benches with a stand-in for ngspice: the deck's points by hand, and the four
@@ -469,17 +476,22 @@ NOKIT_TH = characterise.measure.Thresholds(50.0, 50.0, 20.0, 80.0, 0.5)
 # the stand-in pad starts its edge this long after the input's 50% and ramps over this time
 # (ns): rising (0.2, 0.5), falling (0.3, 0.8)
 EDGE_NS = {True: (0.2, 0.5), False: (0.3, 0.8)}
+# in a disable, the driver's current falls linearly from 3 mA (towards its level) to 0 over the
+# same window as the pad's voltage; the pin's current is the driver's less C_pad dv/dt
+STAND_IN_DRIVER_A = 3e-3
+STAND_IN_C_PAD_PF = 0.2
 
 
 def _stand_in_ngspice(decks, v_out=3.3, step_ns=0.0005):
     """A stand-in for spice.run on decks/three_state.sp: per point, the enable ramp as the deck
     alters it and a pad that ramps from its start level to its end level EDGE_NS after the
     input's 50%; enable: from the pull rail to the data level, disable: from the data level to
-    the pull rail."""
+    the pull rail, the driver's current falling over the same window (i(vsense) is the current
+    into the pad pin)."""
     import re as _re
     import numpy as np
 
-    def run(kit, folder, deck_text, deck_name="deck.sp", timeout_s=None, op_stepping=False):
+    def run(kit, folder, deck_text, deck_name="deck.sp", op_stepping=False, on_line=None):
         decks.append(deck_text)
         folder.mkdir(parents=True, exist_ok=True)
         enable = "three_state_enable" in deck_text.split("\n", 1)[0]
@@ -494,9 +506,16 @@ def _stand_in_ngspice(decks, v_out=3.3, step_ns=0.0005):
             delay, slope = EDGE_NS[end > start]
             t = np.arange(0.0, tstop + step_ns / 2, step_ns)
             vi = v1 + (v2 - v1) * np.clip((t - td) / ramp, 0.0, 1.0)
-            vo = start + (end - start) * np.clip((t - td - ramp / 2 - delay) / slope, 0.0, 1.0)
-            rows = "\n".join(f"{a * 1e-9:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, vi, vo))
-            (folder / wave).write_text("time v(c2p_en) v(pad)\n" + rows + "\n")
+            share = np.clip((t - td - ramp / 2 - delay) / slope, 0.0, 1.0)
+            vo = start + (end - start) * share
+            i_out = 0.0 * t
+            if not enable:
+                dvdt = np.gradient(vo, t * 1e-9)
+                i_drv = STAND_IN_DRIVER_A * (1 if level else -1) * (1 - share)
+                i_out = i_drv - STAND_IN_C_PAD_PF * 1e-12 * dvdt
+            rows = "\n".join(f"{a * 1e-9:.9e} {b:.9e} {c:.9e} {-d:.9e}"
+                             for a, b, c, d in zip(t, vi, vo, i_out))
+            (folder / wave).write_text("time v(c2p_en) v(pad) i(vsense)\n" + rows + "\n")
         return characterise.spice.RunResult(folder, "DONE\n", 1.5, 2.5)
     return run
 
@@ -510,13 +529,13 @@ def _sweep(monkeypatch, tmp_path, timing_type, points):
     monkeypatch.setattr(characterise.spice, "run", _stand_in_ngspice(decks))
     values = characterise.sweep(_nokit_kit(), pad, arc, prep, Path("nokit.sp"),
                                 characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH, points,
-                                tmp_path / timing_type)
+                                tmp_path / timing_type, STAND_IN_C_PAD_PF)
     return values, decks
 
 
 # one point, slew 0.4 ns (ramp 0.333333 ns), 2 pF: tstop = td + ramp + settle_base_ns 4 +
-# settle_ns_per_pf * 2; enable: 1 + 0.333333 + 4 + 1.6 = 6.93333 ns, disable (3 ns a pF):
-# 0.5 + 0.333333 + 4 + 6 = 10.8333 ns; width 2 tstop, period 4 tstop, steps tstop / 2000
+# settle_ns_per_pf * 2; enable: 1 + 0.333333 + 4 + 1.6 = 6.93333 ns, disable (0.3 ns a pF):
+# 0.5 + 0.333333 + 4 + 0.6 = 5.43333 ns; width 2 tstop, period 4 tstop, steps tstop / 2000
 ENABLE_POINT_1 = """\
 alter @ven[pulse] = [ 0 1.2 1n 0.333333n 0.333333n 13.8667n 27.7333n ]
 alter vdata dc = 1.2
@@ -524,16 +543,16 @@ alter vpullrail dc = 0
 alter @vgpull[pulse] = [ 0.001 0 0.3n 0.2n 0.2n 13.8667n 27.7333n ]
 alter cload = 2p
 tran 0.003467n 6.93333n 0 0.003467n
-wrdata p0h.txt v(c2p_en) v(pad)
+wrdata p0h.txt v(c2p_en) v(pad) i(vsense)
 destroy all"""
 DISABLE_POINT_0 = """\
-alter @ven[pulse] = [ 1.2 0 0.5n 0.333333n 0.333333n 21.6667n 43.3333n ]
+alter @ven[pulse] = [ 1.2 0 0.5n 0.333333n 0.333333n 10.8667n 21.7333n ]
 alter vdata dc = 0
 alter vpullrail dc = 3.3
-alter @vgpull[pulse] = [ 0.001 0.001 0.3n 0.2n 0.2n 21.6667n 43.3333n ]
+alter @vgpull[pulse] = [ 0.001 0.001 0.3n 0.2n 0.2n 10.8667n 21.7333n ]
 alter cload = 2p
-tran 0.005417n 10.8333n 0 0.005417n
-wrdata p0l.txt v(c2p_en) v(pad)
+tran 0.002717n 5.43333n 0 0.002717n
+wrdata p0l.txt v(c2p_en) v(pad) i(vsense)
 destroy all"""
 
 
@@ -551,7 +570,8 @@ def test_three_state_deck_points_by_hand(monkeypatch, tmp_path, timing_type, fir
     assert deck.count("alter @ven[pulse]") == 2            # data at 1, then at 0
     assert first in deck
     assert second in deck.split(first)[1]
-    assert "a pull of 1000 ohm" in deck and "by 10% of the swing" in deck
+    assert "a pull of 1000 ohm" in deck and "10% of its value just before" in deck
+    assert "Vsense pad pad_dut 0" in deck and "\nXdut vss vdd iovss iovdd c2p c2p_en pad_dut " in deck
     assert "V_held_" not in deck and "R_hold_" not in deck     # no other input to hold
 
 
@@ -561,13 +581,16 @@ def test_disable_point_at_data_0_by_hand(monkeypatch, tmp_path):
 
 
 # by hand from EDGE_NS and NOKIT_TH: the pad's 50% is delay + ramp / 2 after the input's, its
-# 20%-80% time 0.6 ramp, / 0.5 (slew_derate); a disable ends 0.1 ramp after the edge starts
+# 20%-80% time 0.6 ramp, / 0.5 (slew_derate). A disable: the driver's current at 10% is 0.9 ramp
+# after the edge starts, its 80%-20% time 0.6 ramp / 0.5; the pad is 10% of the swing off its
+# level 0.1 ramp after the edge starts (the voltage criterion, voltage_cell_*)
 @pytest.mark.parametrize("timing_type, hand", [
     ("three_state_enable", {"cell_rise": 0.2 + 0.25, "rise_transition": 0.6,
                             "cell_fall": 0.3 + 0.4, "fall_transition": 0.96}),
     # cell_rise is 0 -> Z (pulled up, the pad rises), cell_fall 1 -> Z
-    ("three_state_disable", {"cell_rise": 0.2 + 0.05, "rise_transition": 0.6,
-                             "cell_fall": 0.3 + 0.08, "fall_transition": 0.96}),
+    ("three_state_disable", {"cell_rise": 0.2 + 0.45, "rise_transition": 0.6,
+                             "cell_fall": 0.3 + 0.72, "fall_transition": 0.96,
+                             "voltage_cell_rise": 0.2 + 0.05, "voltage_cell_fall": 0.3 + 0.08}),
 ])
 def test_three_state_values_from_stand_in_waveforms(monkeypatch, tmp_path, timing_type, hand):
     points = [characterise.Point(0.4, 2.0), characterise.Point(1.2, 5.0)]
@@ -591,23 +614,22 @@ def _disable_wave(v0, v_end, step_ns=0.001):
     return t * 1e-9, vi, vo
 
 
-@pytest.mark.parametrize("level, v0, v_end, delay, transition", [
-    # rising from 0: ends at 0.33 V, at 1.1 ns; 10%-90% from 1.1 to 1.9 ns
-    (0, 0.0, 3.3, 0.5, 0.8),
+@pytest.mark.parametrize("level, v0, v_end, delay", [
+    # rising from 0: ends at 0.33 V, at 1.1 ns
+    (0, 0.0, 3.3, 0.5),
     # falling from 3.3 V: ends at 2.97 V
-    (1, 3.3, 0.0, 0.5, 0.8),
+    (1, 3.3, 0.0, 0.5),
     # from 0.32 V (inside 10% of 3.3 V), 2.98 V a ns: the disable ends at 0.32 + 0.33 V, at
-    # 1 + 0.33 / 2.98 ns; 10%-90% is (2.97 - 0.33) / 2.98 ns
-    (0, 0.32, 3.3, 0.4 + 0.33 / 2.98, (2.97 - 0.33) / 2.98),
+    # 1 + 0.33 / 2.98 ns
+    (0, 0.32, 3.3, 0.4 + 0.33 / 2.98),
     # 10% of the swing below 0 V, as the check computes it: within, so taken; 3.63 V a ns
-    (0, -0.1 * 3.3, 3.3, 0.4 + 0.33 / 3.63, (2.97 - 0.33) / 3.63),
+    (0, -0.1 * 3.3, 3.3, 0.4 + 0.33 / 3.63),
 ])
-def test_disable_edge_by_hand(level, v0, v_end, delay, transition):
+def test_disable_edge_by_hand(level, v0, v_end, delay):
     t, vi, vo = _disable_wave(v0, v_end)
-    e = characterise.disable_edge(t, vi, vo, 1.2, 3.3, False, level, 0.4e-9,
-                                  characterise.measure.Thresholds(), "nokit")
-    assert e.delay == pytest.approx(delay * 1e-9, abs=1e-15)
-    assert e.transition == pytest.approx(transition * 1e-9, abs=1e-15)
+    got = characterise.disable_edge(t, vi, vo, 1.2, 3.3, False, level, 0.4e-9,
+                                    characterise.measure.Thresholds(), "nokit")
+    assert got == pytest.approx(delay * 1e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("level, v0", [(0, 0.34), (1, 3.3 - 0.34), (0, -0.34)])
@@ -638,7 +660,7 @@ def test_three_state_bench_holds_another_input_at_0(monkeypatch, tmp_path):
     arc = next(a for a in nokit.arcs if a["timing_type"] == "three_state_disable")
     characterise.sweep(_nokit_kit(), nokit, arc, prep, Path("nokit.sp"),
                        characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH,
-                       [characterise.Point(0.4, 2.0)], tmp_path / "disable")
+                       [characterise.Point(0.4, 2.0)], tmp_path / "disable", STAND_IN_C_PAD_PF)
     assert "\nV_held_nokit_in nokit_in 0 0\n" in decks[0]
 
 

@@ -377,7 +377,8 @@ def _report_section(lines, title):
 def _committed_kit_median():
     """The committed report's kit-median section, and the runs its rows name by cell."""
     section = _report_section(REPORT.read_text().split("\n"), "Kit median")
-    run = {("ref", ln.split(" | ")[0][2:]): ln.split(" | ")[-1].rstrip(" |")
+    # | cell | arc | table | n | median % | max % | judged | run | before % | change |
+    run = {("ref", ln.split(" | ")[0][2:]): ln.split(" | ")[7]
            for ln in section if ln.startswith("| sg13g2_")}
     return section, run
 
@@ -393,7 +394,7 @@ def test_committed_report_kit_median_rows_are_the_gate_s_on_the_committed_fragme
     assert got[-2] == section[-2]
     assert got[-2].startswith("Tables above the limit: sg13g2_IOPadIn pad->p2c cell_rise "
                               "(67.65%), ")
-    assert f"{IO30} c2p_en->pad three_state_disable cell_fall (31.07%)" in got[-2]
+    assert f"{IO30} c2p_en->pad three_state_disable cell_fall (34.14%)" in got[-2]
 
 
 def test_committed_report_states_the_three_state_benches():
@@ -515,3 +516,34 @@ def test_report_cells_are_the_pads_of_the_kit():
     from duty_drift import report
     pads = {p.stem for p in (ROOT / "pads" / KIT).glob("*.toml")}
     assert len(report.CELLS) == len(pads) == 4 and set(report.CELLS) == pads
+
+
+# ---------------------------------------------------------------- aged disable arcs follow ref
+
+
+def test_kept_against_ref_lists_a_disable_arc_that_ref_leaves_out_and_eol_keeps():
+    from duty_drift.pending import kept_against_ref
+    rows = case_path("pending/follow_ref.txt")
+    # TriOut16mA's disable arc is out at both corners; InOut30mA's is out at ref (one table) and
+    # only one table of it at eol, so eol keeps the arc; the combinational pad->p2c arc does not
+    # follow ref
+    kept = kept_against_ref("eol", rows)
+    assert [(p.cell, p.corner, p.timing_type, p.table) for p in kept] == [
+        (IO30, "ref", "three_state_disable", "cell_fall")]
+    assert kept_against_ref("ref", rows) == []
+    assert kept_against_ref("t1e5", rows) == [
+        Part(TRI, "ref", "c2p_en", "pad", "three_state_disable", None,
+             "case row: disable arc left out of ref (a miss of 60%)"),
+        Part(IO30, "ref", "c2p_en", "pad", "three_state_disable", "cell_fall",
+             "case row: one disable table left out of ref (a miss of 31%)")]
+
+
+def test_merge_refuses_an_eol_disable_arc_that_ref_leaves_out(monkeypatch, tmp_path, capsys):
+    rows = tmp_path / "pending"
+    rows.write_text(case_text("pending/follow_ref.txt"))
+    monkeypatch.setattr(cli, "PENDING", rows)
+    assert cli.main(["merge", "--kit", KIT, "--corner", "eol", "--name", "sg13g2_pads",
+                     "--out", str(tmp_path / "eol.lib")]) == 2
+    assert (f"eol keeps {IO30} c2p_en->pad three_state_disable, which ref leaves out"
+            in capsys.readouterr().err)
+    assert not (tmp_path / "eol.lib").exists()

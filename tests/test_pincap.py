@@ -73,7 +73,8 @@ def run_fixture(cap_fixture, th, slew_ns, build: Path):
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(characterise, "BUILD", build)
         caps = characterise.pin_capacitance(nokit, pad, "pin", prep, nl, corner, th, slew_ns)
-    wave = build / "run" / "nokit" / "capcell" / "ref" / "pin_cap-pin" / "cap.txt"
+        wave = characterise.run_folder("nokit", "capcell", "ref", "pin_cap-pin") / "cap.txt"
+    assert wave.is_relative_to(build)
     return caps, wave
 
 

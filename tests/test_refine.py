@@ -17,8 +17,12 @@ KIT, PAD, CORNER = Named(name="nokit"), Named(cell="cell"), Corner("ref", 298.15
 
 
 def fake_sweep(tables, calls):
-    def sweep(kit, pad, arc, prep, netlist_file, corner, th, points, folder):
+    def sweep(kit, pad, arc, prep, netlist_file, corner, th, points, folder, c_pad_pf=None,
+              on_line=None):
+        assert c_pad_pf is None             # a combinational arc gets no pad capacitance
         calls.append([(p.slew, p.load) for p in points])
+        for k in range(len(points)):        # the point markers of the deck's loop
+            on_line(f"POINT_WRITTEN {k}")
         out = {(p.slew, p.load): {name: f(p.slew, p.load) for name, f in tables.items()}
                for p in points}
         out["_cost"] = {"user_s": 0.0, "wall_s": 0.0, "points": len(points)}

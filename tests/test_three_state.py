@@ -5,9 +5,14 @@ each from the product path against a second simulation written apart from the pr
   pad held at the other rail by a 1 kohm B-source pull released before c2p_en rises, Python
   crossings) against tests/cases/three_state/enable_tri16.sp (two instances on one PWL edge,
   the pad started at the other rail by .ic, no pull, ngspice meas).
-- three_state_disable of the same cell (decks/three_state.sp: B-source pull, disable_edge)
-  against tests/cases/three_state/disable_tri16.sp (plain 1 kohm resistors, ngspice meas).
-  signoff does not simulate three_state_disable arcs: this is the check that stands in for it.
+- three_state_disable of the same cell, the driver's release (decks/three_state.sp: B-source
+  pull, the pad pin's current through vsense less C_pad dv/dt by central differences,
+  measure.release; and the voltage criterion, disable_edge) against
+  tests/cases/three_state/disable_tri16.sp (plain 1 kohm resistors, C_pad dv/dt from a copy of
+  the pad's capacitance driven by a unity-gain copy of the pad's voltage, ngspice meas). signoff
+  does not simulate three_state_disable arcs: this is the check that stands in for it. On the
+  same cell: the release moves by less than 2% from 1 pF to 10 pF, while the voltage criterion
+  moves by more than 0.5 ns.
 - the pad's capacitance with the driver off, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA
   (characterise.pin_capacitance, decks/pin_cap.sp: charge of an ideal ramp over the swing)
   against the small-signal capacitance C(V) = Im(Y) / (2 pi f) at 34 DC biases, integrated over
@@ -20,15 +25,14 @@ Netlists (characterise.write_netlist at ref) and run folders go to pytest's tmp_
 
 import re
 import string
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from duty_drift import characterise, header, kit as kitmod, measure, netlist, spice
-from duty_drift.agepoint import Corner, load_agepoint
+from duty_drift import characterise, kit as kitmod, measure, spice
 from duty_drift.measure import MeasureError
+from tests.benches import Bench, make_benches
 from tests.casefile import case_text
 
 pytestmark = pytest.mark.ngspice
@@ -146,17 +150,6 @@ def test_charge_over_swing_hand_values():
 
 # Benches: netlists at ref as the characterisation writes them.
 
-@dataclass
-class Bench:
-    pad: kitmod.Pad
-    prep: netlist.Prepared
-    netlist: Path
-    th: measure.Thresholds
-    kit_header: object
-    corner: Corner
-    base: Path
-
-
 @pytest.fixture(scope="module")
 def kit():
     return kitmod.load_kit(KIT)
@@ -164,21 +157,9 @@ def kit():
 
 @pytest.fixture(scope="module")
 def benches(kit, tmp_path_factory):
-    base = tmp_path_factory.mktemp("three_state")
-    age = load_agepoint()
-    corner = age.corner("ref")
-    assert corner.temp_k == 298.15 and corner.lifetime_s == 0.0
     assert kit.supplies["vdd"] == VDD and kit.supplies["iovdd"] == IOVDD
-    out = {}
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(characterise, "BUILD", base / "build")
-        for cell in (TRI16, INOUT30):
-            pad = kitmod.load_pad(KIT, cell)
-            nl, prep, _ = characterise.write_netlist(kit, pad, age, corner, "rtest")
-            assert nl.is_relative_to(base)
-            kh = header.read_header(kit.liberty_ref, [cell])
-            out[cell] = Bench(pad, prep, nl, characterise.thresholds(kh), kh, corner,
-                              base / cell)
+    out = make_benches(kit, (TRI16, INOUT30), tmp_path_factory.mktemp("three_state"))
+    assert all(b.corner.temp_k == 298.15 and b.corner.lifetime_s == 0.0 for b in out.values())
     return out
 
 
@@ -188,21 +169,27 @@ def arc_of(pad, timing_type):
     return arc
 
 
-def run_case(kit, rel: str, bench: Bench, folder: Path) -> str:
+def run_case(kit, rel: str, bench: Bench, folder: Path, **extra) -> str:
     """A second-simulation deck of tests/cases/, its paths and temperature substituted, run by
     ngspice in its own folder (one thread); its printed output."""
     text = string.Template(case_text(rel)).substitute(
         models=spice.model_lines(kit), netlist=str(bench.netlist),
-        temp_c=f"{bench.corner.temp_k - 273.15:.4f}", options=kit.spice_options)
+        temp_c=f"{bench.corner.temp_k - 273.15:.4f}", options=kit.spice_options, **extra)
     return spice.run(kit, folder, text, Path(rel).name).log
 
 
-def ours_at_point(kit, bench: Bench, timing_type: str, folder: Path) -> dict[str, float]:
+def ours_at_points(kit, bench: Bench, timing_type: str, folder: Path, points,
+                   c_pad_pf=None) -> dict:
     vals = characterise.sweep(kit, bench.pad, arc_of(bench.pad, timing_type), bench.prep,
                               bench.netlist, bench.corner, bench.th,
-                              [characterise.Point(*POINT)], folder)
+                              [characterise.Point(*p) for p in points], folder, c_pad_pf)
     vals.pop("_cost")
-    return vals[POINT]
+    return vals
+
+
+def ours_at_point(kit, bench: Bench, timing_type: str, folder: Path, c_pad_pf=None
+                  ) -> dict[str, float]:
+    return ours_at_points(kit, bench, timing_type, folder, [POINT], c_pad_pf)[POINT]
 
 
 def test_second_decks_are_at_the_grid_point(benches):
@@ -279,44 +266,72 @@ def test_enable_rise_and_fall_differ_beyond_the_tolerance(enable_second):
 
 # 2. three_state_disable
 
+# The pad's own capacitance that both measurements subtract: sg13g2_IOPadTriOut16mA's pad at ref
+# with the driver off, the mean of rise 0.15873 and fall 0.158448 pF (pin_capacitance, run
+# r20261219T2240Z-25afab). The same value on both sides: the comparison is of the measurement.
+C_PAD_PF = 0.1586
+RELEASE_PCT = 2.0             # the release moves by less than this from 1 pF to 10 pF
+VOLTAGE_MOVES_NS = 0.5        # while the voltage criterion moves by more than this
+LOADS_PF = (1.0, 10.0)        # the least and the largest index_2 of the kit's disable tables
+LOAD_SLEW_NS = 0.17           # an index_1 point
+
+
 @pytest.fixture(scope="module")
 def disable_ours(kit, benches):
     return ours_at_point(kit, benches[TRI16], "three_state_disable",
-                         benches[TRI16].base / "disable")
+                         benches[TRI16].base / "disable", C_PAD_PF)
 
 
 @pytest.fixture(scope="module")
 def disable_second(kit, benches):
-    log = run_case(kit, DISABLE_DECK, benches[TRI16], benches[TRI16].base / "disable_second")
-    got = meas_values(log, ["pad_0_start", "pad_1_start", "cell_rise", "cell_fall"])
-    return {k: (v / NS if k.startswith("cell") else v) for k, v in got.items()}
+    log = run_case(kit, DISABLE_DECK, benches[TRI16], benches[TRI16].base / "disable_second",
+                   cpad=f"{C_PAD_PF:g}")
+    got = meas_values(log, ["i0_0", "i0_1", "pad_0_start", "pad_1_start", "cell_rise",
+                            "cell_fall", "rise_transition", "fall_transition",
+                            "voltage_cell_rise", "voltage_cell_fall"])
+    return {k: (v / NS if k.startswith(("cell", "rise", "fall", "voltage")) else v)
+            for k, v in got.items()}
 
 
-@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall", "voltage_cell_rise",
+                                  "voltage_cell_fall"])
 def test_disable_delay_matches_second_simulation(disable_ours, disable_second, name):
-    """cell_rise (0 -> Z, pulled up) and cell_fall (1 -> Z, pulled down) within 1% or 2 ps
-    (measured: cell_rise 1352.168 / 1352.164 ps, cell_fall 1716.350 / 1716.499 ps)."""
+    """cell_rise (0 -> Z, pulled up) and cell_fall (1 -> Z, pulled down), the driver's release,
+    and the voltage criterion's delays, within 1% or 2 ps (measured: cell_rise 1106.791 /
+    1106.785 ps, cell_fall 1644.052 / 1643.998 ps; voltage 1352.148 / 1352.164 ps and
+    1716.544 / 1716.499 ps)."""
     _print_pair("c2p_en->pad three_state_disable", disable_ours, disable_second,
-                ["cell_rise", "cell_fall"])
+                ["cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                 "voltage_cell_rise", "voltage_cell_fall"])
     assert within(disable_ours[name], disable_second[name], DELAY_PCT, DELAY_PS * PS / NS)
 
 
+@pytest.mark.parametrize("name", ["rise_transition", "fall_transition"])
+def test_disable_transition_matches_second_simulation(disable_ours, disable_second, name):
+    """The driver's current from 90% to 10% of its value before the edge, within 2% (measured:
+    rise 259.771 / 259.746 ps, fall 707.424 / 707.443 ps)."""
+    assert within(disable_ours[name], disable_second[name], TRANSITION_PCT)
+
+
 def test_disable_driven_levels_match_second_simulation(benches, disable_second, disable_ours):
-    """Before the edge the driver holds the pad against the 1 kohm pull: the product's pad at
-    the edge start (p0l.txt c2p = 0, p0h.txt c2p = 1 of sweep_three_state) and the second
-    deck's within 2 mV (measured 0.1726 V and 3.0870 V in both): the same pull strength."""
+    """Before the edge the driver holds the pad against the 1 kohm pull: the product's pad and
+    the pin's current at the edge start (p0l.txt c2p = 0, p0h.txt c2p = 1 of sweep_three_state)
+    and the second deck's driver current and pad within 2 mV and 1% (measured 0.1726 V and
+    3.0870 V in both; -3.127 and 3.087 mA): the same pull strength, and the sense of the
+    current (out of the pad pin at level 1) the same."""
     folder = benches[TRI16].base / "disable"
     td = characterise.DISABLE_TD_NS * NS
-    for wave, key in (("p0l.txt", "pad_0_start"), ("p0h.txt", "pad_1_start")):
-        t, _, vo = measure.read_wrdata(folder / wave, 3)
+    for wave, key, i0 in (("p0l.txt", "pad_0_start", "i0_0"), ("p0h.txt", "pad_1_start", "i0_1")):
+        t, _, vo, i_in = measure.read_wrdata(folder / wave, 4)
         assert abs(float(np.interp(td, t, vo)) - disable_second[key]) < 2e-3, wave
+        # i(vsense) flows into the pad pin; before the edge the pad does not move
+        assert within(-float(np.interp(td, t, i_in)), disable_second[i0], 1.0), wave
+    assert disable_second["i0_0"] < -1e-3 and disable_second["i0_1"] > 1e-3
 
 
 def test_disable_swapped_pull_and_level_give_the_other_edge(disable_ours, disable_second):
     """Pull and data level swapped together turn cell_rise into cell_fall: they differ by about
-    27%, more than 5 times the tolerance, in both simulations. Checked on a throwaway copy of the
-    tree: with the disable edges' names swapped in characterise.sweep_three_state both disable
-    comparisons fail; with the disable pull put on the driven rail it raises MeasureError."""
+    49%, more than 5 times the tolerance, in both simulations."""
     for vals in (disable_ours, disable_second):
         r, f = vals["cell_rise"], vals["cell_fall"]
         assert not within(r, f, DELAY_PCT, DELAY_PS * PS / NS)
@@ -327,12 +342,38 @@ def test_disable_swapped_pull_and_level_give_the_other_edge(disable_ours, disabl
 @pytest.mark.parametrize("wave, wrong_level", [("p0l.txt", 1), ("p0h.txt", 0)])
 def test_disable_from_the_wrong_level_is_refused(benches, disable_ours, wave, wrong_level):
     """Either swapped alone, the pad is not at the driven level that the measurement assumes
-    (it sits at 0.17 V or 3.09 V): disable_edge refuses the waveform."""
+    (it sits at 0.17 V or 3.09 V): disable_edge refuses the waveform, and the release refuses
+    a driver current that flows the way the other level needs (a pull on the wrong side)."""
     b = benches[TRI16]
-    t, vi, vo = measure.read_wrdata(b.base / "disable" / wave, 3)
+    t, vi, vo, i_in = measure.read_wrdata(b.base / "disable" / wave, 4)
     with pytest.raises(MeasureError, match="before the disable"):
         characterise.disable_edge(t, vi, vo, VDD, IOVDD, False, wrong_level,
                                   characterise.DISABLE_TD_NS * NS, b.th, wave)
+    with pytest.raises(MeasureError, match="against the pull"):
+        measure.release(t, vi, vo, -i_in, C_PAD_PF * 1e-12, POINT[1] * 1e-12, VDD, False,
+                        wrong_level, 0.5 * IOVDD / characterise.PULL_OHM,
+                        characterise.DISABLE_TD_NS * NS, characterise.RELEASE_SHARE, b.th, wave)
+
+
+@pytest.fixture(scope="module")
+def disable_loads(kit, benches):
+    return ours_at_points(kit, benches[TRI16], "three_state_disable",
+                          benches[TRI16].base / "disable_loads",
+                          [(LOAD_SLEW_NS, c) for c in LOADS_PF], C_PAD_PF)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_release_moves_little_with_load_where_the_voltage_criterion_moves(disable_loads, edge):
+    """From 1 pF to 10 pF the driver's release moves by less than 2% (the driver lets go
+    whatever the load), while the pad's voltage through the 1 kohm pull, 10% off its level,
+    comes later by more than 0.5 ns (R C ln(1 / 0.9) with 9 pF more: 0.95 ns)."""
+    lo, hi = (disable_loads[(LOAD_SLEW_NS, c)] for c in LOADS_PF)
+    print(f"\n{TRI16} disable {edge} at slew {LOAD_SLEW_NS} ns, 1 / 10 pF: release "
+          f"{lo['cell_' + edge]:.5f} / {hi['cell_' + edge]:.5f} ns, voltage "
+          f"{lo['voltage_cell_' + edge]:.5f} / {hi['voltage_cell_' + edge]:.5f} ns")
+    release_moves = abs(hi[f"cell_{edge}"] - lo[f"cell_{edge}"]) / lo[f"cell_{edge}"]
+    assert release_moves < RELEASE_PCT / 100
+    assert hi[f"voltage_cell_{edge}"] - lo[f"voltage_cell_{edge}"] > VOLTAGE_MOVES_NS
 
 
 # 3. pad capacitance with the driver off

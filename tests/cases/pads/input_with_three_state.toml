@@ -49,7 +49,7 @@ related_pin = "c2p_en"
 pin = "pad"
 timing_sense = "negative_unate"
 timing_type = "three_state_disable"
-settle_ns_per_pf = 3.0     # the pull's 1 kohm takes the pad from 90% to 10% in 2.2 ns a pF
+settle_ns_per_pf = 0.3     # the release is over within 3 ns; the second figure (the pad 10% off its level through 1 kohm) needs 0.1 ns a pF
 settle_base_ns = 4.0
 
 [[arcs]]

@@ -1,0 +1,37 @@
+"""Benches of the ngspice tests: the netlists at a corner as the characterisation writes them
+(characterise.write_netlist), in a folder of the test's own (characterise.BUILD patched)."""
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from duty_drift import characterise, header, kit as kitmod, measure, netlist
+from duty_drift.agepoint import Corner, load_agepoint
+
+
+@dataclass
+class Bench:
+    pad: kitmod.Pad
+    prep: netlist.Prepared
+    netlist: Path
+    th: measure.Thresholds
+    kit_header: object
+    corner: Corner
+    base: Path
+
+
+def make_benches(kit, cells, base: Path, corner_name: str = "ref") -> dict[str, Bench]:
+    """One bench a cell: its netlist at the corner under base, its kit header and thresholds."""
+    age = load_agepoint()
+    corner = age.corner(corner_name)
+    out = {}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(characterise, "BUILD", base / "build")
+        for cell in cells:
+            pad = kitmod.load_pad(kit.name, cell)
+            nl, prep, _ = characterise.write_netlist(kit, pad, age, corner, "rtest")
+            assert nl.is_relative_to(base)
+            kh = header.read_header(kit.liberty_ref, [cell])
+            out[cell] = Bench(pad, prep, nl, characterise.thresholds(kh), kh, corner,
+                              base / cell)
+    return out
