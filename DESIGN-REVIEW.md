@@ -1,9 +1,11 @@
 # DESIGN-REVIEW: the project's review table
 
 One row per finding of the plan's design review (*duty-drift: design review of the
-architecture*, its table R1-R14), naming the test or run that shows its fix holds, or "not
-built yet" with the pending row that keeps it open. The cases of the second review of the
-plan stand in `doc/design_review.rst`.
+architecture*, its table R1-R14, and its section *Review of the leakage and disable-arc plan*,
+L1-L5), naming the test or run that shows its fix holds, or "not built yet" with the pending
+row that keeps it open. The cases of the second review of the plan stand in
+`doc/design_review.rst`; the repairs of the review of main at a53f344 (issue 16) stand in the
+last table.
 
 | id | finding | status | shown by |
 |---|---|---|---|
@@ -15,9 +17,30 @@ plan stand in `doc/design_review.rst`.
 | R6 | stress temperature had no effect | built: eta is stated at a reference temperature and carried by exp(-Ea/kT) | `tests/test_stress.py`: `test_arrhenius_ratio_at_one_device` (the ratio against Eq. (5) at 400 K and 358 K) and `test_arrhenius_hand_ratio_350k_400k_named_device` (dVth of sg13g2_IOPadOut4mA's `xgatelu.xpgate_levelup.xp_lvld` at 350 K and 400 K against a hand ratio, 0.1312317, written in as a literal) |
 | R7 | a convergence cure that signoff cannot see | built: both adaptations live in the generated netlist that signoff includes (`netlist = "build/netlists/{corner}/{cell}.sp"`); the decks drive with signoff's straight ramp from an ideal source, and the enable decks start the pad at the other rail with a released pull as signoff does | the signoff run in `reports/first-cells.md`, section Sign-off (arcs pass on these netlists for all four pads; logic passes for the first two, and on the three-state pads stands open on rows `sg13g2_pads:logic:*` whose reasons start with 'tool:') |
 | R8 | sky130 signoff cannot run in CI | not built yet | row `duty-drift:signoff:sky130_pads` |
-| R9 | main job cannot finish in one session | built for ihp-sg13g2: one make target a (kit, pad, corner), each ending in a committed fragment under `liberty/` with its run id; CI merges the committed fragments and does not re-characterise | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%) |
+| R9 | main job cannot finish in one session | built for ihp-sg13g2: one make target a (kit, pad, corner), each ending in a committed fragment under `liberty/` with its run id, run side by side on JOBS jobs (default `nproc`, L4); CI merges the committed fragments and does not re-characterise | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%) |
 | R10 | `alterparam` needs `reset` | partly built: one session a (pad, arc, corner) alters the input ramp and the load between transients with no `reset`. Shift sweeps with `alter @v...[dc]` come with the surrogate | `decks/delay_slew.sp`, `decks/delay_slew_point.sp`; row `duty-drift:surrogate` |
 | R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of the first two cells converged at 25 C and 400 K, so no probe deck was needed; the three-state pads needed the board's hold of a disabled pad through 50 ohm and the acceptance of operating points that ngspice solves by gmin stepping (six probe decks, `reports/convergence.md`). The adaptation test's 1e-6 bound holds for DC current of both diodes and for dpantenna's capacitance, not for dantenna's reverse-bias capacitance (a listed miss, row `duty-drift:adaptations:antenna_tt0`) | `tests/test_adaptations.py` (`test_antenna_tt0_dc_current_unchanged`, `test_antenna_tt0_reverse_capacitance_unchanged_*`, `test_rppd_bulk_tie_changes_delay_under_1pct`, `test_rppd_bulk_untied_fails_at_400k`) |
 | R12 | 1e5 s point faster than fresh | not built yet | row `duty-drift:corners:t1e5` |
 | R13 | sky130 OE_N is active low | built: every input pin states its active level in its pad file, and probabilities are by pin name; a pin without one is refused. sky130_fd_io__top_gpiov2's OE_N is `active = "low"`: the age point's OE_N = 0.8 is the probability of OE_N = 0, the driver enabled. Each duty table's header prints each driven pin's probability of being active | `tests/test_kit.py::test_input_pin_without_active_level_is_refused`; `tests/test_patterns.py::test_gpiov2_oe_n_active_low` (the enabled patterns of the gpiov2 sum to 0.8, the disabled to 0.2, and the swap that fault 2 plants gives the other sums) |
 | R14 | aged header would copy the kit's 25 C | built: `nom_temperature`, `nom_voltage` and `operating_conditions` are the characterisation's own | `tests/test_liberty.py` (the eol header says 126.85, not 25) |
+
+## Review of the leakage and disable-arc plan
+
+| id | finding | status | shown by |
+|---|---|---|---|
+| L1 | the leakage `when` from `Pattern.when` names followers | not built yet (leakage is issue 15) | row `duty-drift:leakage` |
+| L2 | ngspice's default gmin is as large as the leakage measured | not built yet (issue 15) | row `duty-drift:leakage` |
+| L3 | two booking rules for signal-source power | not built yet (issue 15) | row `duty-drift:leakage` |
+| L4 | targets side by side collide on shared paths | built: run folders `build/run/<kit>/<cell>/<corner>/<target>/<deck>` and fresh netlists `build/netlists/_fresh/<corner>/<target>/<cell>.sp`, one a corner and make target (`netlist`, `characterise`, `duty`); every output file written under a temporary name in its folder and renamed (`duty_drift/atomic.py`); `make` runs on JOBS jobs (default `nproc`) | `tests/test_make_jobs.py::test_netlist_and_duty_table_of_one_cell_run_side_by_side` (the Makefile with `JOBS=2` builds sg13g2_IOPadOut4mA's eol netlist and duty table at once, with a stand-in for the operating points that waits until both jobs are inside, then finds both outputs whole, the folders and netlists distinct and no temporary file left); `tests/test_make_jobs.py::test_run_folders_and_fresh_netlists_differ_by_target_and_corner`; `tests/test_atomic.py` (a write stopped at fsync, at the rename, by an interrupt or by text that cannot be encoded leaves the old file whole and nothing beside it) |
+| L5 | a release measured on the pad pin's current waits for the pad's own capacitance | built: the driver's current is the pad pin's current (a 0 V source in series) plus C_pad dv/dt, C_pad the pad's own capacitance with the driver off from the same characterisation; `measure.release` refuses a pad capacitance that takes more than half of the pull's current at a point's load (C_pad / (C_pad + C_load), every point, the least index load among them) | `tests/test_measure.py` (`test_release_subtracts_the_pad_capacitance_once`: without the subtraction and with it doubled the hand values move by 67 ps each way; `test_release_pad_capacitance_share_just_inside_and_just_past`); `tests/test_three_state.py::test_release_moves_little_with_load_where_the_voltage_criterion_moves` (sg13g2_IOPadTriOut16mA at ref, slew 0.17 ns: the release moves by less than 2% from 1 pF to 10 pF, the voltage criterion by more than 0.5 ns) |
+
+## Review repairs of issue 16 (review of main at a53f344)
+
+| item | finding | status | shown by |
+|---|---|---|---|
+| 1 | disable arcs measured by the pull's R C | built: three_state_disable is the driver's release, the delay from the enable's input threshold to the driver's current at 10% of its value before the edge, the transition that current's fall between the slew thresholds (decks/three_state.sp states both and why); the voltage criterion stays as the report's second figure; the kit-median gate judges every disable table; an aged corner keeps a disable arc only where ref keeps it (`pending.kept_against_ref`, checked by `duty-drift merge`) | `tests/test_three_state.py` (the release delay and transition of sg13g2_IOPadTriOut16mA at slew 0.17 ns, 3 pF, ref against `tests/cases/three_state/disable_tri16.sp`, a second deck with plain resistors and C_pad dv/dt formed by ngspice from a copy of the pad's voltage, ngspice meas: 1106.791 / 1106.785 ps and 1644.052 / 1643.998 ps; the load test of L5; a pull on the wrong side refused on the real waveform); `tests/test_measure.py` (the release by hand, the current just short of and just past the share, a rise past the share after the release, the least driver current just inside and past, both levels); `tests/test_pending.py::test_kept_against_ref_*`, `test_merge_refuses_an_eol_disable_arc_that_ref_leaves_out`; the report's table of the two definitions |
+| 2 | the main job on one core, with no progress shown | built: `make` runs on JOBS jobs (default `nproc`), each job one ngspice thread; characterise prints, per arc and refinement pass, the points done of the pass's total and the ngspice CPU of the arc's finished passes (tqdm on a terminal, plain lines otherwise) | `tests/test_progress.py` (a stand-in ngspice that waits after each point until the test has read the line, so lines held back fail; the markers out of order refused; `test_a_pass_on_ngspice_shows_each_point_while_it_runs` on the kit); L4's tests |
+| 3 | the max step set by hand, at a two-thousandth of the stop time | built: the step study (`duty_drift/stepstudy.py`): every arc of every ihp-sg13g2 pad at ref on the kit's grid, at N = 500 and 2000 steps a stop time, and sg13g2_IOPadInOut30mA's also at 125 and 8000; per arc class the least N whose pair (N, 4 N) keeps every delay and transition within a tenth of signoff's bound and every table's kit median within 0.1 point of N = 2000 (the count before), on every arc of the class: core_to_pad 500, three_state_enable 500, three_state_disable 500 (125 moved sg13g2_IOPadOut4mA's fall_transition median by 0.31 point in a first remake, run r20261220T1041Z-c32e98, which is why the study covers every pad); pad_to_core meets no count (its pair 2000/8000 is 1.186 of the bound; 500 moves a median by 0.29 point) and keeps 2000, row `duty-drift:steps:pad_to_core`. The chosen counts take 46% less ngspice time on these grids (runs r20261220T1017Z-b1e7c7, r20261220T1055Z-8500af, r20261220T1055Z-533307, r20261220T1055Z-5eaa3a; the step study's report); the remade fragments' kit medians beside the earlier ones in the report of the ihp-sg13g2 pads, section Kit median | `tests/test_stepstudy.py` (the rules just inside and past each bound, the worst in both orders and over pads, a count judged only where every arc ran it, garbled and missing runs, the kit's counts equal to the committed study's, every unmet class on the pending list; at one grid point of each deck template the kit's count against four times finer, within the share) |
+| 4 | `spice.run` took a limit in seconds | built: `timeout_s` removed, with its test doubles' copies and the test-side `timeout=` of two subprocess calls | `tests/test_cache.py::test_spice_run_takes_no_limit_in_seconds` |
+| 5 | a fault draw's survivor: the 1mV voltage unit untested | built: a header case per entry of the three unit maps, with hand values, read through `header.read_header` | `tests/test_header.py::test_time_unit_in_seconds`, `test_capacitive_load_unit_in_farads`, `test_voltage_unit_in_volts` (each entry doubled on a copy of the tree fails its case; the survivor 1e-3 -> 2e-3 fails `test_voltage_unit_in_volts[1mV]`), `test_unit_without_factor_is_refused` |
+
