@@ -468,6 +468,12 @@ def pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
     return {"rise_capacitance_pf": round(c_rise, 6), "fall_capacitance_pf": round(c_fall, 6)}
 
 
+def pad_capacitance_pf(cap: dict) -> float:
+    """The pad pin's own capacitance that a disable's release subtracts: the mean of the rise
+    and fall capacitance of pin_capacitance."""
+    return (cap["rise_capacitance_pf"] + cap["fall_capacitance_pf"]) / 2
+
+
 def run_id(*parts: str) -> str:
     """A run's name: UTC minute and a short hash of what was run."""
     stamp = time.strftime("%Y%m%dT%H%MZ", time.gmtime())
@@ -496,8 +502,7 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
                           arc["timing_type"])
         c_pad = None
         if arc["timing_type"] == "three_state_disable":
-            cap = pins[arc["pin"]]
-            c_pad = (cap["rise_capacitance_pf"] + cap["fall_capacitance_pf"]) / 2
+            c_pad = pad_capacitance_pf(pins[arc["pin"]])
         arc_out, fig = characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, i1, i2,
                                         c_pad)
         arcs.append(arc_out)

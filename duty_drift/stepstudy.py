@@ -97,7 +97,7 @@ def run(kit_name: str, cell: str, corner_name: str, ladder, jobs: int, out: Path
         prep = ch.netlist.prepare(kit, cell)
         i1, _ = ch.arc_grid(kit_header, cell, *ch._any_arc_at(pad, three[0]))
         cap = ch.pin_capacitance(kit, pad, three[0], prep, netlist_file, corner, th, i1[0])
-        c_pad_pf = (cap["rise_capacitance_pf"] + cap["fall_capacitance_pf"]) / 2
+        c_pad_pf = ch.pad_capacitance_pf(cap)
     work = [(kit_name, cell, corner_name, k, n, str(netlist_file), c_pad_pf,
              str(base / f"{ch.arc_key(a).replace('->', '-').replace(' ', '-')}-{n}"))
             for k, a in enumerate(pad.arcs) for n in ladder]
@@ -241,7 +241,7 @@ def choose_all(studies: list[dict], changes: list[dict[str, dict[int, dict]]]
                 if w["ratio"] > pair["worst"]["ratio"]:
                     pair["worst"] = w
                 if abs(moved["points"]) > abs(pair["median"]["points"]) or \
-                        moved["points"] != moved["points"]:
+                        math.isnan(moved["points"]):
                     pair["median"] = moved
                 pair["user_s"] += coarse["user_s"]
                 pair["user_s_finer"] += fine["user_s"]
