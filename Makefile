@@ -27,11 +27,20 @@ KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3
 # Duty tables of all five pads, both kits (issue 3): reports/duty/<kit>/<cell>.csv
 SKY_KIT   = sky130
 SKY_CELLS = sky130_fd_io__top_gpiov2
+# sky130: one target a (pad, arc, corner) (design review R9), each ending in a part fragment
+# liberty/sky130/<corner>/<cell>/<arc>.lib; SKY_WORKERS ngspice sessions share each pass.
+SKY_CORNERS = ref
+SKY_ARCS    = OUT-PAD PAD-IN
+SKY_WORKERS ?= 2
+SKY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(SKY_KIT).toml pads/$(SKY_KIT)/*.toml) agepoints/default.toml
+SKY_FRAGMENTS = $(foreach c,$(SKY_CORNERS),$(foreach x,$(SKY_CELLS),$(foreach a,$(SKY_ARCS),liberty/$(SKY_KIT)/$(c)/$(x)/$(a).lib)))
+SKY_KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib
+SKY_NETLISTS = $(foreach c,$(SKY_CORNERS),$(foreach x,$(SKY_CELLS),build/netlists/$(c)/$(x).sp))
 DUTY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/*.toml pads/*/*.toml) agepoints/default.toml
 DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
                $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
-.PHONY: all characterise netlists duty merge kit-median test signoff clean
+.PHONY: all characterise netlists duty merge kit-median test signoff signoff-full clean
 # Two sub-makes one after the other: every fragment and duty table first (side by side), then
 # merge and the kit-median gate, which reads the merged library (kit-median depends on merge).
 all:
@@ -44,14 +53,20 @@ $(PYTHON): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# One target a (kit, pad, corner), remade when a source or the age point changes.
-characterise: $(FRAGMENTS)
+# One target a (kit, pad, corner), remade when a source or the age point changes; sky130 one
+# a (pad, arc, corner).
+characterise: $(FRAGMENTS) $(SKY_FRAGMENTS)
 liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
 	$(DD) characterise --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+liberty/$(SKY_KIT)/%.lib: $(SKY_SOURCES) | $(PYTHON)
+	$(DD) characterise --kit $(SKY_KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
+	  --arc $(word 3,$(subst /, ,$*)) --workers $(SKY_WORKERS)
 
 netlists: $(NETLISTS)
 build/netlists/%.sp: $(SOURCES) | $(PYTHON)
 	$(DD) netlist --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+$(SKY_NETLISTS): build/netlists/%.sp: $(SKY_SOURCES) | $(PYTHON)
+	$(DD) netlist --kit $(SKY_KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
 
 # The duty table of each pad at the end-of-life corner, then reports/duty/summary.md. The
 # operating points come from the run cache (build/cache) when their decks and inputs are unchanged.
@@ -66,18 +81,31 @@ merge: | $(PYTHON)
 	for c in $(CORNERS); do \
 	  $(DD) merge --kit $(KIT) --corner $$c --name sg13g2_pads \
 	    --out build/lib/$(KIT)/$$c/ihp_sg13g2_pads_$$c.lib || exit 2; done
+	for c in $(SKY_CORNERS); do \
+	  $(DD) merge --kit $(SKY_KIT) --corner $$c --name sky130_pads \
+	    --out build/lib/$(SKY_KIT)/$$c/sky130_pads_$$c.lib || exit 2; done
 
+# The kit-median gate (25% per table and per arc class) of each kit's ref library; sky130's
+# judges the arcs of its one drive mode against the kit's timing groups of that mode (when).
 kit-median: merge
 	mkdir -p build/report
 	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(KIT)/ref/ihp_sg13g2_pads_ref.lib \
 	  --kit '$(KIT_LIB)' --cells $$($(DD) included --corner ref --name sg13g2_pads $(CELLS)) \
 	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median.csv
+	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(SKY_KIT)/ref/sky130_pads_ref.lib \
+	  --kit '$(SKY_KIT_LIB)' --cells $(SKY_CELLS) --own-arcs-only \
+	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median-sky130.csv
 
 test: netlists kit-median
 	$(PYTHON) -m pytest -q
 
 signoff: netlists merge
 	signoff run signoff/sg13g2_pads.toml
+
+# sky130's sign-off, too slow for CI (design review R8): run in a session, its last line, run
+# and short report committed (reports/signoff-sky130.md)
+signoff-full: $(SKY_NETLISTS) merge
+	signoff run signoff/sky130_pads.toml
 
 clean:
 	rm -rf build $(VENV)

@@ -1,6 +1,7 @@
 * duty-drift delay_slew: $cell, $related_pin -> $pin, corner $corner
 * One session: models and netlist load once; the control loop alters the input ramp and the
-* load and runs one transient a grid point (rise and fall edges in one run).
+* load and runs one transient a grid point (rise and fall edges in one run). After each
+* transient, rusage trantime prints ngspice's transient CPU seconds so far (the cost figure).
 $model_lines
 .include "$netlist"
 .temp $temp_c

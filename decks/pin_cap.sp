@@ -1,6 +1,7 @@
 * duty-drift pin_cap: $cell, pin $pin, corner $corner
 * The pin is driven by an ideal ramp from 0 to its rail and back; the charge that the source
-* delivers over each edge, over the swing, is the rise and fall capacitance.
+* delivers over each edge, over the swing, is the rise and fall capacitance. rusage trantime
+* prints ngspice's transient CPU seconds (the cost figure).
 $model_lines
 .include "$netlist"
 .temp $temp_c
@@ -13,6 +14,7 @@ Xdut $ports $cell
 set wr_singlescale
 set wr_vecnames
 tran $tstep $tstop 0 $tmax
+rusage trantime
 wrdata $wave v($pin) i(vpin)
 echo DONE
 .endc

@@ -1,7 +1,8 @@
 * duty-drift three_state: $cell, $related_pin -> $pin $timing_type, corner $corner
 * One session: models and netlist load once; the control loop alters the enable ramp, the data
 * level, the pull and the load, and runs one transient an edge. A 0 V source, vsense, in series
-* with the pad pin gives the pin's current (into the pin).
+* with the pad pin gives the pin's current (into the pin). After each transient, rusage
+* trantime prints ngspice's transient CPU seconds so far (the cost figure).
 * three_state_enable (signoff's form): the data pin $data_pin is held at the level the pad
 *   goes to; while the driver is disabled a pull of $pull_ohm ohm holds the pad at the other
 *   rail, and it is released before $related_pin rises, so the pad starts at the other rail,

@@ -10,7 +10,12 @@ $DUTY_DRIFT_CACHE instead when set): ngspice's standard output (the log), its me
 error), the user and wall seconds of the run that made it and the key's inputs. It is written
 into a temporary folder beside the entry and moved into place in one rename, so that a failed
 or interrupted write leaves no entry. A garbled entry is an error naming it: never a hit, never
-a silent rerun."""
+a silent rerun.
+
+A characterisation session's entry also holds its measurements (`results`, the values that the
+measurement code read from the run's waveform files), keyed with a hash of that code besides
+the run's inputs (characterise.run_measured): a hit returns the stored measurements, and a
+change of the deck, a named file, ngspice or the measurement code misses."""
 from __future__ import annotations
 
 import datetime
@@ -44,6 +49,7 @@ class Entry:
     user_s: float
     wall_s: float
     made_at: str          # UTC time of the run that made the entry
+    results: object = None   # a characterisation session's measurements (JSON), else None
 
 
 def cache_root() -> Path:
@@ -224,19 +230,25 @@ def lookup(key: str, inputs: dict) -> Entry | None:
             raise CacheError(f"cache entry {folder}: {field} = {record[field]}")
     if not isinstance(record.get("made_at"), str) or not record["made_at"]:
         raise CacheError(f"cache entry {folder}: field 'made_at' is missing or not str")
+    results = record.get("results")
+    if "results" in record and not isinstance(results, (dict, list)):
+        raise CacheError(f"cache entry {folder}: field 'results' is not a JSON object or list")
     return Entry(folder, record["log"], record["messages"], float(record["user_s"]),
-                 float(record["wall_s"]), record["made_at"])
+                 float(record["wall_s"]), record["made_at"], results)
 
 
 def store(key: str, inputs: dict, log: str, messages: str, user_s: float, wall_s: float,
-          run_folder: Path) -> Path:
-    """Write the entry of an accepted run: into a temporary folder beside it, then one rename.
-    Whatever stops the write removes the temporary folder; a lookup reads only <key>/."""
+          run_folder: Path, results: dict | list | None = None) -> Path:
+    """Write the entry of an accepted run (with its measurements, if given): into a temporary
+    folder beside it, then one rename. Whatever stops the write removes the temporary folder; a
+    lookup reads only <key>/."""
     folder = entry_folder(key)
     folder.parent.mkdir(parents=True, exist_ok=True)
     record = {"format": FORMAT, "key": key, "inputs": inputs, "log": log, "messages": messages,
               "user_s": user_s, "wall_s": wall_s, "made_in": str(run_folder),
               "made_at": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    if results is not None:
+        record["results"] = results
     tmp = Path(tempfile.mkdtemp(prefix=f".tmp-{key}-", dir=folder.parent))
     try:
         os.chmod(tmp, 0o755)                    # mkdtemp makes it 0700; an entry is for all

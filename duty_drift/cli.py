@@ -29,6 +29,13 @@ def _args(argv):
         p.add_argument("--prob", default="",
                        help="pin probabilities by pin name, e.g. c2p=0.3,pad=0.3")
         p.add_argument("--jobs", type=int, default=1, help="worker processes (a count)")
+        if name == "characterise":
+            p.add_argument("--arc", default=None,
+                           help="one arc of the pad (as RELATED-PIN, e.g. OUT-PAD): its own make "
+                                "target, written to liberty/<kit>/<corner>/<cell>/<arc>.lib")
+            p.add_argument("--workers", type=int, default=1,
+                           help="ngspice sessions side by side within each pass of an arc "
+                                "(a count)")
     d = sub.add_parser("duty", help="duty table of each cell: reports/duty/<kit>/<cell>.csv")
     d.add_argument("--kit", required=True)
     d.add_argument("--cell", required=True, action="append",
@@ -73,8 +80,15 @@ def _age_point(kit_name: str, agepoint: str, prob: str):
     return load_agepoint(agepoint, overrides)
 
 
+def fragment_path(kit_name: str, corner_name: str, cell: str, arc: str | None = None) -> Path:
+    """liberty/<kit>/<corner>/<cell>.lib, or for one arc's target
+    liberty/<kit>/<corner>/<cell>/<arc>.lib."""
+    folder = ROOT / "liberty" / kit_name / corner_name
+    return folder / f"{cell}.lib" if arc is None else folder / cell / f"{arc}.lib"
+
+
 def _one(job):
-    kit_name, cell, corner_name, agepoint, prob, what = job
+    kit_name, cell, corner_name, agepoint, prob, what, arc, workers = job
     kit = load_kit(kit_name)
     pad = load_pad(kit_name, cell)
     age = _age_point(kit_name, agepoint, prob)
@@ -84,9 +98,10 @@ def _one(job):
         path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid, "netlist")
         return f"{path.relative_to(ROOT)}"
     kit_header = header.read_header(kit.liberty_ref, [cell])
-    char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid)
+    char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid,
+                                          None if arc is None else [arc], workers)
     saved = char_mod.save(char, figures)
-    frag = ROOT / "liberty" / kit_name / corner_name / f"{cell}.lib"
+    frag = fragment_path(kit_name, corner_name, cell, arc)
     atomic.write_text(frag, liberty.write_cell_fragment(char, kit_header))
     cost = figures_cost(figures)
     return (f"{frag.relative_to(ROOT)} (run {rid}; {saved.relative_to(ROOT)}; ngspice "
@@ -159,9 +174,16 @@ def main(argv=None) -> int:
     a = _args(argv)
     try:
         if a.cmd in ("netlist", "characterise"):
-            jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd) for c in a.cell]
+            arc = getattr(a, "arc", None)
+            workers = getattr(a, "workers", 1)
+            jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd, arc, workers)
+                    for c in a.cell]
             if a.jobs < 1:
                 raise ConfigError("--jobs is a count of at least 1")
+            if workers < 1:
+                raise ConfigError("--workers is a count of at least 1")
+            if arc is not None and len(a.cell) != 1:
+                raise ConfigError("--arc names an arc of one cell: give --cell once")
             if a.jobs == 1:                 # one worker: this process
                 for job in jobs:
                     print(_one(job))
@@ -188,10 +210,21 @@ def main(argv=None) -> int:
         elif a.cmd == "merge":
             folder = ROOT / "liberty" / a.kit / a.corner
             frags = sorted(folder.glob("*.lib"))
-            if not frags:
+            part_folders = sorted(d for d in folder.glob("*") if d.is_dir())
+            if not frags and not part_folders:
                 raise ConfigError(f"no fragments in {folder.relative_to(ROOT)}")
             left = left_out(a.name, a.corner)
             texts = {f.stem: f.read_text() for f in frags if f.stem not in left}
+            for d in part_folders:          # one fragment an arc (design review R9)
+                if d.name in texts:
+                    raise ConfigError(f"{d.relative_to(ROOT)}: cell {d.name} has a whole "
+                                      "fragment besides its parts")
+                parts = sorted(d.glob("*.lib"))
+                if not parts:
+                    raise ConfigError(f"{d.relative_to(ROOT)}: no part fragments")
+                if d.name not in left:
+                    texts[d.name] = liberty.combine_parts([f.read_text() for f in parts],
+                                                          str(d.relative_to(ROOT)))
             for cell, why in left.items():
                 print(f"left out of {a.corner}: {cell} ({why})")
             for part in pending_mod.kept_against_ref(a.corner, PENDING, _corners()):

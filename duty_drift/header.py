@@ -5,7 +5,12 @@ input_voltage/output_voltage groups, define_cell_area, and for each named cell i
 attributes, pg_pins, pin attributes and NLDM timing tables (cell_rise, cell_fall,
 rise_transition, fall_transition). All tables come out with index_1 =
 input_net_transition and index_2 = total_output_net_capacitance; a table's own
-index_1/index_2 override its template's.
+index_1/index_2 override its template's. A table of Liberty's predefined template `scalar`
+holds one value and no index: it comes out with template "scalar", empty index_1 and
+index_2, and values of shape (1, 1).
+
+A cell may have several timing groups of one related_pin, pin and timing_type, told apart
+by their `when`; normal_when gives the form in which two `when` texts are compared.
 
 Every failure (file missing, file garbled, cell missing, attribute missing) raises a
 LibertyReadError whose message names the file and, where it applies, the cell.
@@ -63,14 +68,22 @@ class LibertyCellMissing(LibertyReadError, LookupError):
     pass
 
 
+SCALAR = "scalar"     # Liberty's predefined template of a one-value table
+
+
 @dataclass
 class NldmTable:
-    """One NLDM table: values[i][j] at (index_1[i], index_2[j])."""
+    """One NLDM table: values[i][j] at (index_1[i], index_2[j]); a scalar table has empty
+    index_1 and index_2 and values of shape (1, 1)."""
     name: str
     template: str
     index_1: np.ndarray      # input_net_transition, library time unit
     index_2: np.ndarray      # total_output_net_capacitance, library capacitance unit
     values: np.ndarray       # library time unit
+
+    @property
+    def is_scalar(self) -> bool:
+        return self.template == SCALAR
 
 
 @dataclass
@@ -99,25 +112,39 @@ class CellInfo:
     pins: dict[str, PinInfo]
     arcs: list[TimingArc]
 
-    def arc(self, related_pin: str, pin: str, timing_type: str | None = None) -> TimingArc:
-        """The one timing arc related_pin -> pin (of that timing_type, if given)."""
+    def arc(self, related_pin: str, pin: str, timing_type: str | None = None,
+            when: str | None = None) -> TimingArc:
+        """The one timing arc related_pin -> pin (of that timing_type, if given; of that when,
+        compared after normal_when, if given)."""
         found = [a for a in self.arcs if a.related_pin == related_pin and a.pin == pin
-                 and (timing_type is None or a.timing_type == timing_type)]
-        label = f"{related_pin} -> {pin}" + (f" ({timing_type})" if timing_type else "")
+                 and (timing_type is None or a.timing_type == timing_type)
+                 and (when is None or normal_when(a.when) == normal_when(when))]
+        label = (f"{related_pin} -> {pin}" + (f" ({timing_type})" if timing_type else "")
+                 + (f" when {when!r}" if when is not None else ""))
         if not found:
             raise LibertyReadError(f"{self.source}: cell {self.name} has no timing arc {label}")
         if len(found) > 1:
+            hint = [w for w, given in (("the timing_type", timing_type), ("the when", when))
+                    if given is None]
+            advice = f"; name {' or '.join(hint)}" if hint else ""
             raise LibertyReadError(f"{self.source}: cell {self.name} has {len(found)} timing "
-                                   f"arcs {label}; name the timing_type")
+                                   f"arcs {label}{advice}")
         return found[0]
 
-    def table(self, related_pin: str, pin: str, name: str,
-              timing_type: str | None = None) -> NldmTable:
-        arc = self.arc(related_pin, pin, timing_type)
+    def table(self, related_pin: str, pin: str, name: str, timing_type: str | None = None,
+              when: str | None = None) -> NldmTable:
+        """The arc's table on an index_1 x index_2 grid; a scalar table is refused (its one
+        value is in arc(...).tables)."""
+        arc = self.arc(related_pin, pin, timing_type, when)
+        label = f"{related_pin} -> {pin}" + (f" when {when!r}" if when is not None else "")
         if name not in arc.tables:
-            raise LibertyReadError(f"{self.source}: cell {self.name} arc {related_pin} -> {pin} "
+            raise LibertyReadError(f"{self.source}: cell {self.name} arc {label} "
                                    f"has no {name} table")
-        return arc.tables[name]
+        table = arc.tables[name]
+        if table.is_scalar:
+            raise LibertyReadError(f"{self.source}: cell {self.name} arc {label} {name} is a "
+                                   f"scalar table (one value, no index_1/index_2), not a grid")
+        return table
 
 
 @dataclass
@@ -174,6 +201,23 @@ def capacitance_unit_farads(unit: tuple[float, str], source: str = "") -> float:
         raise LibertyReadError(f"{source}: capacitive_load_unit ({scale}, {name}) is not in "
                                f"{sorted(CAP_UNITS_F)}")
     return float(scale) * CAP_UNITS_F[name.lower()]
+
+
+def normal_when(text: str | None) -> str | None:
+    """A when as compared: all whitespace removed, then one pair of parentheses that encloses
+    the whole expression removed ("(A)&(B)" keeps its parentheses); None stays None."""
+    if text is None:
+        return None
+    bare = "".join(text.split())
+    if len(bare) >= 2 and bare[0] == "(" and bare[-1] == ")":
+        depth = 0
+        for k, char in enumerate(bare):
+            depth += {"(": 1, ")": -1}.get(char, 0)
+            if depth == 0:
+                if k == len(bare) - 1:
+                    return bare[1:-1]
+                break
+    return bare
 
 
 # ---------------------------------------------------------------- plain values
@@ -385,6 +429,8 @@ def _table(group: Group, templates: dict, source: str, where: str) -> NldmTable:
     if len(group.args) != 1:
         raise LibertyGarbled(f"{source}: {what} has no template name")
     template_name = str(_plain(group.args[0]))
+    if template_name == SCALAR:
+        return _scalar_table(group, source, what)
     if template_name not in templates:
         raise LibertyGarbled(f"{source}: {what} uses undefined template {template_name}")
     template = templates[template_name]
@@ -415,6 +461,24 @@ def _table(group: Group, templates: dict, source: str, where: str) -> NldmTable:
         axis_1, axis_2, values = axis_2, axis_1, values.T.copy()
     return NldmTable(name=name, template=template_name, index_1=axis_1.copy(),
                      index_2=axis_2.copy(), values=values)
+
+
+def _scalar_table(group: Group, source: str, what: str) -> NldmTable:
+    """A table of the predefined template scalar: exactly one value, no index."""
+    for name in ("index_1", "index_2", "index_3"):
+        if group.get_attributes(name):
+            raise LibertyGarbled(f"{source}: {what} is a scalar table with an {name}")
+    raw = group.get_attributes("values")
+    if len(raw) != 1 or not isinstance(raw[0], list):
+        raise LibertyGarbled(f"{source}: {what} has no values")
+    numbers = [x for r in raw[0] for x in _numbers(str(_plain(r)), f"{what} values", source)]
+    if len(numbers) != 1:
+        raise LibertyGarbled(f"{source}: {what} is a scalar table with {len(numbers)} values, "
+                             f"not one")
+    if not np.isfinite(numbers[0]):
+        raise LibertyGarbled(f"{source}: {what} holds a non-finite value")
+    return NldmTable(name=group.group_name, template=SCALAR, index_1=np.array([], dtype=float),
+                     index_2=np.array([], dtype=float), values=np.array([numbers], dtype=float))
 
 
 def _cell(group: Group, templates: dict, source: str) -> CellInfo:

@@ -31,7 +31,8 @@ def _check_keys(table: dict, allowed: set[str], where: str, required: set[str] |
 
 KIT_KEYS = {"name", "cell_spice", "liberty_ref", "liberty_ref_corner", "diode_models",
             "model_dir", "models", "process", "supplies", "devices", "osdi",
-            "oxide", "nbti", "spice_options", "switch_level", "spiceinit", "transient"}
+            "oxide", "nbti", "spice_options", "switch_level", "spiceinit", "transient",
+            "nominal_supply", "refine_rule"}
 # Arc classes of the transient settings: a combinational arc from the core to the pad, one from
 # the pad into the core (into a lower supply than its related pin's), an enable, a disable.
 STEP_CLASSES = ("core_to_pad", "pad_to_core", "three_state_enable", "three_state_disable")
@@ -57,6 +58,10 @@ class Kit:
                                                           # start-up file that every run uses
     # per arc class (STEP_CLASSES): a transient's max step is its stop time over this count
     steps_per_stop: dict[str, float] = field(default_factory=dict)
+    # the core supply whose volts are the Liberty's nom_voltage (the kit's Liberty's own)
+    nominal_supply: str = "vdd"
+    # how a cell that misses its bound refines the grid (characterise.refine_axes)
+    refine_rule: str = "both"
 
 
 def load_kit(name: str) -> Kit:
@@ -100,7 +105,24 @@ def load_kit(name: str) -> Kit:
         spice_options=raw.get("spice_options", ""),
         spiceinit=list(raw.get("spiceinit", [])),
         steps_per_stop={k: float(v) for k, v in steps.items()},
+        nominal_supply=_nominal_supply(raw, supplies, path.name),
+        refine_rule=_refine_rule(raw, path.name),
     )
+
+
+def _refine_rule(raw: dict, where: str) -> str:
+    rule = raw.get("refine_rule", "both")
+    if rule not in ("both", "edges"):
+        raise ConfigError(f"{where}: refine_rule {rule!r} is not both or edges")
+    return rule
+
+
+
+def _nominal_supply(raw: dict, supplies: dict, where: str) -> str:
+    name = raw.get("nominal_supply", "vdd")
+    if name not in supplies:
+        raise ConfigError(f"{where}: nominal_supply {name!r} is not one of the supplies")
+    return name
 
 
 PAD_KEYS = {"cell", "ports", "pins", "arcs"}
@@ -109,6 +131,9 @@ PIN_KEYS = {"direction", "domain", "active", "function", "follows", "three_state
 STATIC_KEYS = {"level", "domain"}
 ARC_KEYS = {"related_pin", "pin", "timing_sense", "timing_type", "settle_ns_per_pf",
             "settle_base_ns"}
+# when: the kit's timing group of the pad's one characterised mode, where the kit's Liberty has
+# several for the arc (sky130 gpiov2); written on the arc and used to find the kit's grid
+ARC_OPTIONAL = {"when"}
 
 
 @dataclass
@@ -173,7 +198,9 @@ def load_pad(kit: str, cell: str) -> Pad:
         if pin not in raw["ports"]:
             raise ConfigError(f"{where} pins.{pin}: not a port of the cell")
     for arc in raw["arcs"]:
-        _check_keys(arc, ARC_KEYS, f"{where} arcs")
+        _check_keys(arc, ARC_KEYS | ARC_OPTIONAL, f"{where} arcs", ARC_KEYS)
+        if "when" in arc and not (isinstance(arc["when"], str) and arc["when"].strip()):
+            raise ConfigError(f"{where} arcs: when is a Liberty condition, got {arc['when']!r}")
         for end in ("related_pin", "pin"):
             if arc[end] not in raw["pins"]:
                 raise ConfigError(f"{where} arcs: {end} {arc[end]!r} is not a pin")

@@ -7,11 +7,18 @@ The gate is on medians: per table, and per arc class pooled over cells (delay =
 cell_rise + cell_fall, transition = rise_transition + fall_transition). Every median must
 be <= the limit (reference_plain_pct of the specification; the Makefile passes 25).
 
+Arcs are matched by (related_pin, pin, timing_type, when), the when compared after
+header.normal_when. With own_arcs_only (a cell characterised in one mode, as one drive mode
+of the sky130 gpiov2) only the own library's arcs are judged, each must match a kit arc, and
+the kit's arcs that the own library lacks are counted as not compared, never judged.
+
 Anything that keeps the comparison from being made in full is an error (exit 2), never a
 pass: an own or kit file missing or garbled, a cell, arc or table missing on either
-side, a kit value <= 0, or nothing to compare.
+side (of the own arcs, with own_arcs_only), a scalar table (one value, no grid) where a
+table is to be compared, a kit value <= 0, or nothing to compare.
 
-    python -m duty_drift.kitmedian --own FILE --kit FILE --cells A,B --limit-pct 25 [--csv OUT]
+    python -m duty_drift.kitmedian --own FILE --kit FILE --cells A,B --limit-pct 25
+        [--csv OUT] [--own-arcs-only]
 """
 
 from __future__ import annotations
@@ -27,7 +34,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import atomic, pending
-from .header import TABLE_NAMES, CellInfo, LibertyReadError, read_header
+from .header import TABLE_NAMES, CellInfo, LibertyReadError, normal_when, read_header
 from .tables import lookup
 
 ARC_CLASSES = {"delay": ("cell_rise", "cell_fall"),
@@ -94,6 +101,8 @@ class KitMedianResult:
     tables: list[TableResult] = field(default_factory=list)
     classes: list[ClassResult] = field(default_factory=list)
     left_out: list[tuple[str, str]] = field(default_factory=list)   # (part, reason)
+    # own_arcs_only: (cell, number of kit arcs with tables that the own library lacks)
+    not_compared: list[tuple[str, int]] = field(default_factory=list)
 
     @property
     def worst(self) -> TableResult | ClassResult:
@@ -122,9 +131,11 @@ def _arc_label(related_pin: str, pin: str, timing_type: str | None, when: str | 
 
 
 def _arc_map(cell: CellInfo) -> dict[tuple, object]:
+    """Arcs by (related_pin, pin, timing_type, normal_when(when))."""
     out = {}
     for arc in cell.arcs:
-        key = (arc.related_pin, arc.pin, arc.timing_type or "combinational", arc.when)
+        key = (arc.related_pin, arc.pin, arc.timing_type or "combinational",
+               normal_when(arc.when))
         if key in out:
             raise KitMedianError(f"{cell.source}: cell {cell.name} has arc "
                                  f"{_arc_label(*key)} twice")
@@ -145,6 +156,10 @@ def table_errors(index_1, index_2, values, kit, where: str) -> np.ndarray:
 
 
 def _table_errors(own, kit, where: str) -> np.ndarray:
+    for side, table in (("own", own), ("kit", kit)):
+        if getattr(table, "is_scalar", False) or 0 in (table.index_1.size, table.index_2.size):
+            raise KitMedianError(f"{where}: the {side} table is scalar (one value, no "
+                                 f"index_1/index_2); a scalar table is not compared")
     if np.any(kit.values <= 0):
         i, j = np.argwhere(kit.values <= 0)[0]
         raise KitMedianError(f"{where}: kit value {kit.values[i, j]} <= 0 at "
@@ -164,10 +179,13 @@ def _table_errors(own, kit, where: str) -> np.ndarray:
 
 
 def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0,
-            left_out=()) -> KitMedianResult:
+            left_out=(), own_arcs_only: bool = False) -> KitMedianResult:
     """Compare own tables with the kit's for the named cells; raises KitMedianError.
     left_out: pending.Part rows of this corner; their arcs or tables must be absent from the
-    own library (merge left them out) and present in the kit's; they are listed, not judged."""
+    own library (merge left them out) and present in the kit's; they are listed, not judged.
+    own_arcs_only: judge the own library's arcs only (a cell characterised in one mode); each
+    must match a kit arc, and the kit's arcs with tables that the own library lacks are
+    counted in result.not_compared, not judged."""
     cells = [c for c in cells]
     if not cells:
         raise KitMedianError("no cell named")
@@ -198,7 +216,20 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
     for cell_name in cells:
         own_arcs = _arc_map(own_lib.cell(cell_name))
         kit_arcs = _arc_map(kit_lib.cell(cell_name))
-        for key in sorted(kit_arcs.keys() | own_arcs.keys(), key=str):
+        keys = kit_arcs.keys() | own_arcs.keys()
+        if own_arcs_only:
+            unmatched = sorted(own_arcs.keys() - kit_arcs.keys(), key=str)
+            if unmatched:
+                raise KitMedianError(f"cell {cell_name} arc {_arc_label(*unmatched[0])}: the own "
+                                     f"arc matches no arc of the kit's Liberty {kit_lib_path}")
+            # kit arcs named by a pending row are listed as left out, the others counted
+            pending_arcs = {k for k in kit_arcs
+                            if any(p[:4] == (cell_name, *k[:3]) for p in listed)}
+            kit_only = [k for k in kit_arcs.keys() - own_arcs.keys() - pending_arcs
+                        if kit_arcs[k].tables]
+            result.not_compared.append((cell_name, len(kit_only)))
+            keys = own_arcs.keys() | pending_arcs
+        for key in sorted(keys, key=str):
             label = _arc_label(*key)
             for table_name in TABLE_NAMES:
                 where = f"cell {cell_name} arc {label} {table_name}"
@@ -217,6 +248,9 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
                     continue
                 if kit_table is None and own_table is None:
                     continue
+                if kit_table is not None and kit_table.is_scalar:
+                    raise KitMedianError(f"{where}: the kit's table is scalar (one value, no "
+                                         f"index_1/index_2); a scalar table is not compared")
                 if kit_table is None:
                     raise KitMedianError(f"{where}: missing in the kit's Liberty {kit_lib_path}")
                 if own_table is None:
@@ -267,6 +301,9 @@ def report_lines(result: KitMedianResult) -> list[str]:
         by_reason.setdefault(reason, []).append(part)
     for reason, parts in by_reason.items():
         lines.append(f"left out (signoff/pending), not judged: {', '.join(parts)}: {reason}")
+    for cell, count in result.not_compared:
+        lines.append(f"not compared (own arcs only): {cell}: {count} kit arcs that the own "
+                     f"Liberty lacks")
     lines.append(f"limit: every median <= {result.limit_pct:g}%")
     lines.append(result.verdict_line())
     return lines
@@ -299,11 +336,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", help="signoff/pending: arcs and tables left out of the "
                         "corner's library are listed, not judged")
     parser.add_argument("--corner", default="ref", help="the corner of the own Liberty")
+    parser.add_argument("--own-arcs-only", action="store_true",
+                        help="a cell characterised in one mode: judge the own arcs only, each "
+                        "against its kit arc; the kit's other arcs are counted, not compared")
     args = parser.parse_args(argv)   # a usage error exits 2
     cells = [c.strip() for c in args.cells.split(",") if c.strip()]
     try:
         parts = pending.left_out_parts(args.corner, args.pending) if args.pending else []
-        result = compare(args.own, args.kit, cells, args.limit_pct, parts)
+        result = compare(args.own, args.kit, cells, args.limit_pct, parts,
+                         own_arcs_only=args.own_arcs_only)
     except (KitMedianError, pending.PendingError) as exc:
         print(f"kit median: ERROR {exc}")
         return 2

@@ -144,7 +144,12 @@ def _unit_factors(kit: KitHeader) -> tuple[float, float, float]:
 def _corner(char: dict) -> dict:
     corner = char["corner"]
     temp_c = float(corner["temp_c"])
-    vdd = float(char["supplies"]["vdd"])
+    # the nominal voltage: the core supply that the kit file names (ihp-sg13g2 vdd, sky130 vccd)
+    nominal = char.get("nominal_supply", "vdd")
+    if nominal not in char["supplies"]:
+        raise ValueError(f"nominal supply {nominal!r} is not among the supplies "
+                         f"{sorted(char['supplies'])}")
+    vdd = float(char["supplies"][nominal])
     if not (math.isfinite(temp_c) and math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"corner temperature {temp_c} or vdd {vdd} is not usable")
     name = _name(corner["name"], "corner name")
@@ -158,11 +163,14 @@ def _corner(char: dict) -> dict:
 
 def _check_supplies(char: dict, kit: KitHeader) -> None:
     """The kit's voltage_map and input/output_voltage groups are copied: they must fit."""
+    mapped = {k.lower(): (k, v) for k, v in kit.voltage_map.items()}    # sky130 writes VCCD
     for name, volts in char["supplies"].items():
-        if name in kit.voltage_map and not math.isclose(float(volts), kit.voltage_map[name] * kit.voltage_unit_v,
-                                                        rel_tol=1e-9, abs_tol=1e-12):
-            raise ValueError(f"supply {name} = {volts} V differs from voltage_map {name} = "
-                             f"{kit.voltage_map[name]} of {kit.source}; its voltage groups would not hold")
+        if name.lower() not in mapped:
+            continue
+        key, value = mapped[name.lower()]
+        if not math.isclose(float(volts), value * kit.voltage_unit_v, rel_tol=1e-9, abs_tol=1e-12):
+            raise ValueError(f"supply {name} = {volts} V differs from voltage_map {key} = "
+                             f"{value} of {kit.source}; its voltage groups would not hold")
 
 
 def _header_lines(char: dict, kit: KitHeader) -> list[str]:
@@ -240,7 +248,8 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
     except LibertyReadError as exc:
         raise ValueError(str(exc)) from exc
     char_pins: dict = char["pins"]
-    missing = [p for p in kit_cell.pins if p not in char_pins]
+    # a part (one make target an arc, design review R9) writes the pins of its arcs only
+    missing = [] if char.get("part") else [p for p in kit_cell.pins if p not in char_pins]
     unknown = [p for p in char_pins if p not in kit_cell.pins]
     if missing or unknown:
         raise ValueError(f"cell {cell_name}: pins of the characterisation {sorted(char_pins)} "
@@ -264,8 +273,13 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
         for key in ("related_pin", "pin"):
             if arc[key] not in kit_cell.pins:
                 raise ValueError(f"cell {cell_name}: arc {key} {arc[key]} is not a pin of the cell")
+            if arc[key] not in char_pins:
+                raise ValueError(f"cell {cell_name}: arc {key} {arc[key]} is not a pin of the "
+                                 "characterisation")
 
     for pin_name, kit_pin in kit_cell.pins.items():
+        if pin_name not in char_pins:
+            continue
         pin = char_pins[pin_name]
         kit_attr = kit_pin.attributes
         direction = pin.get("direction")
@@ -519,6 +533,85 @@ def merge(fragment_texts: list[str], library_name: str, generator: str | None = 
     for statement in cells.values():
         lines += statement
     lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _pin_blocks(cell_lines: list[str], where: str) -> tuple[list[str], list[tuple[str, list[str], list[list[str]]]]]:
+    """A written cell's lines as its own lines (attributes, pg_pins) and its pins, each as
+    (name, attribute lines, timing groups), in the writer's layout."""
+    body = cell_lines[1:-1]
+    own, pins = [], []
+    for statement in _statements(body, where):
+        first = statement[0].strip()
+        m = re.match(r"^pin \((\S+)\) \{$", first)
+        if not m:
+            own += statement
+            continue
+        attributes, timings = [], []
+        for inner in _statements(statement[1:-1], f"{where} pin {m.group(1)}"):
+            if inner[0].strip() == "timing () {":
+                timings.append(inner)
+            else:
+                attributes += inner
+        pins.append((m.group(1), attributes, timings))
+    return own, pins
+
+
+def combine_parts(part_texts: list[str], where: str = "parts") -> str:
+    """One cell fragment from the fragments of its parts (one make target an arc, design
+    review R9): the same cell, header and age point in each; a pin in several parts must carry
+    the same attributes in each; the timing groups of all parts, in the parts' order. Its run is
+    the parts' runs joined by '+'."""
+    if not part_texts:
+        raise ValueError(f"{where}: no part")
+    parts = [_split_fragment(t, f"{where} part {k + 1}") for k, t in enumerate(part_texts)]
+    for k, t in enumerate(part_texts):
+        parse_text(t, f"{where} part {k + 1}")
+    first = parts[0]
+    if len(first["cells"]) != 1:
+        raise ValueError(f"{where} part 1: holds {len(first['cells'])} cells, not one")
+    cell = next(iter(first["cells"]))
+    own_lines = None
+    pins: dict[str, tuple[list[str], list[list[str]]]] = {}
+    templates: dict[str, list[str]] = {}
+    for k, parts_k in enumerate(parts, start=1):
+        for key in ("hash", "comments", "header"):
+            if parts_k[key] != first[key]:
+                raise ValueError(f"{where}: part {k} differs from part 1 in its {key}")
+        if list(parts_k["cells"]) != [cell]:
+            raise ValueError(f"{where}: part {k} holds {list(parts_k['cells'])}, not {cell}")
+        for name, statement in parts_k["templates"].items():
+            # as in a whole fragment, the first of a size stands: each table carries its indices
+            templates.setdefault(name, statement)
+        own, pin_list = _pin_blocks(parts_k["cells"][cell], f"{where} part {k}")
+        if own_lines is None:
+            own_lines = own
+        elif own != own_lines:
+            raise ValueError(f"{where}: part {k} differs from part 1 in cell {cell}'s own lines")
+        for name, attributes, timings in pin_list:
+            if name in pins:
+                if pins[name][0] != attributes:
+                    raise ValueError(f"{where}: pin {name} of part {k} differs from an earlier "
+                                     "part's")
+                pins[name][1].extend(timings)
+            else:
+                pins[name] = (attributes, list(timings))
+    run_id = "+".join(dict.fromkeys(p["run_id"] for p in parts))
+    lines = [generated_line(f"duty-drift merge, parts of {cell}", run_id, first["hash"]),
+             *first["comments"], f"library (duty_drift_{cell}_parts) {{",
+             _library_comment(f"parts of {cell}", run_id, first["hash"])]
+    lines += first["header"]
+    for statement in templates.values():
+        lines += statement
+    lines.append(f"  cell ({cell}) {{")
+    lines += own_lines
+    for name, (attributes, timings) in pins.items():
+        lines.append(f"    pin ({name}) {{")
+        lines += attributes
+        for timing in timings:
+            lines += timing
+        lines.append("    }")
+    lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
 
 

@@ -82,9 +82,11 @@ ADAPTATIONS = [
                   "sky130_fd_pr__esd_nfet_g5v0d10v5_model.0: wmin 17.495e-06, lmin 5.45e-07, "
                   "lmax 1.05e-06 m); with the kit's w=5.4 ngspice stops with 'could not find a "
                   "valid modelname' (architecture section 5; tests/test_sky130_netlist.py)",
-        "effect": "not measured yet: its effect on an arc is a later issue, as no arc of "
-                  "sky130_fd_io__top_gpiov2 is characterised yet; without it the cell does not "
-                  "load at all",
+        "effect": "reports/adaptation-effect-sky130.md (python -m duty_drift.adaptation_effect, "
+                  "run r20261220T1332Z-da374a): PAD -> IN at slew 4.17 ns and 0.0834 pF moves "
+                  "by at most 0.9 ps (0.045%, cell_fall) with the two instances left out, and "
+                  "by at most 0.072 ps written as w=35 instead of w=17.5; without the "
+                  "adaptation the cell does not load at all",
     },
 ]
 

@@ -15,3 +15,19 @@ def session_run_cache(tmp_path_factory):
         os.environ.pop("DUTY_DRIFT_CACHE", None)
     else:
         os.environ["DUTY_DRIFT_CACHE"] = before
+
+
+def _run_measured_uncached(kit, folder, deck, deck_name, measure_fn, what, on_line=None):
+    """characterise.run_measured without the run cache: for tests whose ngspice is a stand-in
+    (spice.run replaced), whose decks name files that do not exist."""
+    from duty_drift import characterise
+    res = characterise.spice.run(kit, folder, deck, deck_name, on_line=on_line)
+    return measure_fn(folder), {"user_s": res.user_s, "wall_s": res.wall_s, "cached": False,
+                                "tran_s": characterise.transient_seconds(res.log)}
+
+
+@pytest.fixture
+def no_run_cache(monkeypatch):
+    """Characterisation sessions run without the run cache (a stand-in ngspice)."""
+    from duty_drift import characterise
+    monkeypatch.setattr(characterise, "run_measured", _run_measured_uncached)

@@ -20,6 +20,7 @@ import time
 RISE_DELAY_NS, RISE_NS = 0.2, 0.5
 FALL_DELAY_NS, FALL_NS = 0.3, 0.8
 STEPS = 400                    # time points a transient
+TRAN_S = 0.25                  # transient CPU seconds a tran, printed by rusage trantime
 ACK_POLLS, ACK_POLL_S = 3000, 0.01
 
 
@@ -54,6 +55,7 @@ def main(argv: list[str]) -> int:
         fail("the deck has no .control block")
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
     pulse = tstop = None
+    trans = 0
     for line in control:
         words = line.split()
         if not words or words[0] in ("set", "destroy") or line.startswith("alter cload"):
@@ -63,6 +65,9 @@ def main(argv: list[str]) -> int:
             pulse = (float(v1), float(v2), ns(td), ns(tr), ns(tf), ns(pw))
         elif words[0] == "tran":
             tstop = ns(words[2])
+            trans += 1
+        elif words[:2] == ["rusage", "trantime"]:
+            print(f"Transient analysis time = {TRAN_S * trans:g}", flush=True)
         elif words[0] == "wrdata":
             if pulse is None or tstop is None:
                 fail("wrdata before alter @vin[pulse] and tran")

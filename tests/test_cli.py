@@ -90,7 +90,7 @@ def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, caps
     (ihp-sg13g2 pins only, not sky130's OUT, OE_N, PAD)."""
     first_grid = characterise.arc_grid
 
-    def one_point(kit_header, cell, related_pin, pin, timing_type="combinational"):
+    def one_point(kit_header, cell, related_pin, pin, timing_type="combinational", when=None):
         i1, i2 = first_grid(kit_header, cell, related_pin, pin, timing_type)
         return i1[:1], i2[:1]
 

@@ -1,5 +1,6 @@
-"""Reading the kit's shipped pad Liberty (ihp-sg13g2, typical 1.2 V / 3.3 V / 25 C), and the
-library units of Liberty headers written for these tests (tests/cases/header/)."""
+"""Reading the kits' shipped pad Liberty (ihp-sg13g2, typical 1.2 V / 3.3 V / 25 C; sky130
+gpiov2, tt 1.8 V / 3.3 V / 25 C), the library units of Liberty headers written for these tests,
+and scalar tables and arcs told apart by when (tests/cases/header/)."""
 
 import os
 
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from duty_drift.header import (LibertyCellMissing, LibertyFileMissing, LibertyGarbled,
-                               LibertyReadError, read_header)
+                               LibertyReadError, normal_when, read_header)
 from tests.casefile import case_path
 
 KIT_LIB = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
@@ -157,3 +158,111 @@ def test_unit_without_factor_is_refused(case, factor, message):
     lib = read_header(str(case_path(case)))
     with pytest.raises(LibertyReadError, match=message):
         getattr(lib, factor)
+
+
+# ---------------------------------------------------------------- when and scalar tables
+
+@pytest.mark.parametrize("text, normal", [
+    ("!OE_N&DM[2]", "!OE_N&DM[2]"),                     # nothing to do
+    (" !OE_N &\tDM [2]\n", "!OE_N&DM[2]"),              # all whitespace goes, inside names too
+    ("(  !OE_N & DM[2] )", "!OE_N&DM[2]"),              # one enclosing pair goes
+    ("((!OE_N & DM[2]))", "(!OE_N&DM[2])"),             # only one pair
+    ("(!OE_N) & (DM[2])", "(!OE_N)&(DM[2])"),           # these do not enclose all of it
+    ("(!OE_N & DM[2]) | SLOW", "(!OE_N&DM[2])|SLOW"),
+    ("DM[2] & !OE_N", "DM[2]&!OE_N"),                   # no reordering
+    (None, None),
+])
+def test_normal_when(text, normal):
+    assert normal_when(text) == normal
+
+
+WHEN_ARCS = "header/when_arcs.lib"
+CASE_CELL = "gpio_case"          # the made-up cell of the header cases
+DM110_FAST = "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"
+
+
+@pytest.fixture(scope="module")
+def when_arcs():
+    return read_header(str(case_path(WHEN_ARCS)), [CASE_CELL]).cell(CASE_CELL)
+
+
+def test_scalar_table_reads_as_1x1(when_arcs):
+    table = when_arcs.arc("OE_N", "PAD").tables["rise_transition"]
+    assert table.template == "scalar" and table.is_scalar
+    assert table.index_1.size == 0 and table.index_2.size == 0
+    assert table.values.shape == (1, 1) and table.values[0, 0] == 0.0
+    assert not when_arcs.arc("OE_N", "PAD").tables["cell_rise"].is_scalar
+
+
+def test_table_refuses_a_scalar_table(when_arcs):
+    with pytest.raises(LibertyReadError, match="OE_N -> PAD rise_transition is a scalar table"):
+        when_arcs.table("OE_N", "PAD", "rise_transition")
+
+
+@pytest.mark.parametrize("case, count", [("header/scalar_two_values.lib", 2),
+                                         ("header/scalar_no_value.lib", 0)])
+def test_garbled_scalar_table_fails(case, count):
+    with pytest.raises(LibertyGarbled, match=f"rise_transition is a scalar table with {count} "
+                       "values, not one"):
+        read_header(str(case_path(case)), [CASE_CELL])
+
+
+def test_arc_two_matches_without_when_fails(when_arcs):
+    with pytest.raises(LibertyReadError, match="has 2 timing arcs OUT -> PAD; name the "
+                       "timing_type or the when"):
+        when_arcs.arc("OUT", "PAD")
+    with pytest.raises(LibertyReadError, match="has 2 timing arcs OUT -> PAD"):
+        when_arcs.table("OUT", "PAD", "cell_rise", "combinational")
+
+
+def test_arc_with_when_selects_the_one(when_arcs):
+    fast = when_arcs.arc("OUT", "PAD", when="!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW")
+    assert fast.when == DM110_FAST
+    assert when_arcs.table("OUT", "PAD", "cell_rise", "combinational",
+                           when=DM110_FAST).values[0, 0] == 3.1
+    slow = when_arcs.table("OUT", "PAD", "cell_rise", when="(!OE_N&DM[2]&DM[1]&!DM[0]&SLOW)")
+    assert slow.values[0, 0] == 5.1
+
+
+def test_arc_with_a_wrong_when_fails(when_arcs):
+    with pytest.raises(LibertyReadError, match="has no timing arc OUT -> PAD when"):
+        when_arcs.arc("OUT", "PAD", when="!OE_N & DM[2] & DM[1] & DM[0] & !SLOW")
+
+
+# ---------------------------------------------------------------- the sky130 kit's gpiov2
+
+SKY130_LIB = ("$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/"
+              "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib")
+GPIO = "sky130_fd_io__top_gpiov2"
+
+
+@pytest.fixture(scope="module")
+def gpiov2():
+    return read_header(SKY130_LIB, [GPIO]).cell(GPIO)
+
+
+def test_gpiov2_out_to_pad_dm110_fast(gpiov2):
+    table = gpiov2.table("OUT", "PAD", "cell_rise", "combinational", when=DM110_FAST)
+    assert table.index_1[0] == 0.01 and table.index_2[0] == 1.12721
+    assert table.values[0, 0] == 3.0909335
+    assert table.index_2[-1] == 551.117 and table.index_2.size == 7
+    with pytest.raises(LibertyReadError,
+                       match=r"has 8 timing arcs OUT -> PAD \(combinational\); name the when"):
+        gpiov2.arc("OUT", "PAD", "combinational")
+
+
+def test_gpiov2_pad_to_in(gpiov2):
+    table = gpiov2.table("PAD", "IN", "rise_transition", when="(  !IB_MODE_SEL & !VTRIP_SEL )")
+    assert table.index_1.size == 12
+    assert table.index_1[0] == 0.01 and table.index_1[-1] == 1500
+    assert table.values.shape == (12, 7)
+
+
+def test_gpiov2_scalar_transition_of_a_disable_arc(gpiov2):
+    when = "(  DM[2] & DM[1] & !DM[0] & !SLOW )"
+    arc = gpiov2.arc("OE_N", "PAD", "three_state_disable", when)
+    assert arc.tables["rise_transition"].is_scalar
+    assert arc.tables["rise_transition"].values.shape == (1, 1)
+    assert arc.tables["cell_rise"].values.shape == (7, 7)
+    with pytest.raises(LibertyReadError, match="scalar table"):
+        gpiov2.table("OE_N", "PAD", "fall_transition", "three_state_disable", when)

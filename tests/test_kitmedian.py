@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from duty_drift.header import TABLE_NAMES, read_header
-from duty_drift.kitmedian import KitMedianError, compare, main, report_lines
+from duty_drift.kitmedian import KitMedianError, compare, main, report_lines, table_errors
 from duty_drift.liberty import drop_part, merge, write_cell_fragment
 from duty_drift.pending import Part
 from tests.casefile import case_path, case_toml
@@ -351,3 +351,117 @@ def test_pending_list_missing_or_garbled_is_exit_2(kit_tri, tmp_path, capsys):
         code, out = run_cli(own, TRI, capsys, extra=("--pending", pending))
         assert code == 2
         assert out.startswith("kit median: ERROR ") and "PASS" not in out
+
+
+# ---------------------------------------------------------------- one drive mode (own arcs only)
+# A stand-in kit with arcs told apart by when, and an own library of one drive mode written by
+# our writer from a record skeleton, its tables the stand-in's times a factor.
+
+STANDIN_KIT = "kitmedian/gpio_standin_kit.lib"
+DM110_RECORD = "kitmedian/gpio_dm110_ref.toml"
+GPIO = "gpio_standin"
+DM110_FAST_OWN = "OUT->PAD when !OE_N&DM[2]&DM[1]&!DM[0]&!SLOW"
+
+
+@pytest.fixture(scope="module")
+def standin():
+    return read_header(str(case_path(STANDIN_KIT)), [GPIO])
+
+
+def one_mode_library(standin, tmp_path, factor, arc_fields=None, name="own_one_mode.lib"):
+    """The own library of the record skeleton's one arc (its fields replaced by arc_fields),
+    every table the stand-in kit's table of that arc times factor; a scalar kit table is
+    replaced by the arc's cell_rise, as a characterisation gives a grid for every table."""
+    char = case_toml(DM110_RECORD)
+    assert len(char["arcs"]) == 1
+    arc = char["arcs"][0]
+    assert not {"index_1", "index_2", "tables"} & set(arc), "the skeleton holds no table"
+    arc.update(arc_fields or {})
+    kit_arc = standin.cell(GPIO).arc(arc["related_pin"], arc["pin"], arc["timing_type"],
+                                     arc["when"])
+    first = kit_arc.tables["cell_rise"]
+    tables = {}
+    for table in TABLE_NAMES:
+        kit_table = kit_arc.tables[table]
+        grid = first if kit_table.is_scalar else kit_table
+        assert np.array_equal(grid.index_1, first.index_1)
+        tables[table] = (grid.values * factor).tolist()
+    arc.update(index_1=first.index_1.tolist(), index_2=first.index_2.tolist(), tables=tables)
+    path = tmp_path / name
+    path.write_text(write_cell_fragment(char, standin), encoding="utf-8")
+    return path
+
+
+def test_own_arc_with_when_is_judged_kit_only_arcs_counted(standin, tmp_path, capsys):
+    own = one_mode_library(standin, tmp_path, 1.10)
+    result = compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, own_arcs_only=True)
+    assert [t.name for t in result.tables] == [f"{GPIO} {DM110_FAST_OWN} {t}" for t in TABLE_NAMES]
+    assert all(t.median == pytest.approx(0.10, abs=1e-5) for t in result.tables)
+    # OUT->PAD DM=110 SLOW, OE_N->PAD enable and disable; the constraint arc has no NLDM table
+    assert result.not_compared == [(GPIO, 3)]
+    assert result.passed
+    code, out = run_cli(own, GPIO, capsys, kit=str(case_path(STANDIN_KIT)),
+                        extra=("--own-arcs-only",))
+    assert code == 0, out
+    assert f"not compared (own arcs only): {GPIO}: 3 kit arcs that the own Liberty lacks" in out
+
+
+def test_without_own_arcs_only_every_kit_arc_is_demanded(standin, tmp_path, capsys):
+    own = one_mode_library(standin, tmp_path, 1.0)
+    with pytest.raises(KitMedianError, match="missing in the own Liberty"):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25)
+    code, out = run_cli(own, GPIO, capsys, kit=str(case_path(STANDIN_KIT)))
+    assert code == 2 and "not compared" not in out
+
+
+@pytest.mark.parametrize("factor, code", [(1.2501, 1), (1.2499, 0)])
+def test_one_mode_just_past_the_limit_fails(standin, tmp_path, capsys, factor, code):
+    own = one_mode_library(standin, tmp_path, factor)
+    result = compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, own_arcs_only=True)
+    assert result.worst.median == pytest.approx(factor - 1, abs=1e-5)
+    assert result.passed is (code == 0)
+    assert run_cli(own, GPIO, capsys, kit=str(case_path(STANDIN_KIT)),
+                   extra=("--own-arcs-only",))[0] == code
+
+
+def test_own_arc_without_kit_match_fails(standin, tmp_path, capsys):
+    # DM=111 is no arc of the stand-in kit: its tables are taken from DM=110, then renamed
+    own = one_mode_library(standin, tmp_path, 1.0)
+    text = own.read_text(encoding="utf-8")
+    assert text.count("!DM[0]") == 1
+    own.write_text(text.replace("!DM[0]", "DM[0]"), encoding="utf-8")
+    with pytest.raises(KitMedianError, match=re.escape(
+            "arc OUT->PAD when !OE_N&DM[2]&DM[1]&DM[0]&!SLOW: the own arc matches no arc")):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, own_arcs_only=True)
+    code, out = run_cli(own, GPIO, capsys, kit=str(case_path(STANDIN_KIT)),
+                        extra=("--own-arcs-only",))
+    assert code == 2 and out.startswith("kit median: ERROR ")
+
+
+def test_own_arc_matching_a_scalar_kit_table_fails(standin, tmp_path):
+    disable = {"related_pin": "OE_N", "timing_type": "three_state_disable",
+               "when": "DM[2] & DM[1] & !DM[0] & !SLOW"}
+    own = one_mode_library(standin, tmp_path, 1.0, disable)
+    with pytest.raises(KitMedianError, match=re.escape(
+            "arc OE_N->PAD three_state_disable when DM[2]&DM[1]&!DM[0]&!SLOW rise_transition: "
+            "the kit's table is scalar")):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, own_arcs_only=True)
+
+
+def test_table_errors_refuses_a_scalar_kit_table(standin):
+    kit_arc = standin.cell(GPIO).arc("OE_N", "PAD", "three_state_disable")
+    kit_table = kit_arc.tables["fall_transition"]
+    assert kit_table.is_scalar
+    with pytest.raises(KitMedianError, match="the kit table is scalar"):
+        table_errors([0.01, 1.5], [1.0, 2.0], [[1.0, 1.0], [1.0, 1.0]], kit_table, "case")
+
+
+SKY130_LIB = ("$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/"
+              "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib")
+
+
+def test_sky130_gpiov2_scalar_tables_are_not_compared():
+    """The kit against itself: every arc matches, and the first scalar table is refused."""
+    with pytest.raises(KitMedianError, match=r"three_state_disable\w* when .*: the kit's table "
+                       "is scalar"):
+        compare(SKY130_LIB, SKY130_LIB, ["sky130_fd_io__top_gpiov2"], 25, own_arcs_only=True)

@@ -21,13 +21,14 @@ TRI = "sg13g2_IOPadTriOut16mA"
 INOUT = "sg13g2_IOPadInOut30mA"
 OUT4 = "sg13g2_IOPadOut4mA"
 PADIN = "sg13g2_IOPadIn"
+GPIO = "sky130_fd_io__top_gpiov2"
 
 # the brief's probabilities: P(c2p = 1), P(driver enabled), P(board holds pad at 1)
 P = {"c2p": 0.3, "c2p_en": 0.8, "pad": 0.3}
 
 
 def _pad(cell):
-    return kitmod.load_pad(KIT, cell)
+    return kitmod.load_pad("sky130" if cell == GPIO else KIT, cell)
 
 
 def _nokit_pad(pins, arcs=()):
@@ -276,6 +277,10 @@ def test_side_state_without_a_following_pattern_refused():
     (INOUT, "c2p", {"c2p_en": 0, "pad": 0}),
     (INOUT, "c2p_en", {"c2p": 0, "pad": 0}),
     (INOUT, "pad", {"c2p": 0, "c2p_en": 0}),
+    # sky130's OE_N is active low: the driver is off at OE_N = 1
+    (GPIO, "PAD", {"OUT": 0, "OE_N": 1}),
+    (GPIO, "OUT", {"OE_N": 1, "PAD": 0}),
+    (GPIO, "OE_N", {"OUT": 0, "PAD": 0}),
 ])
 def test_cap_side_state_by_hand(cell, pin, hand):
     assert characterise.cap_side_state(_pad(cell), pin) == hand
@@ -291,7 +296,7 @@ def test_pins_whose_capacitance_is_taken(cell, measured):
 
 
 @pytest.mark.parametrize("three_state, error, message", [
-    ("c2p_en", CharError, "pin pad: its driver is not off with the inputs at 0"),
+    ("c2p_en", CharError, "pin pad: its driver is not off with the inputs at their inactive"),
     ("c2p_en &", DutyError, "unexpected None"),
     ("oe'", DutyError, "pin oe has no value"),
 ])
@@ -396,11 +401,11 @@ def test_outputs_are_output_and_inout_pins(cell, outputs):
 
 
 @pytest.mark.parametrize("cell, pin, arc", [
-    (TRI, "c2p", ("c2p", "pad", "combinational")),
-    (TRI, "c2p_en", ("c2p_en", "pad", "three_state_enable")),    # the first of its two arcs
-    (TRI, "pad", ("c2p", "pad", "combinational")),                # ends there only
-    (INOUT, "pad", ("pad", "p2c", "combinational")),              # starts one, ends three
-    (INOUT, "p2c", ("pad", "p2c", "combinational")),
+    (TRI, "c2p", ("c2p", "pad", "combinational", None)),
+    (TRI, "c2p_en", ("c2p_en", "pad", "three_state_enable", None)),    # the first of its two arcs
+    (TRI, "pad", ("c2p", "pad", "combinational", None)),                # ends there only
+    (INOUT, "pad", ("pad", "p2c", "combinational", None)),              # starts one, ends three
+    (INOUT, "p2c", ("pad", "p2c", "combinational", None)),
 ])
 def test_any_arc_at_prefers_an_arc_that_starts_at_the_pin(cell, pin, arc):
     assert characterise._any_arc_at(_pad(cell), pin) == arc
@@ -436,16 +441,17 @@ def test_characterise_pins_of_the_three_state_pads(monkeypatch, tmp_path, cell, 
 
     c_pads = {}
 
-    def arc_stand_in(kit, pad, arc, prep, netlist_file, corner, th, i1, i2, c_pad_pf=None):
+    def arc_stand_in(kit, pad, arc, prep, netlist_file, corner, th, i1, i2, c_pad_pf=None,
+                     workers=1, part=None, refine_rule="both"):
         c_pads[characterise.arc_key(arc)] = c_pad_pf
         return {"arc": characterise.arc_key(arc)}, {"grid": (i1[0], i2[0])}
 
-    def cap_stand_in(kit, pad, pin, prep, netlist_file, corner, th, slew_ns):
+    def cap_stand_in(kit, pad, pin, prep, netlist_file, corner, th, slew_ns, part=None):
         taken[pin] = slew_ns
         return {"rise_capacitance_pf": 0.5, "fall_capacitance_pf": 0.25}
 
     monkeypatch.setattr(characterise, "write_netlist",
-                        lambda *a: (nl, prep, characterise.Shifted([], {}, None)))
+                        lambda *a, **kw: (nl, prep, characterise.Shifted([], {}, None)))
     monkeypatch.setattr(characterise, "characterise_arc", arc_stand_in)
     monkeypatch.setattr(characterise, "pin_capacitance", cap_stand_in)
     char, figures = characterise.characterise(
@@ -480,6 +486,11 @@ EDGE_NS = {True: (0.2, 0.5), False: (0.3, 0.8)}
 # same window as the pad's voltage; the pin's current is the driver's less C_pad dv/dt
 STAND_IN_DRIVER_A = 3e-3
 STAND_IN_C_PAD_PF = 0.2
+
+
+def no_run_cache_for(monkeypatch):
+    from tests.conftest import _run_measured_uncached
+    monkeypatch.setattr(characterise, "run_measured", _run_measured_uncached)
 
 
 def _stand_in_ngspice(decks, v_out=3.3, step_ns=0.0005):
@@ -527,6 +538,7 @@ def _sweep(monkeypatch, tmp_path, timing_type, points):
                                          leaves=[], pmos=[], adaptations=[], antenna_text="")
     decks = []
     monkeypatch.setattr(characterise.spice, "run", _stand_in_ngspice(decks))
+    no_run_cache_for(monkeypatch)
     values = characterise.sweep(_nokit_kit(), pad, arc, prep, Path("nokit.sp"),
                                 characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH, points,
                                 tmp_path / timing_type, STAND_IN_C_PAD_PF)
@@ -543,6 +555,7 @@ alter vpullrail dc = 0
 alter @vgpull[pulse] = [ 0.001 0 0.3n 0.2n 0.2n 13.8667n 27.7333n ]
 alter cload = 2p
 tran 0.003467n 6.93333n 0 0.003467n
+rusage trantime
 wrdata p0h.txt v(c2p_en) v(pad) i(vsense)
 destroy all"""
 DISABLE_POINT_0 = """\
@@ -552,6 +565,7 @@ alter vpullrail dc = 3.3
 alter @vgpull[pulse] = [ 0.001 0.001 0.3n 0.2n 0.2n 10.8667n 21.7333n ]
 alter cload = 2p
 tran 0.002717n 5.43333n 0 0.002717n
+rusage trantime
 wrdata p0l.txt v(c2p_en) v(pad) i(vsense)
 destroy all"""
 
@@ -595,7 +609,8 @@ def test_disable_point_at_data_0_by_hand(monkeypatch, tmp_path):
 def test_three_state_values_from_stand_in_waveforms(monkeypatch, tmp_path, timing_type, hand):
     points = [characterise.Point(0.4, 2.0), characterise.Point(1.2, 5.0)]
     values, _ = _sweep(monkeypatch, tmp_path, timing_type, points)
-    assert values.pop("_cost") == {"user_s": 1.5, "wall_s": 2.5, "points": 4}
+    assert values.pop("_cost") == {"user_s": 1.5, "wall_s": 2.5, "points": 4, "cached": False,
+                                       "tran_s": None}
     assert set(values) == {(0.4, 2.0), (1.2, 5.0)}
     for got in values.values():
         assert set(got) == set(hand)
@@ -657,6 +672,7 @@ def test_three_state_bench_holds_another_input_at_0(monkeypatch, tmp_path):
                                          leaves=[], pmos=[], adaptations=[], antenna_text="")
     decks = []
     monkeypatch.setattr(characterise.spice, "run", _stand_in_ngspice(decks))
+    no_run_cache_for(monkeypatch)
     arc = next(a for a in nokit.arcs if a["timing_type"] == "three_state_disable")
     characterise.sweep(_nokit_kit(), nokit, arc, prep, Path("nokit.sp"),
                        characterise.Corner("nokit", 298.15, 0.0), NOKIT_TH,

@@ -45,6 +45,8 @@ def standin(tmp_path, monkeypatch):
     monkeypatch.setenv("STANDIN_ACK", "1")
     assert shutil.which("ngspice") == str(exe)
     monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    from tests.conftest import _run_measured_uncached     # the stand-in's decks name no files
+    monkeypatch.setattr(characterise, "run_measured", _run_measured_uncached)
     return tmp_path
 
 
@@ -189,7 +191,9 @@ def test_run_result_is_the_same_with_and_without_on_line(standin, monkeypatch):
     plain = real_run(kit, standin / "b", deck, "delay_slew.sp")
     read = real_run(kit, standin / "c", deck, "delay_slew.sp", on_line=lines.append)
     assert plain.log == read.log and plain.log.splitlines() == lines
-    assert lines.count("DONE") == 1 and lines[:2] == ["POINT_WRITTEN 0", "POINT_WRITTEN 1"]
+    assert lines.count("DONE") == 1 and lines[:4] == [
+        "Transient analysis time = 0.25", "POINT_WRITTEN 0",
+        "Transient analysis time = 0.5", "POINT_WRITTEN 1"]
     assert (standin / "c" / "run.log").read_text() == (standin / "b" / "run.log").read_text()
 
 

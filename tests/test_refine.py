@@ -115,3 +115,66 @@ def test_worst_midpoint_ratio_where_2ps_governs(monkeypatch, k, ratio):
     assert worst["table"] == "cell_rise"
     assert worst["ratio"] == pytest.approx(ratio, abs=1e-4)
     assert (worst["ratio"] > 1.0) == (ratio > 1.0)
+
+
+# refine rule "edges" (kits/sky130.toml): the missed cells' edge midpoints decide the axis
+
+
+def test_edge_points_of_a_cell():
+    assert characterise.edge_points([0.0, 1.0, 2.0], [1.0, 3.0], {(1, 0)}) == [
+        (1.5, 1.0), (1.5, 3.0), (1.0, 2.0), (2.0, 2.0)]
+    # two cells sharing a slew line: its load midpoint once
+    assert len(characterise.edge_points([0.0, 1.0, 2.0], [1.0, 3.0], {(0, 0), (1, 0)})) == 7
+
+
+def _value(f):
+    return lambda s, c: {name: f(s, c) for name in characterise.TABLES}
+
+
+@pytest.mark.parametrize("f, want", [
+    (lambda s, c: 1.0 + s * s, ({0}, set())),               # curved along slew: slew only
+    (lambda s, c: 1.0 + c * c, (set(), {0})),               # curved along load: load only
+    (lambda s, c: 1.0 + s * s + c * c, ({0}, {0})),         # both curved: both
+    (lambda s, c: 1.0 + 8.0 * (s - 0.5) ** 2 * (c - 2.0) ** 2, ({0}, {0})),  # joint term only
+])
+def test_refine_axes_edges(f, want):
+    i1, i2 = [0.0, 1.0], [1.0, 3.0]
+    assert characterise.refine_axes(i1, i2, {(0, 0)}, "edges", _value(f)) == want
+
+
+def test_refine_axes_edges_just_past_the_bound():
+    """Along slew, 1 + k s^2 on [0, 1]: the edge midpoint misses by k/4 against 1 + k/4; the
+    bound is 2% of it (1 ps floor): k/4 = 0.02 (1 + k/4) gives k = 0.0816327."""
+    i1, i2 = [0.0, 1.0], [1.0, 3.0]
+    k = 0.08 / 0.98
+    for factor, want in ((1.001, ({0}, set())), (0.999, ({0}, {0}))):
+        got = characterise.refine_axes(i1, i2, {(0, 0)}, "edges",
+                                       _value(lambda s, c: 1.0 + factor * k * s * s))
+        assert got == want, factor
+
+
+def test_refine_axes_both_and_an_unknown_rule():
+    assert characterise.refine_axes([0.0, 1.0, 2.0], [1.0, 3.0, 5.0], {(0, 0), (0, 1)},
+                                    "both") == ({0}, {0, 1})
+    assert characterise.refine_axes([0.0, 1.0], [1.0, 3.0], set(), "edges") == (set(), set())
+    with pytest.raises(characterise.CharError, match="refine rule 'nokit'"):
+        characterise.refine_axes([0.0, 1.0], [1.0, 3.0], {(0, 0)}, "nokit")
+
+
+def test_edges_rule_adds_only_slew_midpoints_for_a_curve_along_slew(monkeypatch):
+    """cell_rise curved along slew only (1 + k s^2, no load term): rule "both" adds the load
+    midpoints too, rule "edges" the slew midpoints only, after one session of edge points."""
+    calls = []
+    monkeypatch.setattr(characterise, "sweep", fake_sweep(tables_with(curved(1.0)), calls))
+    monkeypatch.setattr(characterise, "REFINE_PASSES", 1)
+    i2 = [1.0, 3.0, 5.0]
+    both, _ = characterise.characterise_arc(KIT, PAD, ARC, None, None, CORNER, None,
+                                            [0.0, 1.0, 2.0], i2, refine_rule="both")
+    assert len(calls) == 2
+    edges, fig = characterise.characterise_arc(KIT, PAD, ARC, None, None, CORNER, None,
+                                               [0.0, 1.0, 2.0], i2, refine_rule="edges")
+    assert len(calls) == 5                  # pass 0, its edge points, pass 1
+    assert both["index_1"] == edges["index_1"] == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert both["index_2"] == [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert edges["index_2"] == i2
+    assert edges["tables"]["cell_rise"][1][0] == pytest.approx(1.25)

@@ -199,10 +199,14 @@ def test_esd_nfet_bins_read_from_the_kit_and_their_limits(kit):
         netlist.model_bins(kit, "nokit_nfet")
 
 
-def test_adaptation_row_states_its_effect_is_not_measured():
+def test_adaptation_row_names_the_report_and_run_of_its_effect():
     row = next(a for a in netlist.ADAPTATIONS if a["name"] == "esd_nfet_bin")
     assert row["kit"] == "sky130"
-    assert "not measured yet" in row["effect"] and "does not load" in row["effect"]
+    report = ROOT / "reports" / "adaptation-effect-sky130.md"
+    first = report.read_text().split("\n", 1)[0]
+    run = first.split("run ")[1].split(";")[0]
+    assert row["effect"].startswith("reports/adaptation-effect-sky130.md")
+    assert f"run {run})" in row["effect"] and "does not load" in row["effect"]
 
 
 # ---------------------------------------------------------------- kit file
@@ -464,7 +468,7 @@ def test_esd_nfet_bin_row_states_the_instances_and_values_that_prepare_writes(pr
             "m=1, written w=17.5 m=0.308571429") in row["what"]
     written = {leaf.path: leaf.params.split()[:2] for leaf in prep.leaves if leaf.path in ADAPTED}
     assert written == {path: ["m=0.308571429", "w=17.5"] for path in ADAPTED}
-    assert row["effect"].endswith("without it the cell does not load at all")
+    assert row["effect"].endswith("without the adaptation the cell does not load at all")
 
 
 def test_the_ihp_report_lists_the_ihp_adaptations_only(tmp_path):

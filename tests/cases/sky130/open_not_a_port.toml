@@ -51,6 +51,7 @@ related_pin = "OUT"
 pin = "PAD"
 timing_sense = "positive_unate"
 timing_type = "combinational"
+when = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW"    # the kit's timing group of this mode
 settle_ns_per_pf = 0.3
 settle_base_ns = 10.0
 
@@ -59,6 +60,7 @@ related_pin = "OE_N"
 pin = "PAD"
 timing_sense = "negative_unate"
 timing_type = "three_state_enable"
+when = "DM[2] & DM[1] & !DM[0] & !SLOW"
 settle_ns_per_pf = 0.3
 settle_base_ns = 10.0
 
@@ -67,6 +69,7 @@ related_pin = "OE_N"
 pin = "PAD"
 timing_sense = "positive_unate"
 timing_type = "three_state_disable"
+when = "DM[2] & DM[1] & !DM[0] & !SLOW"
 settle_ns_per_pf = 3.0     # as the IHP pads: the pull's 1 kohm takes the pad from 90% to 10% in 2.2 ns a pF
 settle_base_ns = 10.0
 
@@ -75,6 +78,7 @@ related_pin = "PAD"
 pin = "IN"
 timing_sense = "positive_unate"
 timing_type = "combinational"
+when = "!IB_MODE_SEL & !VTRIP_SEL"                 # the kit's timing group of this mode
 settle_ns_per_pf = 10.0
 settle_base_ns = 4.0
 
@@ -83,6 +87,7 @@ related_pin = "PAD"
 pin = "IN_H"
 timing_sense = "positive_unate"
 timing_type = "combinational"
+when = "!IB_MODE_SEL & !VTRIP_SEL"
 settle_ns_per_pf = 10.0
 settle_base_ns = 4.0
 

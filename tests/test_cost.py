@@ -1,0 +1,77 @@
+"""The cost report of the characterisation sessions (duty_drift.cost), on a record written for
+this test (tests/cases/cost/two_sessions.toml) and its garbled forms; figures by hand."""
+import copy
+import json
+import tomllib
+
+import pytest
+
+from duty_drift import cost
+from tests.casefile import case_path
+
+RECORD = "cost/two_sessions.toml"
+
+
+def _record() -> dict:
+    return tomllib.loads(case_path(RECORD).read_text())
+
+
+def test_figures_by_hand():
+    (c,) = cost.arc_costs(_record(), "case")
+    # two sessions: user 50 + 30 = 80 s, transient 40 + 20 = 60 s, points 10 + 5
+    assert (c.sessions, c.points, c.user_s, c.tran_s, c.cached) == (2, 15, 80.0, 60.0, 1)
+    assert c.setup_s == pytest.approx((80 - 60) / 2)          # 10 s a session
+    assert c.per_point_s == pytest.approx(60 / 15)            # 4 s a point
+    assert c.ratio == pytest.approx(80 / 60)                  # 1.333: past the goal of 1.2
+    lines = cost.report_lines([c], ["case"])
+    assert lines[-1].endswith("| 10.0 | 4.00 | 1.333 | not met |")
+    assert "(1 from the run cache)" in lines[-1]
+
+
+@pytest.mark.parametrize("tran, verdict", [(66.7, "met"), (66.6, "not met")])
+def test_goal_just_either_side(tran, verdict):
+    record = _record()
+    record["figures"]["a->y"]["cost"] = [{"user_s": 80.0, "wall_s": 80.0, "tran_s": tran,
+                                          "points": 15}]
+    (c,) = cost.arc_costs(record, "case")
+    assert cost.report_lines([c], ["case"])[-1].endswith(f"| {verdict} |")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda s: s.pop("tran_s"), "no transient seconds"),
+    (lambda s: s.update(tran_s=None), "no transient seconds"),
+    (lambda s: s.update(tran_s=51.0), "against 50.0 s user"),
+    (lambda s: s.update(tran_s=0.0), "transient 0.0 s"),
+    (lambda s: s.update(user_s=-1.0), "user_s"),
+    (lambda s: s.pop("points"), "points"),
+    (lambda s: s.update(wall_s=20.0), "more than one thread"),
+])
+def test_a_garbled_session_fails(change, message):
+    record = _record()
+    change(record["figures"]["a->y"]["cost"][0])
+    with pytest.raises(cost.CostError, match=message):
+        cost.arc_costs(record, "case")
+
+
+def test_a_record_without_arcs_or_char_fails():
+    record = _record()
+    bare = copy.deepcopy(record)
+    del bare["figures"]["a->y"]
+    with pytest.raises(cost.CostError, match="no arc with sessions"):
+        cost.arc_costs(bare, "case")
+    with pytest.raises(cost.CostError, match="not a characterisation record"):
+        cost.arc_costs({"figures": {}}, "case")
+    record["figures"]["a->y"]["cost"] = []
+    with pytest.raises(cost.CostError, match="has no session"):
+        cost.arc_costs(record, "case")
+
+
+def test_cli_writes_the_report_and_refuses_a_missing_or_garbled_file(tmp_path, capsys):
+    good = tmp_path / "r.json"
+    good.write_text(json.dumps(_record()))
+    out = tmp_path / "cost.md"
+    assert cost.main([str(good), "--out", str(out)]) == 0
+    assert "| nokit | nokit_pad | ref | r20261220T0000Z-000000 | a->y |" in out.read_text()
+    assert cost.main([str(tmp_path / "missing.json"), "--out", str(out)]) == 2
+    (tmp_path / "bad.json").write_text('{"char": ')
+    assert cost.main([str(tmp_path / "bad.json"), "--out", str(out)]) == 2
