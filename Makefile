@@ -83,10 +83,13 @@ merge: | $(PYTHON)
 	    --out build/lib/$(KIT)/$$c/ihp_sg13g2_pads_$$c.lib || exit 2; done
 	for c in $(SKY_CORNERS); do \
 	  $(DD) merge --kit $(SKY_KIT) --corner $$c --name sky130_pads \
-	    --out build/lib/$(SKY_KIT)/$$c/sky130_pads_$$c.lib || exit 2; done
+	    --out build/lib/$(SKY_KIT)/$$c/sky130_pads_$$c.lib \
+	    --judged-out build/lib/$(SKY_KIT)/$$c/sky130_pads_$$c.judged.lib || exit 2; done
 
 # The kit-median gate (25% per table and per arc class) of each kit's ref library; sky130's
-# judges the arcs of its one drive mode against the kit's timing groups of that mode (when).
+# judges the arcs of its one drive mode against the kit's timing groups of that mode (when),
+# and every arc that signoff/pending leaves out, in the library before merge left it out
+# (--judged): a row stands only while its arc misses.
 kit-median: merge
 	mkdir -p build/report
 	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(KIT)/ref/ihp_sg13g2_pads_ref.lib \
@@ -94,6 +97,7 @@ kit-median: merge
 	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median.csv
 	$(PYTHON) -m duty_drift.kitmedian --own build/lib/$(SKY_KIT)/ref/sky130_pads_ref.lib \
 	  --kit '$(SKY_KIT_LIB)' --cells $(SKY_CELLS) --own-arcs-only \
+	  --judged build/lib/$(SKY_KIT)/ref/sky130_pads_ref.judged.lib \
 	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median-sky130.csv
 
 test: netlists kit-median

@@ -830,6 +830,8 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
     }
     if kit.nominal_supply != "vdd":
         char["nominal_supply"] = kit.nominal_supply
+    if pad.static:      # the mode's static control pins: a written function may drop them
+        char["static"] = {pin: spec["level"] for pin, spec in pad.static.items()}
     if arcs is not None:
         char["part"] = [arc_slug(a) for a in chosen]
         char["generator"] += "".join(f" --arc {x}" for x in char["part"])

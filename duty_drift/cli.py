@@ -2,12 +2,14 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import characterise as char_mod
 from . import atomic, dutytable, header, liberty, netlist
+from . import kit as kitmod
 from . import pending as pending_mod
 from .agepoint import kit_pins, load_agepoint
 from .kit import ROOT, ConfigError, load_kit, load_pad
@@ -52,6 +54,12 @@ def _args(argv):
     m.add_argument("--corner", required=True)
     m.add_argument("--name", required=True, help="signoff configuration name, for left-out rows")
     m.add_argument("--out", required=True)
+    m.add_argument("--judged-out", default=None,
+                   help="also write the library before the pending rows' parts are left out "
+                        "(the kit-median gate's --judged)")
+    f = sub.add_parser("fragment", help="write a characterisation record's fragment again with "
+                       "this writer, its pins' logic from the pad file (no simulation)")
+    f.add_argument("--record", required=True, help="build/char/<kit>/<corner>/... .json")
     i = sub.add_parser("included", help="the cells not left out of a corner's library")
     i.add_argument("--corner", required=True)
     i.add_argument("--name", required=True)
@@ -149,6 +157,34 @@ def duty_table(kit_name: str, cell: str, corner_name: str, agepoint: str, prob: 
     return path
 
 
+def rewrite_fragment(record: Path) -> Path:
+    """The fragment of a characterisation record (build/char), written again by this writer: the
+    record's tables, capacitances and run as they are; each pin's function and three_state, and
+    the mode's static control pins, from the pad file as it stands (the pad's logic, no
+    measurement). Its first line keeps the record's generator and run."""
+    try:
+        data = json.loads(Path(record).read_text())
+        char = data["char"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as err:
+        raise ConfigError(f"{record}: not a characterisation record ({err})") from None
+    pad = load_pad(char["kit"], char["cell"])
+    for pin, entry in char["pins"].items():
+        for key in ("function", "three_state"):
+            if key in pad.pins[pin]:
+                entry[key] = pad.pins[pin][key]
+    if pad.static:
+        char["static"] = {pin: spec["level"] for pin, spec in pad.static.items()}
+    kit = load_kit(char["kit"])
+    kit_header = header.read_header(kit.liberty_ref, [char["cell"]])
+    part = char.get("part")
+    if part is not None and len(part) != 1:
+        raise ConfigError(f"{record}: a part of {len(part)} arcs has no fragment path")
+    frag = fragment_path(char["kit"], char["corner"]["name"], char["cell"],
+                         None if part is None else part[0])
+    atomic.write_text(frag, liberty.write_cell_fragment(char, kit_header))
+    return frag
+
+
 def figures_cost(figures: dict) -> dict:
     user = wall = 0.0
     for key, fig in figures.items():
@@ -201,6 +237,8 @@ def main(argv=None) -> int:
                 raise ConfigError(f"no duty tables under {out}")
             atomic.write_text(out / "summary.md", "\n".join(dutytable.summary_lines(tables)))
             print(out / "summary.md")
+        elif a.cmd == "fragment":
+            print(rewrite_fragment(Path(a.record)))
         elif a.cmd == "included":
             left = left_out(a.name, a.corner)
             kept = [c for c in a.cells if c not in left]
@@ -233,7 +271,17 @@ def main(argv=None) -> int:
                                   f"a pending row duty-drift:liberty:{part.cell}/{a.corner}/"
                                   f"{part.related_pin}-{part.pin}/{part.timing_type} leaves it "
                                   "out with the ref figure as its reason")
+            if a.judged_out:
+                whole = list(texts.values())
+                if not whole:
+                    raise ConfigError(f"every fragment of {a.corner} is left out")
+                atomic.write_text(Path(a.judged_out), liberty.merge(
+                    whole, f"{a.kit.replace('-', '_')}_pads_{a.corner}_judged"))
+            others = {f.stem for f in (kitmod.ROOT / "pads").glob("*/*.toml")
+                      if f.parent.name != a.kit}
             for part in pending_mod.left_out_parts(a.corner, PENDING, _corners()):
+                if part.cell in others:
+                    continue                 # a row of another kit's pad
                 if part.cell not in texts:
                     raise ConfigError(f"pending row for {part.label} at {a.corner}: "
                                       "no such fragment in the library")

@@ -15,10 +15,13 @@ the kit's arcs that the own library lacks are counted as not compared, never jud
 Anything that keeps the comparison from being made in full is an error (exit 2), never a
 pass: an own or kit file missing or garbled, a cell, arc or table missing on either
 side (of the own arcs, with own_arcs_only), a scalar table (one value, no grid) where a
-table is to be compared, a kit value <= 0, or nothing to compare.
+table is to be compared, a kit value <= 0, or nothing to compare. With --judged (the own
+library before merge left the pending rows' parts out) every left-out arc is compared too, and
+a pending row whose arc meets the limit is stale, an error: a part stands out of the library
+only while it misses.
 
     python -m duty_drift.kitmedian --own FILE --kit FILE --cells A,B --limit-pct 25
-        [--csv OUT] [--own-arcs-only]
+        [--csv OUT] [--own-arcs-only] [--pending FILE] [--judged FILE]
 """
 
 from __future__ import annotations
@@ -103,13 +106,17 @@ class KitMedianResult:
     left_out: list[tuple[str, str]] = field(default_factory=list)   # (part, reason)
     # own_arcs_only: (cell, number of kit arcs with tables that the own library lacks)
     not_compared: list[tuple[str, int]] = field(default_factory=list)
+    # with a judged library: the left-out tables' own errors (their figures), judged only for
+    # whether the row that leaves them out is due (judge_left_out)
+    left_out_tables: list[TableResult] = field(default_factory=list)
 
     @property
-    def worst(self) -> TableResult | ClassResult:
-        """Largest median; ties go to a table before a class, then to the first name."""
+    def worst(self) -> TableResult | ClassResult | None:
+        """Largest median; ties go to a table before a class, then to the first name; None when
+        every table is left out."""
         rows = [(r.median, 0, r.name, r) for r in self.tables]
         rows += [(r.median, 1, r.name, r) for r in self.classes]
-        return min(rows, key=lambda t: (-t[0], t[1], t[2]))[3]
+        return min(rows, key=lambda t: (-t[0], t[1], t[2]))[3] if rows else None
 
     @property
     def passed(self) -> bool:
@@ -118,6 +125,9 @@ class KitMedianResult:
     def verdict_line(self) -> str:
         worst = self.worst
         word = "PASS" if self.passed else "FAIL"
+        if worst is None:
+            return (f"kit median: {word} (every table left out, each row due: "
+                    f"{len(self.left_out_tables)} tables judged)")
         return f"kit median: {word} (worst {worst.name} {worst.median * 100:.2f}%)"
 
 
@@ -179,13 +189,20 @@ def _table_errors(own, kit, where: str) -> np.ndarray:
 
 
 def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0,
-            left_out=(), own_arcs_only: bool = False) -> KitMedianResult:
+            left_out=(), own_arcs_only: bool = False,
+            judged_lib_path: str | None = None) -> KitMedianResult:
     """Compare own tables with the kit's for the named cells; raises KitMedianError.
     left_out: pending.Part rows of this corner; their arcs or tables must be absent from the
     own library (merge left them out) and present in the kit's; they are listed, not judged.
     own_arcs_only: judge the own library's arcs only (a cell characterised in one mode); each
     must match a kit arc, and the kit's arcs with tables that the own library lacks are
-    counted in result.not_compared, not judged."""
+    counted in result.not_compared, not judged.
+    judged_lib_path: the own library before merge left the pending rows' parts out (the cells'
+    whole fragments): each left-out arc's tables are compared there too, and the row is due
+    only if the arc misses (one of its tables' medians past the limit; a row naming one table:
+    that table): a row whose arc meets the limit is stale, an error. With own_arcs_only a row
+    names the judged library's arc, with its when; without a judged library it must name one
+    kit arc."""
     cells = [c for c in cells]
     if not cells:
         raise KitMedianError("no cell named")
@@ -196,6 +213,7 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
     try:
         own_lib = read_header(own_lib_path, cells)
         kit_lib = read_header(kit_lib_path, cells)
+        judged_lib = read_header(judged_lib_path, cells) if judged_lib_path else None
     except LibertyReadError as exc:
         raise KitMedianError(str(exc)) from exc
     try:
@@ -216,15 +234,25 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
     for cell_name in cells:
         own_arcs = _arc_map(own_lib.cell(cell_name))
         kit_arcs = _arc_map(kit_lib.cell(cell_name))
+        judged_arcs = _arc_map(judged_lib.cell(cell_name)) if judged_lib else {}
         keys = kit_arcs.keys() | own_arcs.keys()
         if own_arcs_only:
             unmatched = sorted(own_arcs.keys() - kit_arcs.keys(), key=str)
             if unmatched:
                 raise KitMedianError(f"cell {cell_name} arc {_arc_label(*unmatched[0])}: the own "
                                      f"arc matches no arc of the kit's Liberty {kit_lib_path}")
-            # kit arcs named by a pending row are listed as left out, the others counted
-            pending_arcs = {k for k in kit_arcs
-                            if any(p[:4] == (cell_name, *k[:3]) for p in listed)}
+            # arcs named by a pending row are listed as left out, the others counted: the
+            # judged library's arc (with its when), else the one kit arc of that name
+            pending_arcs = set()
+            for named in {p[:4] for p in listed if p[0] == cell_name}:
+                found = [k for k in (judged_arcs if judged_lib else kit_arcs)
+                         if (cell_name, *k[:3]) == named]
+                if len(found) != 1:
+                    raise KitMedianError(f"cell {cell_name}: the pending row for "
+                                         f"{_arc_label(*named[1:], None)} names {len(found)} "
+                                         f"arcs of the {'judged' if judged_lib else 'kit'} "
+                                         "Liberty, not one")
+                pending_arcs |= set(found)
             kit_only = [k for k in kit_arcs.keys() - own_arcs.keys() - pending_arcs
                         if kit_arcs[k].tables]
             result.not_compared.append((cell_name, len(kit_only)))
@@ -245,6 +273,17 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
                         raise KitMedianError(f"{where}: left out by the pending list, but the "
                                              f"kit's Liberty has no such table")
                     result.left_out.append((f"{cell_name} {label} {table_name}", part.reason))
+                    if judged_lib is not None:
+                        judged = judged_arcs.get(key)
+                        judged_table = judged.tables.get(table_name) if judged else None
+                        if judged_table is None:
+                            raise KitMedianError(f"{where}: left out by the pending list, and "
+                                                 f"missing in the judged Liberty "
+                                                 f"{judged_lib_path}")
+                        result.left_out_tables.append(TableResult(
+                            cell=cell_name, arc=label, table=table_name,
+                            errors=_table_errors(judged_table, kit_table, where),
+                            timing_type=key[2]))
                     continue
                 if kit_table is None and own_table is None:
                     continue
@@ -258,23 +297,46 @@ def compare(own_lib_path: str, kit_lib_path: str, cells, limit_pct: float = 25.0
                 result.tables.append(TableResult(cell=cell_name, arc=label, table=table_name,
                                                  errors=_table_errors(own_table, kit_table, where),
                                                  timing_type=key[2]))
+    if judged_lib is not None:
+        judge_left_out(result, left_out, cells)
     if listed:
         part = next(iter(listed.values()))
         raise KitMedianError(f"pending row for {part.label}: no such arc or table in the kit's "
                              f"Liberty {kit_lib_path}")
-    if not result.tables:
+    if not result.tables and not result.left_out_tables:
         raise KitMedianError(f"no table to compare for cells {cells}")
     order = {c: k for k, c in enumerate(cells)}
     result.tables.sort(key=lambda r: (order[r.cell], r.arc, TABLE_NAMES.index(r.table)))
     for arc_class, members in class_members(result.tables):
         if not members:
-            if arc_class in ARC_CLASSES:
+            # a class without tables is an error, unless every table is left out (and judged)
+            if arc_class in ARC_CLASSES and result.tables:
                 raise KitMedianError(f"no {arc_class} table "
                                      f"({' + '.join(ARC_CLASSES[arc_class])}) to compare")
             continue
         result.classes.append(ClassResult(arc_class=arc_class,
                                           errors=np.concatenate([r.errors for r in members])))
     return result
+
+
+def judge_left_out(result: KitMedianResult, left_out, cells) -> None:
+    """Each pending row that leaves a part out is due: the arc misses the limit (one of its
+    tables' medians past it), or the one table the row names does. A stale row is an error."""
+    limit = result.limit_pct / 100
+    for part in left_out:
+        if part.cell not in cells:
+            continue
+        judged = [r for r in result.left_out_tables
+                  if r.cell == part.cell and r.arc.startswith(f"{part.related_pin}->{part.pin}")
+                  and r.timing_type == part.timing_type
+                  and (part.table is None or r.table == part.table)]
+        if not judged:
+            continue             # reported by the caller as no such arc or table
+        if not any(r.median > limit for r in judged):
+            worst = max(judged, key=lambda r: r.median)
+            raise KitMedianError(f"pending row for {part.label}: the part meets the limit in "
+                                 f"the judged Liberty (worst {worst.table} "
+                                 f"{worst.median * 100:.2f}%), the row is stale")
 
 
 def class_members(tables: list[TableResult]) -> list[tuple[str, list[TableResult]]]:
@@ -300,7 +362,18 @@ def report_lines(result: KitMedianResult) -> list[str]:
     for part, reason in result.left_out:
         by_reason.setdefault(reason, []).append(part)
     for reason, parts in by_reason.items():
-        lines.append(f"left out (signoff/pending), not judged: {', '.join(parts)}: {reason}")
+        # with a judged library each left-out table is judged for its row only (below)
+        word = "in the gate" if not result.left_out_tables else "in the gate's verdict"
+        lines.append(f"left out (signoff/pending), not judged {word}: {', '.join(parts)}: "
+                     f"{reason}")
+    for r in result.left_out_tables:
+        lines.append(f"left out, its row due: {r.name} median {r.median * 100:.2f}% "
+                     f"max {r.max * 100:.2f}% (n {r.n})")
+    for arc_class, members in class_members(result.left_out_tables):
+        if members:
+            errors = np.concatenate([r.errors for r in members])
+            lines.append(f"left out, pooled: {arc_class} median {np.median(errors) * 100:.2f}% "
+                         f"max {np.max(errors) * 100:.2f}% (n {errors.size})")
     for cell, count in result.not_compared:
         lines.append(f"not compared (own arcs only): {cell}: {count} kit arcs that the own "
                      f"Liberty lacks")
@@ -321,6 +394,9 @@ def write_csv(result: KitMedianResult, path: str) -> None:
         writer.writerow(["(all)", "(all)", r.name, r.n, f"{r.median * 100:.4f}",
                          f"{r.max * 100:.4f}", f"{result.limit_pct:g}",
                          r.median * 100 <= result.limit_pct])
+    for r in result.left_out_tables:
+        writer.writerow([r.cell, r.arc, r.table, r.n, f"{r.median * 100:.4f}",
+                         f"{r.max * 100:.4f}", f"{result.limit_pct:g}", "left out"])
     atomic.write_text(path, handle.getvalue())
 
 
@@ -336,6 +412,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", help="signoff/pending: arcs and tables left out of the "
                         "corner's library are listed, not judged")
     parser.add_argument("--corner", default="ref", help="the corner of the own Liberty")
+    parser.add_argument("--judged", help="the own library before the pending rows' parts were "
+                        "left out: each left-out arc is compared there, and must miss")
     parser.add_argument("--own-arcs-only", action="store_true",
                         help="a cell characterised in one mode: judge the own arcs only, each "
                         "against its kit arc; the kit's other arcs are counted, not compared")
@@ -344,7 +422,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         parts = pending.left_out_parts(args.corner, args.pending) if args.pending else []
         result = compare(args.own, args.kit, cells, args.limit_pct, parts,
-                         own_arcs_only=args.own_arcs_only)
+                         own_arcs_only=args.own_arcs_only, judged_lib_path=args.judged)
     except (KitMedianError, pending.PendingError) as exc:
         print(f"kit median: ERROR {exc}")
         return 2

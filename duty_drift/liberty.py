@@ -311,7 +311,9 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
         if direction in ("output", "inout"):
             function = pin.get("function", kit_attr.get("function"))
             if function is not None:
-                if "function" in kit_attr and function != kit_attr["function"]:
+                if "function" in kit_attr and function != kit_attr["function"] and not \
+                        _same_in_mode(function, kit_attr["function"], char_pins,
+                                      char.get("static", {})):
                     raise ValueError(f"cell {cell_name} pin {pin_name}: function {function!r} "
                                      f"differs from the kit's {kit_attr['function']!r}")
                 lines.append(f"      function : {_quoted(function)};")
@@ -344,6 +346,25 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def _same_in_mode(function: str, kit_function: str, pins: dict, static: dict) -> bool:
+    """Whether a pin's function equals the kit's in the characterised mode: both give the same
+    value for every combination of the written pins, with the pad's static control pins (not
+    written, held at their levels) at those levels. Without static pins: never (the texts
+    differ)."""
+    from .duty import liberty_bool
+    if not static:
+        return False
+    names = sorted(p for p in pins if re.search(rf"\b{re.escape(p)}\b", function + kit_function))
+    for k in range(2 ** len(names)):
+        values = {n: (k >> i) & 1 for i, n in enumerate(names)} | dict(static)
+        try:
+            if liberty_bool(function, values) != liberty_bool(kit_function, values):
+                return False
+        except Exception:                  # a pin of neither the fragment nor the mode
+            return False
+    return True
 
 
 # ---------------------------------------------------------------- fragment

@@ -251,7 +251,7 @@ def kit_median_lines(inputs: Inputs, kit, cells, run) -> list[str]:
            "|---|---|---|---|---|---|---|---|---|---|"]
     unchanged = []
     left_cells = cli.left_out("sg13g2_pads", "ref", inputs.pending)
-    parts = pending_mod.left_out_parts("ref", inputs.pending)
+    parts = [p for p in pending_mod.left_out_parts("ref", inputs.pending) if p.cell in cells]
     judged, missed = [], []
     for x, t, _ in fragment_medians(inputs.lib_dir, kit, cells):
         arc = t.arc.split(" when ")[0]

@@ -28,6 +28,13 @@ def test_figures_by_hand():
     assert "(1 from the run cache)" in lines[-1]
 
 
+def test_transient_seconds_up_to_the_wall_seconds_pass():
+    record = _record()
+    record["figures"]["a->y"]["cost"][0]["tran_s"] = 51.0       # past user 50, at wall 51
+    (c,) = cost.arc_costs(record, "case")
+    assert c.tran_s == 71.0 and c.ratio == pytest.approx(80 / 71)
+
+
 @pytest.mark.parametrize("tran, verdict", [(66.7, "met"), (66.6, "not met")])
 def test_goal_just_either_side(tran, verdict):
     record = _record()
@@ -40,7 +47,7 @@ def test_goal_just_either_side(tran, verdict):
 @pytest.mark.parametrize("change, message", [
     (lambda s: s.pop("tran_s"), "no transient seconds"),
     (lambda s: s.update(tran_s=None), "no transient seconds"),
-    (lambda s: s.update(tran_s=51.0), "against 50.0 s user"),
+    (lambda s: s.update(tran_s=51.01), "against 51.0 s wall"),
     (lambda s: s.update(tran_s=0.0), "transient 0.0 s"),
     (lambda s: s.update(user_s=-1.0), "user_s"),
     (lambda s: s.pop("points"), "points"),

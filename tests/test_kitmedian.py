@@ -289,7 +289,7 @@ def test_left_out_table_is_listed_not_judged_nor_pooled(kit_tri, tmp_path):
     assert got["enable"][0] == 126 and got["enable"][1] == pytest.approx(0.10, abs=1e-5)
     assert got["transition"][0] == 210
     assert got["transition"][1] == pytest.approx(0.02, abs=1e-5)
-    assert f"left out (signoff/pending), not judged: {left}: case row: a miss" \
+    assert f"left out (signoff/pending), not judged in the gate: {left}: case row: a miss" \
         in report_lines(result)
 
 
@@ -329,7 +329,7 @@ def test_pending_and_corner_options(kit_tri, tmp_path, capsys):
     csv_path = tmp_path / "km.csv"
     code, out = run_cli(own, TRI, capsys, extra=("--pending", pending, "--csv", str(csv_path)))
     assert code == 0, out
-    assert (f"left out (signoff/pending), not judged: {TRI} c2p_en->pad three_state_enable "
+    assert (f"left out (signoff/pending), not judged in the gate: {TRI} c2p_en->pad three_state_enable "
             "rise_transition: case row: enable rise_transition left out of ref (a miss of 31%)"
             in out)
     # header, 11 tables, classes delay, transition, combinational, enable, disable
@@ -368,7 +368,8 @@ def standin():
     return read_header(str(case_path(STANDIN_KIT)), [GPIO])
 
 
-def one_mode_library(standin, tmp_path, factor, arc_fields=None, name="own_one_mode.lib"):
+def one_mode_library(standin, tmp_path, factor, arc_fields=None, name="own_one_mode.lib",
+                     factors=None):
     """The own library of the record skeleton's one arc (its fields replaced by arc_fields),
     every table the stand-in kit's table of that arc times factor; a scalar kit table is
     replaced by the arc's cell_rise, as a characterisation gives a grid for every table."""
@@ -385,7 +386,7 @@ def one_mode_library(standin, tmp_path, factor, arc_fields=None, name="own_one_m
         kit_table = kit_arc.tables[table]
         grid = first if kit_table.is_scalar else kit_table
         assert np.array_equal(grid.index_1, first.index_1)
-        tables[table] = (grid.values * factor).tolist()
+        tables[table] = (grid.values * (factors or {}).get(table, factor)).tolist()
     arc.update(index_1=first.index_1.tolist(), index_2=first.index_2.tolist(), tables=tables)
     path = tmp_path / name
     path.write_text(write_cell_fragment(char, standin), encoding="utf-8")
@@ -465,3 +466,95 @@ def test_sky130_gpiov2_scalar_tables_are_not_compared():
     with pytest.raises(KitMedianError, match=r"three_state_disable\w* when .*: the kit's table "
                        "is scalar"):
         compare(SKY130_LIB, SKY130_LIB, ["sky130_fd_io__top_gpiov2"], 25, own_arcs_only=True)
+
+
+# ---------------------------------------------------------------- left out and judged (--judged)
+# The own library with the arc left out (liberty.drop_part, as merge does) and the judged library
+# before that: a row stands only while its arc misses.
+
+def _left_out_pair(standin, tmp_path, factor):
+    from duty_drift.liberty import drop_part
+    judged = one_mode_library(standin, tmp_path, factor, name="judged.lib")
+    own = tmp_path / "own_left_out.lib"
+    own.write_text(drop_part(judged.read_text(), GPIO, "OUT", "PAD", "combinational"))
+    return own, judged
+
+
+def _row(table=None):
+    from duty_drift.pending import Part
+    return Part(GPIO, "ref", "OUT", "PAD", "combinational", table, "nokit reason")
+
+
+@pytest.mark.parametrize("factor", [1.2501, 0.7499])
+def test_left_out_arc_that_misses_is_judged_and_due(standin, tmp_path, factor):
+    own, judged = _left_out_pair(standin, tmp_path, factor)
+    result = compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row()],
+                     own_arcs_only=True, judged_lib_path=str(judged))
+    assert result.tables == [] and result.passed
+    assert [t.table for t in result.left_out_tables] == list(TABLE_NAMES)
+    assert all(t.median == pytest.approx(abs(factor - 1), abs=1e-5)
+               for t in result.left_out_tables)
+    lines = report_lines(result)
+    assert "every table left out, each row due: 4 tables judged" in lines[-1]
+    assert any(line.startswith("left out, pooled: delay median 25.01%") for line in lines) \
+        or factor < 1
+
+
+@pytest.mark.parametrize("factor", [1.2499, 0.7501, 1.0])
+def test_left_out_arc_that_meets_the_limit_is_a_stale_row(standin, tmp_path, factor):
+    own, judged = _left_out_pair(standin, tmp_path, factor)
+    with pytest.raises(KitMedianError, match="the row is stale"):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row()],
+                own_arcs_only=True, judged_lib_path=str(judged))
+
+
+def test_a_row_naming_one_table_is_judged_on_that_table(standin, tmp_path):
+    """Only cell_rise past the limit: a row naming cell_rise is due, one naming cell_fall is
+    stale (the arc's other tables do not carry it)."""
+    from duty_drift.liberty import drop_part
+    judged = one_mode_library(standin, tmp_path, 1.0, name="judged.lib",
+                              factors={"cell_rise": 1.3})
+    for table, stale in (("cell_rise", False), ("cell_fall", True)):
+        own = tmp_path / f"own_{table}.lib"
+        own.write_text(drop_part(judged.read_text(), GPIO, "OUT", "PAD", "combinational", table))
+        call = lambda: compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row(table)],
+                               own_arcs_only=True, judged_lib_path=str(judged))
+        if stale:
+            with pytest.raises(KitMedianError, match="the row is stale"):
+                call()
+        else:
+            result = call()
+            assert [t.table for t in result.left_out_tables] == ["cell_rise"]
+            assert result.left_out_tables[0].median == pytest.approx(0.3, abs=1e-4)
+
+
+def test_judged_library_without_the_left_out_arc_fails(standin, tmp_path):
+    own, judged = _left_out_pair(standin, tmp_path, 1.3)
+    with pytest.raises(KitMedianError, match="names 0 arcs of the judged Liberty"):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row()],
+                own_arcs_only=True, judged_lib_path=str(own))
+    with pytest.raises(KitMedianError):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row()],
+                own_arcs_only=True, judged_lib_path=str(tmp_path / "missing.lib"))
+
+
+def test_without_a_judged_library_a_row_must_name_one_kit_arc(standin, tmp_path):
+    own, _ = _left_out_pair(standin, tmp_path, 1.3)
+    # the stand-in kit has OUT->PAD combinational in two modes: the row is ambiguous
+    with pytest.raises(KitMedianError, match="names 2 arcs of the kit Liberty"):
+        compare(str(own), str(case_path(STANDIN_KIT)), [GPIO], 25, [_row()],
+                own_arcs_only=True)
+
+
+def test_cli_judged_and_its_csv(standin, tmp_path, capsys):
+    own, judged = _left_out_pair(standin, tmp_path, 1.3)
+    pending_list = tmp_path / "pending"
+    pending_list.write_text(f"duty-drift:liberty:{GPIO}/ref/OUT-PAD/combinational   nokit\n")
+    out_csv = tmp_path / "medians.csv"
+    code, out = run_cli(own, GPIO, capsys, kit=str(case_path(STANDIN_KIT)),
+                        extra=("--own-arcs-only", "--judged", str(judged), "--pending",
+                               str(pending_list), "--csv", str(out_csv)))
+    assert code == 0, out
+    assert "left out, its row due: " in out
+    rows = out_csv.read_text().splitlines()
+    assert len(rows) == 5 and all(r.endswith(",left out") for r in rows[1:])

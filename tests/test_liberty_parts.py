@@ -289,3 +289,52 @@ def test_merge_refuses_an_empty_part_folder(merge_root, tmp_path, kit, capsys):
     assert run_merge(tmp_path) == 2
     assert f"liberty/ihp-sg13g2/eol/{TRI16}: no part fragments" in capsys.readouterr().err
     assert not (tmp_path / "eol.lib").exists()
+
+
+def test_merge_writes_the_judged_library_before_the_rows_leave_parts_out(merge_root, tmp_path,
+                                                                          kit, capsys):
+    write_tri16_parts(merge_root, kit)
+    (tmp_path / "pending").write_text(
+        f"duty-drift:liberty:{TRI16}/eol/c2p-pad/combinational   nokit reason\n")
+    judged = tmp_path / "eol.judged.lib"
+    assert cli.main(["merge", "--kit", "ihp-sg13g2", "--corner", "eol", "--name", "sg13g2_pads",
+                     "--out", str(tmp_path / "eol.lib"), "--judged-out", str(judged)]) == 0, \
+        capsys.readouterr().err
+    kept = header_from_text((tmp_path / "eol.lib").read_text(), "out", [TRI16]).cell(TRI16)
+    whole = header_from_text(judged.read_text(), "judged", [TRI16]).cell(TRI16)
+    assert [a.related_pin for a in kept.arcs] == ["c2p_en"]
+    assert sorted(a.related_pin for a in whole.arcs) == ["c2p", "c2p_en"]
+
+
+def test_merge_passes_over_a_row_of_another_kit_s_pad(merge_root, tmp_path, kit, capsys):
+    write_tri16_parts(merge_root, kit)
+    (tmp_path / "pending").write_text(
+        "duty-drift:liberty:sky130_fd_io__top_gpiov2/eol/OUT-PAD/combinational   nokit reason\n")
+    assert run_merge(tmp_path) == 0, capsys.readouterr().err
+    # a row of a pad of no kit is still refused
+    (tmp_path / "pending").write_text(
+        "duty-drift:liberty:nokit_pad/eol/OUT-PAD/combinational   nokit reason\n")
+    assert run_merge(tmp_path) == 2
+    assert "no such fragment" in capsys.readouterr().err
+
+
+def test_fragment_command_writes_a_record_again_with_the_pad_file_s_logic(tmp_path, monkeypatch,
+                                                                          sky_kit):
+    """duty-drift fragment: a part record whose pad function is stale is written with the pad
+    file's function and the mode's static levels; its tables and run are the record's."""
+    import json
+    char = part_char(case_toml(GPIO_RECORD), [0], "r20261220T0000Z-000000")
+    char["pins"]["PAD"]["function"] = "(OUT&!INP_DIS)"          # a stale function
+    record = tmp_path / "OUT-PAD.json"
+    record.write_text(json.dumps({"char": char, "figures": {}}))
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    out = cli.rewrite_fragment(record)
+    assert out == tmp_path / "liberty" / "sky130" / "eol" / GPIO / "OUT-PAD.lib"
+    text = out.read_text()
+    assert 'function : "(OUT)";' in text and "INP_DIS" not in text
+    assert fragment_run_id(text) == "r20261220T0000Z-000000"
+    back = header_from_text(text, "rewritten", [GPIO]).cell(GPIO)
+    assert back.arcs[0].tables["cell_rise"].values.tolist() == char["arcs"][0]["tables"]["cell_rise"]
+    (tmp_path / "bad.json").write_text('{"char": ')
+    with pytest.raises(cli.ConfigError, match="not a characterisation record"):
+        cli.rewrite_fragment(tmp_path / "bad.json")

@@ -274,9 +274,19 @@ def test_pad_file_arcs_are_the_kit_liberty_s_in_the_drive_mode(kit, pad):
     attrs, kit_arcs = _kit_liberty_arcs(kit.liberty_ref)
     own = {(a["related_pin"], a["pin"], a["timing_type"], a["timing_sense"]) for a in pad.arcs}
     assert own == kit_arcs
+    # a function equals the kit's, or does in the mode (the static pins at their levels: IN and
+    # IN_H are (PAD) where the kit's are (PAD&!INP_DIS), INP_DIS static at 0)
+    from duty_drift import liberty
+    static = {p: s["level"] for p, s in pad.static.items()}
     for pin, spec in pad.pins.items():
-        assert spec.get("function") == attrs[pin].get("function"), pin
+        mine, theirs = spec.get("function"), attrs[pin].get("function")
+        assert mine == theirs or liberty._same_in_mode(mine, theirs, pad.pins, static), pin
         assert spec.get("three_state") == attrs[pin].get("three_state"), pin
+    assert [p for p, x in pad.pins.items() if x.get("function") != attrs[p].get("function")] \
+        == ["IN", "IN_H"]
+    assert not liberty._same_in_mode("(!PAD)", "(PAD&!INP_DIS)", pad.pins, static)
+    assert not liberty._same_in_mode("(PAD)", "(PAD&!INP_DIS)", pad.pins, {"INP_DIS": 1})
+    assert not liberty._same_in_mode("(PAD)", "(PAD&!INP_DIS)", pad.pins, {})
     assert set(pad.ports) == set(attrs) | {"VCCD", "VCCHIB", "VDDA", "VDDIO", "VDDIO_Q", "VSSA",
                                            "VSSD", "VSSIO", "VSSIO_Q", "VSWITCH"}
 

@@ -32,14 +32,15 @@ active = "high"           # while disabled, the board holds the pad: the probabi
 [pins.IN]
 direction = "output"
 domain = "vcchib"         # the netlist drives IN from vcchib (xipath_q0.xi106.xlvls_q0), as the kit's Liberty says
-function = "(PAD&!INP_DIS)"   # as in the kit's Liberty; INP_DIS is static at 0
+function = "(PAD)"        # the kit's Liberty: (PAD&!INP_DIS); INP_DIS is static at 0 in this mode and
+                          # no pin of the written model (a function may name only its pins)
 follows = "PAD"           # in every legal pattern
 
 [pins.IN_H]
 direction = "output"
 domain = "vddio"          # the netlist drives IN_H from vddio_q (xipath_q0.xi106.xhvls_q0) and the kit's
                           # Liberty names VDDIO_Q; both are 3.3 V here
-function = "(PAD&!INP_DIS)"
+function = "(PAD)"        # as IN
 follows = "PAD"
 
 # Arcs in the drive mode above, with the timing_sense of the kit's Liberty (its groups whose
