@@ -327,7 +327,8 @@ def judge_left_out(result: KitMedianResult, left_out, cells) -> None:
         if part.cell not in cells:
             continue
         judged = [r for r in result.left_out_tables
-                  if r.cell == part.cell and r.arc.startswith(f"{part.related_pin}->{part.pin}")
+                  if r.cell == part.cell
+                  and r.arc.split(" ")[0] == f"{part.related_pin}->{part.pin}"
                   and r.timing_type == part.timing_type
                   and (part.table is None or r.table == part.table)]
         if not judged:

@@ -558,3 +558,18 @@ def test_cli_judged_and_its_csv(standin, tmp_path, capsys):
     assert "left out, its row due: " in out
     rows = out_csv.read_text().splitlines()
     assert len(rows) == 5 and all(r.endswith(",left out") for r in rows[1:])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_is_judged_on_its_own_arc_not_one_whose_pin_name_it_begins(order):
+    """PAD->IN and PAD->IN_H both left out: the row of PAD->IN is judged on PAD->IN's tables
+    only; a miss of PAD->IN_H does not make it due (in both orders of the tables)."""
+    from duty_drift.kitmedian import KitMedianResult, TableResult, judge_left_out
+    met = TableResult("nokit_pad", "PAD->IN", "cell_rise", np.array([0.10, 0.10]))
+    missed = TableResult("nokit_pad", "PAD->IN_H", "cell_rise", np.array([0.40, 0.40]))
+    result = KitMedianResult(limit_pct=25.0, left_out_tables=[met, missed][::order])
+    rows = [Part("nokit_pad", "ref", "PAD", "IN", "combinational", None, "nokit")]
+    with pytest.raises(KitMedianError, match="PAD->IN combinational: the part meets the limit"):
+        judge_left_out(result, rows, ["nokit_pad"])
+    rows = [Part("nokit_pad", "ref", "PAD", "IN_H", "combinational", None, "nokit")]
+    judge_left_out(result, rows, ["nokit_pad"])
