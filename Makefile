@@ -1,6 +1,7 @@
 # duty-drift. `make` runs the main job: characterise every pad at every corner (one target a
-# kit, pad and corner, each ending in a committed Liberty fragment), merge, and the kit-median
-# gate. `make test` runs the tests and the checks that CI runs, on the committed fragments.
+# kit, pad and corner, each ending in a committed Liberty fragment; the aged corners from the
+# surrogate's committed samples), merge, and the kit-median gate. `make test` runs the tests and
+# the checks that CI runs (the held-out gate among them), on the committed fragments and samples.
 #
 # Targets run side by side on JOBS jobs, by default the machine's count of cores (nproc); set a
 # count with `make JOBS=N` (make's own -jN is taken as it stands). Each job is one process
@@ -19,9 +20,15 @@ PYTHON  = $(VENV)/bin/python
 DD      = $(PYTHON) -m duty_drift.cli
 KIT     = ihp-sg13g2
 CELLS   = sg13g2_IOPadOut4mA sg13g2_IOPadIn sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
-CORNERS = ref eol
+# ref and fresh (400 K) are simulated; t1e5 and eol take their tables from the surrogate's fit
+# of the pad's samples (surrogate/<kit>/<cell>.json) on its fresh fragment (architecture section 9)
+SIM_CORNERS = ref fresh
+FIT_CORNERS = t1e5 eol
+CORNERS = $(SIM_CORNERS) $(FIT_CORNERS)
 SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.toml) agepoints/default.toml
 FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
+SAMPLES   = $(foreach x,$(CELLS),surrogate/$(KIT)/$(x).json)
+SAMPLE_WORKERS ?= 2
 NETLISTS  = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/netlists/$(c)/$(x).sp))
 KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
 # Duty tables of all five pads, both kits (issue 3): reports/duty/<kit>/<cell>.csv
@@ -40,7 +47,7 @@ DUTY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/*.toml pads/*/*.toml) 
 DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
                $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
-.PHONY: all characterise netlists duty merge kit-median test signoff signoff-full clean
+.PHONY: all characterise netlists duty merge kit-median heldout test signoff signoff-full clean
 # Two sub-makes one after the other: every fragment and duty table first (side by side), then
 # merge and the kit-median gate, which reads the merged library (kit-median depends on merge).
 all:
@@ -58,6 +65,14 @@ $(PYTHON): pyproject.toml
 characterise: $(FRAGMENTS) $(SKY_FRAGMENTS)
 liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
 	$(DD) characterise --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+# The surrogate's samples of a pad (its sampling plan in kits/$(KIT).toml [surrogate]), on the
+# grid of its fresh fragment; then each aged corner's fragment from the fit
+surrogate/$(KIT)/%.json: liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
+	$(DD) sample --kit $(KIT) --cell $* --workers $(SAMPLE_WORKERS)
+liberty/$(KIT)/t1e5/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
+	$(DD) characterise --kit $(KIT) --corner t1e5 --cell $* --surrogate
+liberty/$(KIT)/eol/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
+	$(DD) characterise --kit $(KIT) --corner eol --cell $* --surrogate
 liberty/$(SKY_KIT)/%.lib: $(SKY_SOURCES) | $(PYTHON)
 	$(DD) characterise --kit $(SKY_KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
 	  --arc $(word 3,$(subst /, ,$*)) --workers $(SKY_WORKERS)
@@ -100,7 +115,14 @@ kit-median: merge
 	  --judged build/lib/$(SKY_KIT)/ref/sky130_pads_ref.judged.lib \
 	  --limit-pct 25 --pending signoff/pending --csv build/report/kit-median-sky130.csv
 
-test: netlists kit-median
+# The held-out gate (an accuracy gate): the fit of each pad's training samples against its
+# held-out points, simulated directly and never fitted; each within 5% or 2 ps, the larger
+heldout: | $(PYTHON)
+	mkdir -p build/report
+	$(PYTHON) -m duty_drift.surrogate gate --samples $(SAMPLES) --fresh-dir liberty/$(KIT)/fresh \
+	  --limit-pct 5 --limit-ns 0.002 --csv build/report/heldout.csv
+
+test: netlists kit-median heldout
 	$(PYTHON) -m pytest -q
 
 signoff: netlists merge

@@ -232,13 +232,18 @@ def transient_seconds(log: str) -> float | None:
 
 def run_measured(kit: Kit, folder: Path, deck: str, deck_name: str,
                  measure_fn: Callable[[Path], object], what: str,
-                 on_line: Callable[[str], None] | None = None) -> tuple[object, dict]:
+                 on_line: Callable[[str], None] | None = None,
+                 op_stepping: bool = False) -> tuple[object, dict]:
     """One ngspice session and its measurements, through the run cache (duty_drift.cache): the
     key is the deck, every file it names, the start-up file, ngspice's version and
     measurement_sha256(); a hit returns the stored measurements without running ngspice. A miss
     runs the deck (spice.run), checks one thread, measures (measure_fn(folder), JSON values) and
-    stores both. Returns the measurements and the cost {user_s, wall_s, cached, tran_s}, tran_s
-    being ngspice's transient seconds (transient_seconds; None where the deck prints none)."""
+    stores both. Returns the measurements and the cost {user_s, wall_s, cached, tran_s,
+    op_stepped}, tran_s being ngspice's transient seconds (transient_seconds; None where the deck
+    prints none). op_stepping: a transient's operating point that ngspice solves by gmin or
+    source stepping after a singular-matrix warning is accepted (spice.failure_lines), as for
+    operating-point decks; the surrogate's sessions only (sampling.py). op_stepped counts the
+    steppings that ngspice's messages note as completed."""
     version = run_cache.ngspice_version(shutil.which("ngspice"))
     if version is None:
         raise spice.SpiceError("ngspice is not on PATH")
@@ -250,7 +255,8 @@ def run_measured(kit: Kit, folder: Path, deck: str, deck_name: str,
     if hit is not None:
         if hit.results is None:
             raise CharError(f"{what}: cache entry {hit.folder} holds no measurements")
-        bad = spice.failure_lines(hit.log)
+        bad = spice.failure_lines(hit.log, op_stepping) + spice.failure_lines(hit.messages,
+                                                                               op_stepping)
         if bad:
             raise spice.SpiceError(f"{what}: cache entry {hit.folder}: {bad[0]}")
         if folder.exists():
@@ -263,13 +269,17 @@ def run_measured(kit: Kit, folder: Path, deck: str, deck_name: str,
             for line in hit.log.splitlines():
                 on_line(line)
         return hit.results, {"user_s": hit.user_s, "wall_s": hit.wall_s, "cached": True,
-                             "tran_s": transient_seconds(hit.log)}
-    res = spice.run(kit, folder, deck, deck_name, on_line=on_line)
+                             "tran_s": transient_seconds(hit.log),
+                             "op_stepped": spice.steppings_completed(hit.messages)}
+    res = spice.run(kit, folder, deck, deck_name, op_stepping=op_stepping, on_line=on_line)
     check_one_thread(res.user_s, res.wall_s, what)
     results = measure_fn(folder)
-    run_cache.store(key, inputs, res.log, "", res.user_s, res.wall_s, folder, results=results)
+    messages = spice.run_messages(folder)
+    run_cache.store(key, inputs, res.log, messages, res.user_s, res.wall_s, folder,
+                    results=results)
     return results, {"user_s": res.user_s, "wall_s": res.wall_s, "cached": False,
-                     "tran_s": transient_seconds(res.log)}
+                     "tran_s": transient_seconds(res.log),
+                     "op_stepped": spice.steppings_completed(messages)}
 
 
 def _encode(values: dict) -> list:
@@ -300,7 +310,8 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
           corner: Corner, th: measure.Thresholds, points: list[Point], folder: Path,
           c_pad_pf: float | None = None, steps: float | None = None,
           on_line: Callable[[str], None] | None = None,
-          shift_vectors: list[dict[str, float]] | None = None) -> dict:
+          shift_vectors: list[dict[str, float]] | None = None,
+          op_stepping: bool = False) -> dict:
     """One ngspice session over the points; returns per (slew, load) the four table values
     (a disable arc adds its second figures, see sweep_three_state), and "_cost". c_pad_pf, the
     pad pin's own capacitance, is needed by disable arcs only. Each transient's max step is its
@@ -312,16 +323,16 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
     are set on the PMOS shift sources by alter before its points (no reset; design review R10);
     then the values are keyed (vector index, slew, load). None runs the netlist's own shifts
     once, keyed (slew, load). The session and its measurements go through the run cache
-    (run_measured)."""
+    (run_measured; op_stepping as there)."""
     if steps is None:
         steps = steps_per_stop(kit, pad, arc)
     vectors = _vectors(prep, shift_vectors)
     if arc["timing_type"] in ("three_state_enable", "three_state_disable"):
         got, cost = sweep_three_state(kit, pad, arc, prep, netlist_file, corner, th, points,
-                                      folder, c_pad_pf, steps, on_line, vectors)
+                                      folder, c_pad_pf, steps, on_line, vectors, op_stepping)
     else:
         got, cost = _sweep_combinational(kit, pad, arc, prep, netlist_file, corner, th, points,
-                                         folder, steps, on_line, vectors)
+                                         folder, steps, on_line, vectors, op_stepping)
     values: dict = {k if shift_vectors is not None else k[1:]: v for k, v in got.items()}
     values["_cost"] = cost | {"points": (1 if arc["timing_type"] == "combinational" else 2)
                               * len(points) * len(vectors)}
@@ -329,7 +340,7 @@ def sweep(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared, netlist_file: P
 
 
 def _sweep_combinational(kit, pad, arc, prep, netlist_file, corner, th, points, folder, steps,
-                         on_line, vectors):
+                         on_line, vectors, op_stepping=False):
     rel, out = arc["related_pin"], arc["pin"]
     v_in = kit.supplies[pad.pins[rel]["domain"]]
     v_out = kit.supplies[pad.pins[out]["domain"]]
@@ -384,7 +395,8 @@ def _sweep_combinational(kit, pad, arc, prep, netlist_file, corner, th, points, 
         return _encode(values)
 
     rows, cost = run_measured(kit, folder, deck, "delay_slew.sp", measured,
-                              f"{pad.cell} {rel}->{out} {corner.name} in {folder}", on_line)
+                              f"{pad.cell} {rel}->{out} {corner.name} in {folder}", on_line,
+                              op_stepping)
     return _decode(rows), cost
 
 
@@ -392,7 +404,7 @@ def sweep_three_state(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared,
                       netlist_file: Path, corner: Corner, th: measure.Thresholds,
                       points: list[Point], folder: Path, c_pad_pf: float | None,
                       steps: float, on_line: Callable[[str], None] | None,
-                      vectors: list[list[str]]) -> tuple[dict, dict]:
+                      vectors: list[list[str]], op_stepping: bool = False) -> tuple[dict, dict]:
     """One ngspice session over the points of an enable or disable arc, one transient an edge,
     the points run once per shift vector (its alter lines first). Enable: cell_rise and
     rise_transition with the data pin at 1, cell_fall and fall_transition with it at 0, the pad
@@ -491,7 +503,7 @@ def sweep_three_state(kit: Kit, pad: Pad, arc: dict, prep: netlist.Prepared,
 
     rows, cost = run_measured(kit, folder, deck, "three_state.sp", measured,
                               f"{pad.cell} {rel}->{out} {kind} {corner.name} in {folder}",
-                              on_line)
+                              on_line, op_stepping)
     return _decode(rows), cost
 
 
@@ -818,18 +830,7 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
             arc_out["when"] = arc["when"]
         arcs_out.append(arc_out)
         figures[arc_key(arc)] = fig
-    char = {
-        "generator": f"duty-drift characterise --kit {kit.name} --corner {corner.name} "
-                     f"--cell {pad.cell}",
-        "run_id": rid, "kit": kit.name, "cell": pad.cell,
-        "corner": {"name": corner.name, "temp_c": round(corner.temp_k - 273.15, 4),
-                   "process": kit.process, "lifetime_s": corner.lifetime_s,
-                   "stress_temp_k": corner.temp_k},
-        "age_point_hash": age.hash(corner, kit.raw), "age_point": age.describe(corner, kit.name),
-        "supplies": dict(kit.supplies), "pins": pins, "arcs": arcs_out,
-    }
-    if kit.nominal_supply != "vdd":
-        char["nominal_supply"] = kit.nominal_supply
+    char = char_record(kit, pad, age, corner, rid, pins, arcs_out)
     if pad.static:      # the mode's static control pins: a written function may drop them
         char["static"] = {pin: spec["level"] for pin, spec in pad.static.items()}
     if arcs is not None:
@@ -842,6 +843,25 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
                        for d in shifted.duties]
     figures["netlist_sha256"] = hashlib.sha256(netlist_file.read_bytes()).hexdigest()[:16]
     return char, figures
+
+
+def char_record(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, rid: str, pins: dict,
+                arcs_out: list[dict], generator_tail: str = "") -> dict:
+    """The characterisation record that liberty.write_cell_fragment takes: the pad's pins and
+    arcs at the corner, with the run, the age point and the kit's supplies."""
+    char = {
+        "generator": f"duty-drift characterise --kit {kit.name} --corner {corner.name} "
+                     f"--cell {pad.cell}{generator_tail}",
+        "run_id": rid, "kit": kit.name, "cell": pad.cell,
+        "corner": {"name": corner.name, "temp_c": round(corner.temp_k - 273.15, 4),
+                   "process": kit.process, "lifetime_s": corner.lifetime_s,
+                   "stress_temp_k": corner.temp_k},
+        "age_point_hash": age.hash(corner, kit.raw), "age_point": age.describe(corner, kit.name),
+        "supplies": dict(kit.supplies), "pins": pins, "arcs": arcs_out,
+    }
+    if kit.nominal_supply != "vdd":
+        char["nominal_supply"] = kit.nominal_supply
+    return char
 
 
 def thresholds(kit_header) -> measure.Thresholds:

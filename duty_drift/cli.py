@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import characterise as char_mod
-from . import atomic, dutytable, header, liberty, netlist
+from . import atomic, dutytable, header, liberty, netlist, sampling
 from . import kit as kitmod
 from . import pending as pending_mod
 from .agepoint import kit_pins, load_agepoint
@@ -38,6 +38,19 @@ def _args(argv):
             p.add_argument("--workers", type=int, default=1,
                            help="ngspice sessions side by side within each pass of an arc "
                                 "(a count)")
+            p.add_argument("--surrogate", action="store_true",
+                           help="an aged corner's tables from the fit of the pad's samples "
+                                "(surrogate/<kit>/<cell>.json) on its fresh fragment; pin "
+                                "capacitances simulated")
+    sm = sub.add_parser("sample", help="the surrogate's sampling plan of a pad: "
+                        "surrogate/<kit>/<cell>.json")
+    sm.add_argument("--kit", required=True)
+    sm.add_argument("--cell", required=True)
+    sm.add_argument("--agepoint", default=str(ROOT / "agepoints" / "default.toml"))
+    sm.add_argument("--prob", default="",
+                    help="pin probabilities by pin name, e.g. c2p=0.3,pad=0.3")
+    sm.add_argument("--workers", type=int, default=1,
+                    help="ngspice sessions side by side (a count)")
     d = sub.add_parser("duty", help="duty table of each cell: reports/duty/<kit>/<cell>.csv")
     d.add_argument("--kit", required=True)
     d.add_argument("--cell", required=True, action="append",
@@ -96,7 +109,7 @@ def fragment_path(kit_name: str, corner_name: str, cell: str, arc: str | None = 
 
 
 def _one(job):
-    kit_name, cell, corner_name, agepoint, prob, what, arc, workers = job
+    kit_name, cell, corner_name, agepoint, prob, what, arc, workers, fit = job
     kit = load_kit(kit_name)
     pad = load_pad(kit_name, cell)
     age = _age_point(kit_name, agepoint, prob)
@@ -106,8 +119,11 @@ def _one(job):
         path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid, "netlist")
         return f"{path.relative_to(ROOT)}"
     kit_header = header.read_header(kit.liberty_ref, [cell])
-    char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid,
-                                          None if arc is None else [arc], workers)
+    if fit:
+        char, figures = sampling.fit_char(kit, pad, age, corner, kit_header, rid)
+    else:
+        char, figures = char_mod.characterise(kit, pad, age, corner, kit_header, rid,
+                                              None if arc is None else [arc], workers)
     saved = char_mod.save(char, figures)
     frag = fragment_path(kit_name, corner_name, cell, arc)
     atomic.write_text(frag, liberty.write_cell_fragment(char, kit_header))
@@ -212,7 +228,10 @@ def main(argv=None) -> int:
         if a.cmd in ("netlist", "characterise"):
             arc = getattr(a, "arc", None)
             workers = getattr(a, "workers", 1)
-            jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd, arc, workers)
+            fit = getattr(a, "surrogate", False)
+            if fit and arc is not None:
+                raise ConfigError("--surrogate writes a whole pad: no --arc")
+            jobs = [(a.kit, c, a.corner, a.agepoint, a.prob, a.cmd, arc, workers, fit)
                     for c in a.cell]
             if a.jobs < 1:
                 raise ConfigError("--jobs is a count of at least 1")
@@ -227,6 +246,20 @@ def main(argv=None) -> int:
                 with ProcessPoolExecutor(max_workers=min(a.jobs, len(jobs))) as pool:
                     for line in pool.map(_one, jobs):
                         print(line)
+        elif a.cmd == "sample":
+            if a.workers < 1:
+                raise ConfigError("--workers is a count of at least 1")
+            kit = load_kit(a.kit)
+            pad = load_pad(a.kit, a.cell)
+            age = _age_point(a.kit, a.agepoint, a.prob)
+            rid = char_mod.run_id(a.kit, a.cell, "sample")
+            text, figures = sampling.sample(kit, pad, age, rid, a.workers)
+            out = sampling.samples_path(a.kit, a.cell)
+            atomic.write_text(out, text)
+            user = sum(c["user_s"] for c in figures["cost"])
+            wall = sum(c["wall_s"] for c in figures["cost"])
+            print(f"{out.relative_to(ROOT)} (run {rid}; {len(figures['cost'])} sessions; ngspice "
+                  f"{user:.0f} s user / {wall:.0f} s wall)")
         elif a.cmd == "duty":
             for cell in a.cell:
                 print(duty_table(a.kit, cell, a.corner, a.agepoint, a.prob, Path(a.out_dir)))
@@ -266,6 +299,10 @@ def main(argv=None) -> int:
             for cell, why in left.items():
                 print(f"left out of {a.corner}: {cell} ({why})")
             for part in pending_mod.kept_against_ref(a.corner, PENDING, _corners()):
+                if part.cell not in texts or not liberty.count_arcs(
+                        texts[part.cell], part.cell, part.related_pin, part.pin,
+                        part.timing_type, f"liberty/{a.kit}/{a.corner}/{part.cell}.lib"):
+                    continue                 # the corner's fragment does not write the arc
                 raise ConfigError(f"{a.corner} keeps {part.cell} {part.related_pin}->{part.pin} "
                                   f"{part.timing_type}, which ref leaves out ({part.label}): "
                                   f"a pending row duty-drift:liberty:{part.cell}/{a.corner}/"

@@ -32,7 +32,7 @@ def _check_keys(table: dict, allowed: set[str], where: str, required: set[str] |
 KIT_KEYS = {"name", "cell_spice", "liberty_ref", "liberty_ref_corner", "diode_models",
             "model_dir", "models", "process", "supplies", "devices", "osdi",
             "oxide", "nbti", "spice_options", "switch_level", "spiceinit", "transient",
-            "nominal_supply", "refine_rule"}
+            "nominal_supply", "refine_rule", "surrogate"}
 # Arc classes of the transient settings: a combinational arc from the core to the pad, one from
 # the pad into the core (into a lower supply than its related pin's), an enable, a disable.
 STEP_CLASSES = ("core_to_pad", "pad_to_core", "three_state_enable", "three_state_disable")

@@ -473,14 +473,9 @@ def _groups(lines: list[str], where: str) -> list[tuple[int, int, int, str]]:
     return groups
 
 
-def drop_part(text: str, cell: str, related_pin: str, pin: str, timing_type: str,
-              table: str | None = None, where: str = "fragment") -> str:
-    """The library text without one timing group of cell/pin (related_pin, timing_type), or
-    without one table of it. The part must be there exactly once."""
-    lines = text.split("\n")
-    groups = _groups(lines, where)
-    label = f"{where}: cell {cell} arc {related_pin} -> {pin} {timing_type}"
-
+def _timing_groups(lines: list[str], groups: list, cell: str, related_pin: str, pin: str,
+                   timing_type: str) -> list:
+    """The timing groups of cell/pin with that related_pin and timing_type."""
     def inside(outer, inner):
         return outer[0] < inner[0] and inner[1] < outer[1]
 
@@ -494,6 +489,28 @@ def drop_part(text: str, cell: str, related_pin: str, pin: str, timing_type: str
         ttype = next((ln for ln in body if ln.startswith("timing_type :")), "timing_type : combinational;")
         if f'related_pin : "{related_pin}";' in body and ttype == f"timing_type : {timing_type};":
             timings.append(g)
+    return timings
+
+
+def count_arcs(text: str, cell: str, related_pin: str, pin: str, timing_type: str,
+               where: str = "fragment") -> int:
+    """How many timing groups of cell/pin have that related_pin and timing_type."""
+    lines = text.split("\n")
+    return len(_timing_groups(lines, _groups(lines, where), cell, related_pin, pin, timing_type))
+
+
+def drop_part(text: str, cell: str, related_pin: str, pin: str, timing_type: str,
+              table: str | None = None, where: str = "fragment") -> str:
+    """The library text without one timing group of cell/pin (related_pin, timing_type), or
+    without one table of it. The part must be there exactly once."""
+    lines = text.split("\n")
+    groups = _groups(lines, where)
+    label = f"{where}: cell {cell} arc {related_pin} -> {pin} {timing_type}"
+
+    def inside(outer, inner):
+        return outer[0] < inner[0] and inner[1] < outer[1]
+
+    timings = _timing_groups(lines, groups, cell, related_pin, pin, timing_type)
     if len(timings) != 1:
         raise ValueError(f"{label}: found {len(timings)} times, not once")
     first, last = timings[0][0], timings[0][1]

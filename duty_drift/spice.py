@@ -98,6 +98,22 @@ def failure_lines(text: str, op_stepping: bool = False) -> list[str]:
     return bad
 
 
+MESSAGES_MARK = "\n* ngspice messages:\n"
+
+
+def run_messages(folder: Path) -> str:
+    """ngspice's messages (standard error) of the run in folder, from its run.log."""
+    text = (folder / "run.log").read_text()
+    if MESSAGES_MARK not in text:
+        raise SpiceError(f"{folder}/run.log holds no messages section")
+    return text.split(MESSAGES_MARK, 1)[1]
+
+
+def steppings_completed(text: str) -> int:
+    """The count of ngspice's notes that a gmin or source stepping completed."""
+    return sum(1 for line in text.splitlines() if STEPPING_DONE.match(line.strip()))
+
+
 def _run_reading_lines(args: list[str], folder: Path, env: dict,
                        on_line: Callable[[str], None]) -> subprocess.CompletedProcess:
     """ngspice with its standard output read line by line while it runs, each line (without its
@@ -152,7 +168,7 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
     (folder / deck_name).write_text(deck_text)
 
     def accepted(log: str, messages: str, returncode: int, where: str) -> None:
-        (folder / "run.log").write_text(log + "\n* ngspice messages:\n" + messages)
+        (folder / "run.log").write_text(log + MESSAGES_MARK + messages)
         for text in (messages, log):
             bad = failure_lines(text, op_stepping)
             if bad:

@@ -17,13 +17,17 @@ def session_run_cache(tmp_path_factory):
         os.environ["DUTY_DRIFT_CACHE"] = before
 
 
-def _run_measured_uncached(kit, folder, deck, deck_name, measure_fn, what, on_line=None):
+def _run_measured_uncached(kit, folder, deck, deck_name, measure_fn, what, on_line=None,
+                           op_stepping=False):
     """characterise.run_measured without the run cache: for tests whose ngspice is a stand-in
-    (spice.run replaced), whose decks name files that do not exist."""
+    (spice.run replaced), whose decks name files that do not exist. Its cost counts no
+    stepping (op_stepped 0)."""
     from duty_drift import characterise
-    res = characterise.spice.run(kit, folder, deck, deck_name, on_line=on_line)
+    res = characterise.spice.run(kit, folder, deck, deck_name, op_stepping=op_stepping,
+                                 on_line=on_line)
     return measure_fn(folder), {"user_s": res.user_s, "wall_s": res.wall_s, "cached": False,
-                                "tran_s": characterise.transient_seconds(res.log)}
+                                "tran_s": characterise.transient_seconds(res.log),
+                                "op_stepped": 0}
 
 
 @pytest.fixture

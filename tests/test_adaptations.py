@@ -205,9 +205,10 @@ def _run_accepting_transient_op(real_run):
     """spice.run that lets a run through whose only failure lines are the singular-matrix
     warnings of its operating point, when ngspice then found the point by its transient op and
     the deck reached its end; used only to measure what the untied netlist gives."""
-    def run(kit, folder, deck_text, deck_name="deck.sp", on_line=None):
+    def run(kit, folder, deck_text, deck_name="deck.sp", op_stepping=False, on_line=None):
         try:
-            return real_run(kit, folder, deck_text, deck_name, on_line=on_line)
+            return real_run(kit, folder, deck_text, deck_name, op_stepping=op_stepping,
+                            on_line=on_line)
         except SpiceError as err:
             log = (folder / "run.log").read_text()
             bad = [ln for ln in log.splitlines()

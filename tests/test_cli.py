@@ -61,9 +61,10 @@ def test_merge_without_out_is_refused(tmp_path, pending_case, capsys):
 
 
 def test_merge_of_a_corner_with_no_fragment_fails(tmp_path, pending_case, capsys):
-    assert cli.main(merge_args("t1e5", tmp_path / "t1e5.lib")) == 2
-    assert "no fragments in liberty/ihp-sg13g2/t1e5" in capsys.readouterr().err
-    assert not (tmp_path / "t1e5.lib").exists()
+    # every corner of the age point has its fragments now; a corner's name that has none
+    assert cli.main(merge_args("nocorner", tmp_path / "nocorner.lib")) == 2
+    assert "no fragments in liberty/ihp-sg13g2/nocorner" in capsys.readouterr().err
+    assert not (tmp_path / "nocorner.lib").exists()
     assert cli.main(["merge", "--kit", "nokit", "--corner", "eol", "--name", "sg13g2_pads",
                      "--out", str(tmp_path / "x.lib")]) == 2
 
@@ -83,11 +84,12 @@ def test_figures_cost_sums_arc_records_only():
 
 @pytest.mark.ngspice
 def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, capsys):
-    """duty-drift characterise on the kit's first grid point of c2p -> pad at eol: the fragment
-    is written where merge reads it, its four values are those of the committed fragment's
-    run at that point (a second simulation of the same point, in its own session), and its
-    age_point comment is describe() with the kit's name, the committed fragment's line
-    (ihp-sg13g2 pins only, not sky130's OUT, OE_N, PAD)."""
+    """duty-drift characterise on the kit's first grid point of c2p -> pad at eol, simulated
+    directly: the fragment is written where merge reads it, its four values lie within the
+    held-out bound (5% or 2 ps, the larger) of the committed eol fragment's, which the
+    surrogate's fit wrote (a second simulation of that grid point), and its age_point comment is
+    describe() with the kit's name, the committed fragment's line (ihp-sg13g2 pins only, not
+    sky130's OUT, OE_N, PAD)."""
     first_grid = characterise.arc_grid
 
     def one_point(kit_header, cell, related_pin, pin, timing_type="combinational", when=None):
@@ -122,4 +124,5 @@ def test_characterise_one_point_grid_through_the_cli(tmp_path, monkeypatch, caps
         mine, theirs = got.tables[name], committed.tables[name]
         assert mine.values.shape == (1, 1)
         assert mine.index_1[0] == theirs.index_1[0] and mine.index_2[0] == theirs.index_2[0]
-        assert mine.values[0, 0] == pytest.approx(theirs.values[0, 0], rel=1e-3), name
+        direct, fit = float(mine.values[0, 0]), float(theirs.values[0, 0])
+        assert abs(fit - direct) <= max(0.05 * abs(direct), 0.002), (name, direct, fit)

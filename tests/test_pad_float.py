@@ -1,5 +1,5 @@
 """The smallest own check that stands in for signoff's logic check on the three-state pads
-(signoff/pending, row duty-drift:signoff:three_state_logic): signoff's bench pulls a disabled
+(signoff/pending, the rows sg13g2_pads:logic:...): signoff's bench pulls a disabled
 pad to each rail through about 170 kohm for too short a time to pass its own 10% bound, and
 leaves sg13g2_IOPadInOut30mA's pad floating in its ref operating point, which ngspice does not
 solve. Here, in DC on the netlists that make netlists writes (build/netlists/<corner>/), for
@@ -60,7 +60,8 @@ def kit():
     return kitmod.load_kit(KIT)
 
 
-@pytest.fixture(scope="module", params=[(c, x) for c in ("ref", "eol") for x in CELLS],
+@pytest.fixture(scope="module",
+                params=[(c, x) for c in ("ref", "fresh", "t1e5", "eol") for x in CELLS],
                 ids=lambda p: f"{p[1]}-{p[0]}")
 def ops(request, kit, tmp_path_factory):
     corner, cell = request.param

@@ -610,7 +610,7 @@ def test_three_state_values_from_stand_in_waveforms(monkeypatch, tmp_path, timin
     points = [characterise.Point(0.4, 2.0), characterise.Point(1.2, 5.0)]
     values, _ = _sweep(monkeypatch, tmp_path, timing_type, points)
     assert values.pop("_cost") == {"user_s": 1.5, "wall_s": 2.5, "points": 4, "cached": False,
-                                       "tran_s": None}
+                                       "tran_s": None, "op_stepped": 0}
     assert set(values) == {(0.4, 2.0), (1.2, 5.0)}
     for got in values.values():
         assert set(got) == set(hand)

@@ -326,7 +326,7 @@ def test_merge_of_an_arc_row_and_its_table_row_is_the_same_in_both_orders(tmp_pa
 def test_merge_with_a_row_of_an_unknown_corner_fails(tmp_path, pending_at, capsys):
     pending_at("pending/merge_misspelt_corner.txt")
     assert cli.main(merge_args("eol", tmp_path / "eol.lib")) == 2
-    assert "no corner reff (corners: ref, eol)" in capsys.readouterr().err
+    assert "no corner reff (corners: ref, fresh, t1e5, eol)" in capsys.readouterr().err
     assert not (tmp_path / "eol.lib").exists()
 
 
@@ -538,12 +538,26 @@ def test_kept_against_ref_lists_a_disable_arc_that_ref_leaves_out_and_eol_keeps(
              "case row: one disable table left out of ref (a miss of 31%)")]
 
 
-def test_merge_refuses_an_eol_disable_arc_that_ref_leaves_out(monkeypatch, tmp_path, capsys):
+def test_merge_refuses_a_fresh_disable_arc_that_ref_leaves_out(monkeypatch, tmp_path, capsys):
+    # the committed fresh (400 K) fragments write the disable arcs; the case rows leave none of
+    # them out at fresh
     rows = tmp_path / "pending"
     rows.write_text(case_text("pending/follow_ref.txt"))
     monkeypatch.setattr(cli, "PENDING", rows)
-    assert cli.main(["merge", "--kit", KIT, "--corner", "eol", "--name", "sg13g2_pads",
-                     "--out", str(tmp_path / "eol.lib")]) == 2
-    assert (f"eol keeps {IO30} c2p_en->pad three_state_disable, which ref leaves out"
+    assert cli.main(["merge", "--kit", KIT, "--corner", "fresh", "--name", "sg13g2_pads",
+                     "--out", str(tmp_path / "fresh.lib")]) == 2
+    assert (f"fresh keeps {TRI} c2p_en->pad three_state_disable, which ref leaves out"
             in capsys.readouterr().err)
-    assert not (tmp_path / "eol.lib").exists()
+    assert not (tmp_path / "fresh.lib").exists()
+
+
+@pytest.mark.parametrize("group", GROUPS, ids=lambda g: f"{g[0]}-{g[1]}-{g[2]}-{g[3]}")
+def test_count_arcs_finds_each_group_once_and_none_once_dropped(group):
+    text = case_text(CELLS_LIB)
+    assert liberty.count_arcs(text, *group, where=CELLS_LIB) == 1
+    out = liberty.drop_part(text, *group, where=CELLS_LIB)
+    assert liberty.count_arcs(out, *group, where=CELLS_LIB) == 0
+    # the other cell's arc of the same pins is not counted
+    other = IO30 if group[0] == TRI else TRI
+    assert liberty.count_arcs(out, other, *group[1:], where=CELLS_LIB) == (
+        1 if (other, *group[1:]) in GROUPS else 0)

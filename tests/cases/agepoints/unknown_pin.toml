@@ -19,6 +19,18 @@ name = "ref"
 temp_k = 298.15
 lifetime_s = 0.0
 
+# fresh: no shift, at the stress temperature: the base of the surrogate's tables (architecture
+# section 9). t1e5: 1e5 s of stress, its tables from the surrogate as eol's are.
+[[corners]]
+name = "fresh"
+temp_k = 400.0
+lifetime_s = 0.0
+
+[[corners]]
+name = "t1e5"
+temp_k = 400.0
+lifetime_s = 1.0e5
+
 [[corners]]
 name = "eol"
 temp_k = 400.0
