@@ -31,6 +31,11 @@ PART = "surrogate"
 AGED_CORNER = "eol"           # the corner whose shifts span the groups and whose netlist is sampled
 
 
+def _shown(path: Path) -> str:
+    """A path as an error names it: from the project's root where it lies under it."""
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def samples_path(kit_name: str, cell: str) -> Path:
     return SAMPLES_DIR / kit_name / f"{cell}.json"
 
@@ -70,7 +75,7 @@ def sample(kit: Kit, pad: Pad, age: AgePoint, rid: str, workers: int = 1) -> tup
     fresh_path = fresh_fragment_path(kit.name, pad.cell)
     fresh_text = fresh_path.read_text() if fresh_path.is_file() else None
     if fresh_text is None:
-        raise surrogate.SurrogateError(f"{fresh_path.relative_to(ROOT)}: no fresh fragment "
+        raise surrogate.SurrogateError(f"{_shown(fresh_path)}: no fresh fragment "
                                        "(the grid and d0 of the fit)")
     fresh_cell = header.header_from_text(fresh_text, str(fresh_path), [pad.cell]).cell(pad.cell)
     kit_header = header.read_header(kit.liberty_ref, [pad.cell])
@@ -133,12 +138,12 @@ def fit_char(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header, rid:
     samples = surrogate.load_samples(spath)
     fresh_path = fresh_fragment_path(kit.name, pad.cell)
     if not fresh_path.is_file():
-        raise surrogate.SurrogateError(f"{fresh_path.relative_to(ROOT)}: no fresh fragment")
+        raise surrogate.SurrogateError(f"{_shown(fresh_path)}: no fresh fragment")
     fresh_text = fresh_path.read_text()
     if liberty.fragment_run_id(fresh_text) != samples.fresh_run_id:
         raise surrogate.SurrogateError(
-            f"{spath.relative_to(ROOT)} was sampled on the grid of fresh run "
-            f"{samples.fresh_run_id}, {fresh_path.relative_to(ROOT)} is run "
+            f"{_shown(spath)} was sampled on the grid of fresh run "
+            f"{samples.fresh_run_id}, {_shown(fresh_path)} is run "
             f"{liberty.fragment_run_id(fresh_text)}: sample again")
     fresh_cell = header.header_from_text(fresh_text, str(fresh_path), [pad.cell]).cell(pad.cell)
     fresh = surrogate.fresh_tables(fresh_cell, samples.arcs)
@@ -163,14 +168,14 @@ def fit_char(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header, rid:
     for arc in sampled_arcs(pad):
         slug = char_mod.arc_slug(arc)
         if slug not in samples.arcs:
-            raise surrogate.SurrogateError(f"{spath.relative_to(ROOT)}: no samples of arc {slug}")
+            raise surrogate.SurrogateError(f"{_shown(spath)}: no samples of arc {slug}")
         t = fresh[slug]["cell_rise"]
         arcs_out.append({k: arc[k] for k in ("related_pin", "pin", "timing_sense", "timing_type")}
                         | {"index_1": t.index_1, "index_2": t.index_2, "tables": aged[slug]})
     char = char_mod.char_record(kit, pad, age, corner, rid, pins, arcs_out,
                                 f" --surrogate (tables from the fit of samples run "
                                 f"{samples.run_id} on fresh run {samples.fresh_run_id})")
-    figures = {"surrogate": {"samples": str(spath.relative_to(ROOT)),
+    figures = {"surrogate": {"samples": _shown(spath),
                              "samples_sha256": surrogate.samples_sha256(spath),
                              "samples_run_id": samples.run_id,
                              "fresh_run_id": samples.fresh_run_id,

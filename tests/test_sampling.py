@@ -100,6 +100,16 @@ def test_fit_char_refuses_samples_of_another_fresh_run(no_ngspice, in_tmp):
         fit_char(EOL)
 
 
+def test_fit_char_names_a_fresh_fragment_outside_the_root(no_ngspice, in_tmp, monkeypatch,
+                                                         tmp_path_factory):
+    # a path outside the project's root is named as it is, not refused with a ValueError
+    outside = tmp_path_factory.mktemp("elsewhere") / "fresh.lib"
+    write_samples("rtoy-fresh-1")
+    monkeypatch.setattr(sampling, "fresh_fragment_path", lambda kit, cell: outside)
+    with pytest.raises(SurrogateError, match=f"{outside}: no fresh fragment"):
+        fit_char(EOL)
+
+
 # ---------------------------------------------------------------- sample refusal
 
 
