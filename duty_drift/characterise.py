@@ -803,20 +803,8 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
     part = None if arcs is None else "+".join(arc_slug(a) for a in chosen)
     netlist_file, prep, shifted = write_netlist(kit, pad, age, corner, rid, part=part)
     on_arcs = part_pins(pad, chosen)
-    pins = {}
-    for pin, spec in pad.pins.items():
-        if arcs is not None and pin not in on_arcs:
-            continue
-        entry = {"direction": spec["direction"]}
-        if spec["direction"] == "input" or pin in pad.three_state():
-            i1, _ = arc_grid(kit_header, pad.cell, *_any_arc_at(pad, pin))
-            entry |= pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, i1[0],
-                                     part=part)
-        if spec["direction"] != "input":
-            entry["function"] = spec["function"]
-        if "three_state" in spec:
-            entry["three_state"] = spec["three_state"]
-        pins[pin] = entry
+    pins = pin_entries(kit, pad, kit_header, prep, netlist_file, corner, th, part,
+                       None if arcs is None else on_arcs)
     arcs_out, figures = [], {}
     for arc in chosen:
         i1, i2 = arc_grid(kit_header, pad.cell, arc["related_pin"], arc["pin"],
@@ -843,6 +831,29 @@ def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,
                        for d in shifted.duties]
     figures["netlist_sha256"] = hashlib.sha256(netlist_file.read_bytes()).hexdigest()[:16]
     return char, figures
+
+
+def pin_entries(kit: Kit, pad: Pad, kit_header, prep: netlist.Prepared, netlist_file: Path,
+                corner: Corner, th: measure.Thresholds, part: str | None = None,
+                only: set[str] | None = None) -> dict[str, dict]:
+    """The record's pins (of `only`, if given): direction, function and three_state from the
+    pad file, and the capacitance of each input and three-state pin simulated on the netlist
+    at the least slew of an arc at that pin (pin_capacitance)."""
+    pins = {}
+    for pin, spec in pad.pins.items():
+        if only is not None and pin not in only:
+            continue
+        entry = {"direction": spec["direction"]}
+        if spec["direction"] == "input" or pin in pad.three_state():
+            i1, _ = arc_grid(kit_header, pad.cell, *_any_arc_at(pad, pin))
+            entry |= pin_capacitance(kit, pad, pin, prep, netlist_file, corner, th, i1[0],
+                                     part=part)
+        if spec["direction"] != "input":
+            entry["function"] = spec["function"]
+        if "three_state" in spec:
+            entry["three_state"] = spec["three_state"]
+        pins[pin] = entry
+    return pins
 
 
 def char_record(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, rid: str, pins: dict,

@@ -137,33 +137,14 @@ def fit_char(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header, rid:
     spath = samples_path(kit.name, pad.cell)
     samples = surrogate.load_samples(spath)
     fresh_path = fresh_fragment_path(kit.name, pad.cell)
-    if not fresh_path.is_file():
-        raise surrogate.SurrogateError(f"{_shown(fresh_path)}: no fresh fragment")
-    fresh_text = fresh_path.read_text()
-    if liberty.fragment_run_id(fresh_text) != samples.fresh_run_id:
-        raise surrogate.SurrogateError(
-            f"{_shown(spath)} was sampled on the grid of fresh run "
-            f"{samples.fresh_run_id}, {_shown(fresh_path)} is run "
-            f"{liberty.fragment_run_id(fresh_text)}: sample again")
-    fresh_cell = header.header_from_text(fresh_text, str(fresh_path), [pad.cell]).cell(pad.cell)
-    fresh = surrogate.fresh_tables(fresh_cell, samples.arcs)
+    _, fresh = surrogate.fresh_for(samples, fresh_path, _shown(fresh_path))
     nl, prep, shifted = char_mod.write_netlist(kit, pad, age, corner, rid)
     scales = surrogate.group_scales(samples.groups, shifted.shifts_v,
                                     f"{pad.cell} corner {corner.name}")
     fits = surrogate.fit_cell(samples, fresh)
     aged = surrogate.aged_tables(fits, fresh, scales)
-    th = char_mod.thresholds(kit_header)
-    pins = {}
-    for pin, spec in pad.pins.items():
-        entry = {"direction": spec["direction"]}
-        if spec["direction"] == "input" or pin in pad.three_state():
-            i1, _ = char_mod.arc_grid(kit_header, pad.cell, *char_mod._any_arc_at(pad, pin))
-            entry |= char_mod.pin_capacitance(kit, pad, pin, prep, nl, corner, th, i1[0])
-        if spec["direction"] != "input":
-            entry["function"] = spec["function"]
-        if "three_state" in spec:
-            entry["three_state"] = spec["three_state"]
-        pins[pin] = entry
+    pins = char_mod.pin_entries(kit, pad, kit_header, prep, nl, corner,
+                                char_mod.thresholds(kit_header))
     arcs_out = []
     for arc in sampled_arcs(pad):
         slug = char_mod.arc_slug(arc)

@@ -40,7 +40,7 @@ from scipy.stats import qmc
 from sklearn.ensemble import HistGradientBoostingRegressor
 from threadpoolctl import threadpool_limits
 
-from . import tables
+from . import header, liberty, tables
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SETS = ("train", "heldout")
@@ -440,13 +440,21 @@ class TableFit:
         return float(d0 * (1.0 + float(self.alpha @ x)))
 
     def predict(self, d0: float, slew: float, load: float, scales: Sequence[float]) -> float:
-        x = np.asarray(scales, float) * self.norms
-        s = float(x.sum())
-        value = d0 * (1.0 + float(self.alpha @ x))
-        if self.residual is not None and s > 0:
-            h = float(self.residual.predict(self.features(slew, load, scales)[None, :])[0])
-            value += s * h
-        return float(value)
+        return self.predict_many([(d0, slew, load, scales)])[0]
+
+    def predict_many(self, points: Sequence[tuple[float, float, float, Sequence[float]]]
+                     ) -> list[float]:
+        """predict at each (d0, slew, load, scales), the regressor called once for them all."""
+        xs = [np.asarray(scales, float) * self.norms for _, _, _, scales in points]
+        sums = [float(x.sum()) for x in xs]
+        values = [d0 * (1.0 + float(self.alpha @ x)) for (d0, _, _, _), x in zip(points, xs)]
+        shifted = [k for k, s in enumerate(sums) if s > 0]
+        if self.residual is not None and shifted:
+            feats = np.array([self.features(points[k][1], points[k][2], points[k][3])
+                              for k in shifted])
+            for k, h in zip(shifted, self.residual.predict(feats)):
+                values[k] += sums[k] * float(h)
+        return [float(v) for v in values]
 
 
 def fit_table(rows: Sequence[Row], name: str, fresh: FreshTable, norms: Sequence[float],
@@ -494,6 +502,24 @@ def fresh_tables(header_cell, arcs: dict[str, dict]) -> dict[str, dict[str, Fres
     return out
 
 
+def fresh_for(samples: Samples, fragment: Path, shown: str | None = None
+              ) -> tuple[object, dict[str, dict[str, FreshTable]]]:
+    """The fresh fragment that the samples were drawn on: its cell (header.CellInfo) and the
+    sampled arcs' tables. A missing fragment, or one of another run than the samples name, is
+    an error. shown: the fragment's name in errors (default: the path)."""
+    fragment = Path(fragment)
+    shown = str(fragment) if shown is None else shown
+    if not fragment.is_file():
+        raise SurrogateError(f"{shown}: no fresh fragment of {samples.cell}")
+    text = fragment.read_text()
+    run = liberty.fragment_run_id(text)
+    if run != samples.fresh_run_id:
+        raise SurrogateError(f"{samples.source}: sampled on the grid of fresh run "
+                             f"{samples.fresh_run_id}, {shown} is run {run}: sample again")
+    cell = header.header_from_text(text, str(fragment), [samples.cell]).cell(samples.cell)
+    return cell, fresh_tables(cell, samples.arcs)
+
+
 def fit_cell(samples: Samples, fresh: dict[str, dict[str, FreshTable]], residual: bool = True
              ) -> dict[tuple[str, str], TableFit]:
     norms = [g.norm for g in samples.groups]
@@ -514,9 +540,11 @@ def aged_tables(fits: dict[tuple[str, str], TableFit], fresh: dict[str, dict[str
     out: dict[str, dict[str, list[list[float]]]] = {}
     for (slug, name), fit in fits.items():
         t = fresh[slug][name]
-        out.setdefault(slug, {})[name] = [
-            [round(fit.predict(t.values[i][j], s, c, scales), 6)
-             for j, c in enumerate(t.index_2)] for i, s in enumerate(t.index_1)]
+        got = iter(fit.predict_many([(t.values[i][j], s, c, scales)
+                                     for i, s in enumerate(t.index_1)
+                                     for j, c in enumerate(t.index_2)]))
+        out.setdefault(slug, {})[name] = [[round(next(got), 6) for _ in t.index_2]
+                                          for _ in t.index_1]
     return out
 
 
@@ -616,22 +644,12 @@ def judge(sample_files: Sequence[str], fresh_dir: Path, pct: float, floor_ns: fl
           ) -> tuple[list[PointError], dict[str, str]]:
     """Fit every sample file on its training rows and the fresh fragment of its cell, and
     return the errors at its held-out rows, and the class of each (cell, arc)."""
-    from . import header as header_mod
     if not sample_files:
         raise SurrogateError("no sample files given")
     errors, classes = [], {}
     for f in sample_files:
         s = load_samples(f)
-        frag = Path(fresh_dir) / f"{s.cell}.lib"
-        if not frag.is_file():
-            raise SurrogateError(f"{frag}: no fresh fragment of {s.cell}")
-        from .liberty import fragment_run_id
-        text = frag.read_text()
-        if fragment_run_id(text) != s.fresh_run_id:
-            raise SurrogateError(f"{f}: sampled on fresh run {s.fresh_run_id}, {frag} is run "
-                                 f"{fragment_run_id(text)}")
-        cell = header_mod.header_from_text(text, str(frag), [s.cell]).cell(s.cell)
-        fresh = fresh_tables(cell, s.arcs)
+        _, fresh = fresh_for(s, Path(fresh_dir) / f"{s.cell}.lib")
         fits = fit_cell(s, fresh)
         errors += heldout_errors(s, fresh, fits, pct, floor_ns)
         for slug, arc in s.arcs.items():

@@ -11,8 +11,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import atomic, header, liberty, surrogate
 from .kit import ROOT, load_kit
 
@@ -170,13 +168,7 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
     for cell in cells:
         spath = ROOT / "surrogate" / kit_name / f"{cell}.json"
         s = surrogate.load_samples(spath)
-        ftext = (base / "fresh" / f"{cell}.lib").read_text()
-        if liberty.fragment_run_id(ftext) != s.fresh_run_id:
-            raise surrogate.SurrogateError(f"{spath}: sampled on fresh run {s.fresh_run_id}, "
-                                           f"the fresh fragment is run "
-                                           f"{liberty.fragment_run_id(ftext)}")
-        fresh_cell = header.header_from_text(ftext, "fresh", [cell]).cell(cell)
-        fresh = surrogate.fresh_tables(fresh_cell, s.arcs)
+        fresh_cell, fresh = surrogate.fresh_for(s, base / "fresh" / f"{cell}.lib")
         fits = surrogate.fit_cell(s, fresh)
         errs = surrogate.heldout_errors(s, fresh, fits)
         errors += errs

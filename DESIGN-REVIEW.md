@@ -20,7 +20,7 @@ last table.
 | R9 | main job cannot finish in one session | built: one make target a (kit, pad, corner) for ihp-sg13g2 and a (kit, pad, arc, corner) for sky130's gpiov2 (`liberty/sky130/ref/<cell>/<arc>.lib`, `duty-drift characterise --arc`), each ending in a committed fragment with its run id, run side by side on JOBS jobs (default `nproc`, L4); within an arc's pass the points are shared by SKY_WORKERS ngspice sessions (a count); `duty-drift merge` joins a cell's arc fragments (`liberty.combine_parts`); CI merges the committed fragments and does not re-characterise. The gpiov2 targets' measured CPU stands in `reports/cost.md` | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%); `tests/test_liberty_parts.py` (two arc fragments combine into the cell a whole fragment of both arcs gives; a pin whose capacitance differs between parts, other age points, other cells fail; the merge CLI on a part folder); `tests/test_sessions.py::test_a_pass_shared_by_two_workers_gives_the_same_tables`, `::test_the_targets_of_one_cell_and_corner_share_no_run_folder` |
 | R10 | `alterparam` needs `reset` | built for the sessions: one session a (pad, arc, corner) alters the input ramp and the load between transients, and, given shift vectors, the PMOS shift sources (`alter @v.xdut.vdvth_<instance>[dc]`), with no `reset` (`characterise.sweep(..., shift_vectors=...)`). The nested sampling plan (ihp-sg13g2's four pads): `surrogate.draw_train` (a scrambled Sobol draw of shift vectors over the PMOS groups), `surrogate.draw_lifetimes` (vectors on the line of the age point's lifetimes) and `surrogate.draw_heldout` (another seed), each vector one ngspice session (`duty-drift sample`, `sampling.sample`: `characterise.sweep(..., shift_vectors=[v])` on the end-of-life netlist) over its own block of a 2-D Sobol draw of (slew, load); counts and seeds in `kits/ihp-sg13g2.toml`, `[surrogate]`; the samples in `surrogate/ihp-sg13g2/<cell>.json` | `tests/test_sessions.py::test_alter_of_the_shift_sources_changes_the_delay_in_one_session` (sg13g2_IOPadOut4mA, one session: every shift at 0, the eol shifts, 0 again; the PMOS-pulled rise slows by more than 1%, equals a session on the eol netlist's own values within 0.1%, and 0 again gives back the first values; the deck has no reset and loads the netlist once); `tests/test_shift_injection.py` (one PMOS of each kit, a source of +50 mV gives the fresh current at \|Vgs\| - 50 mV within 1e-6, the sign swapped fails; a PMOS-pulled edge slows); `tests/test_surrogate.py` (the plan's limits: `test_plan_of_refuses`, `test_plan_of_seeds_differing_by_3_pass_in_both_orders`; the draws: `test_draws_are_deterministic`, `test_draws_differ_with_the_seed`, `test_draw_train_points_are_grid_nodes`, `test_draw_heldout_points_lie_between_grid_ends_and_off_nodes`, `test_draw_lifetimes_puts_every_group_at_one_scale_on_grid_nodes`); the sample runs named in the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, section Runs); on sky130 not built (row `duty-drift:surrogate:sky130`) |
 | R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of the first two cells converged at 25 C and 400 K, so no probe deck was needed; the three-state pads needed the board's hold of a disabled pad through 50 ohm and the acceptance of operating points that ngspice solves by gmin stepping (six probe decks, `reports/convergence.md`). The adaptation test's 1e-6 bound holds for DC current of both diodes and for dpantenna's capacitance, not for dantenna's reverse-bias capacitance (a listed miss, row `duty-drift:adaptations:antenna_tt0`) | `tests/test_adaptations.py` (`test_antenna_tt0_dc_current_unchanged`, `test_antenna_tt0_reverse_capacitance_unchanged_*`, `test_rppd_bulk_tie_changes_delay_under_1pct`, `test_rppd_bulk_untied_fails_at_400k`) |
-| R12 | 1e5 s point faster than fresh | partly built: the residual regressor (`HistGradientBoostingRegressor`, fixed random_state) is fitted on the residual over the shift's size S (weight S^2) and its prediction multiplied by S again, so it vanishes at no shift; it is held non-decreasing in S (`monotonic_cst`), its other features slew, load and the shift's mix (held non-decreasing in every group's shift instead, it missed a cross-validation of sg13g2_IOPadIn's training rows by 3.95 times the bound; the module text of `duty_drift/surrogate.py`). The t1e5 and eol fragments take their tables from the fit. Not met at two grid nodes: sg13g2_IOPadInOut30mA's pad->p2c rise_transition at t1e5 comes out 0.07 and 0.02 ps faster than fresh (row `duty-drift:invariant:t1e5`) | `tests/test_surrogate.py::test_fit_with_residual_is_fresh_at_no_shift` (a prediction at no shift equals the fresh table exactly); `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age` (every PMOS-driven table of every pad at t1e5 and eol not below fresh at 400 K, and eol not below t1e5, at every grid node; the case of sg13g2_IOPadInOut30mA fresh -> t1e5 a strict xfail); `test_residual_mix_is_one_point_on_the_lifetimes_line` and `test_aged_tables_do_not_move_with_one_ulp_of_a_scale` (the tables do not move with the last bit of a corner's scales); the held-out gate (`make heldout`, in CI) |
+| R12 | 1e5 s point faster than fresh | partly built: the residual regressor (`HistGradientBoostingRegressor`, fixed random_state) is fitted on the residual over the shift's size S (weight S^2) and its prediction multiplied by S again, so it vanishes at no shift; it is held non-decreasing in S (`monotonic_cst`), its other features slew, load and the shift's mix (held non-decreasing in every group's shift instead, it missed a leave-one-vector-out cross-validation of the training rows of sg13g2_IOPadIn's samples run r20261220T1707Z-fec533 by 3.95 times the bound; the module text of `duty_drift/surrogate.py`). The t1e5 and eol fragments take their tables from the fit. Not met at two grid nodes: sg13g2_IOPadInOut30mA's pad->p2c rise_transition at t1e5 comes out 0.07 and 0.02 ps faster than fresh (t1e5 fragment run r20261220T1809Z-558bc1; row `duty-drift:invariant:t1e5`) | `tests/test_surrogate.py::test_fit_with_residual_is_fresh_at_no_shift` (a prediction at no shift equals the fresh table exactly); `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age` (every PMOS-driven table of every pad at t1e5 and eol not below fresh at 400 K, and eol not below t1e5, at every grid node; the case of sg13g2_IOPadInOut30mA fresh -> t1e5 a strict xfail); `test_residual_mix_is_one_point_on_the_lifetimes_line` and `test_aged_tables_do_not_move_with_one_ulp_of_a_scale` (the tables do not move with the last bit of a corner's scales); the held-out gate (`make heldout`, in CI) |
 | R13 | sky130 OE_N is active low | built: every input pin states its active level in its pad file, and probabilities are by pin name; a pin without one is refused. sky130_fd_io__top_gpiov2's OE_N is `active = "low"`: the age point's OE_N = 0.8 is the probability of OE_N = 0, the driver enabled. Each duty table's header prints each driven pin's probability of being active | `tests/test_kit.py::test_input_pin_without_active_level_is_refused`; `tests/test_patterns.py::test_gpiov2_oe_n_active_low` (the enabled patterns of the gpiov2 sum to 0.8, the disabled to 0.2, and the swap that fault 2 plants gives the other sums) |
 | R14 | aged header would copy the kit's 25 C | built: `nom_temperature`, `nom_voltage` and `operating_conditions` are the characterisation's own | `tests/test_liberty.py` (the eol header says 126.85, not 25) |
 
