@@ -28,6 +28,7 @@ CORNERS = $(SIM_CORNERS) $(FIT_CORNERS)
 SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.toml) agepoints/default.toml
 FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
 SAMPLES   = $(foreach x,$(CELLS),surrogate/$(KIT)/$(x).json)
+REGRESSION = $(foreach x,$(CELLS),surrogate/$(KIT)/regression/$(x).json)
 SAMPLE_WORKERS ?= 2
 NETLISTS  = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/netlists/$(c)/$(x).sp))
 KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
@@ -47,7 +48,7 @@ DUTY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/*.toml pads/*/*.toml) 
 DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
                $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
-.PHONY: all characterise netlists duty merge kit-median heldout test signoff signoff-full clean
+.PHONY: all characterise netlists duty merge kit-median heldout regression test signoff signoff-full clean
 # Two sub-makes one after the other: every fragment and duty table first (side by side), then
 # merge and the kit-median gate, which reads the merged library (kit-median depends on merge).
 all:
@@ -69,6 +70,11 @@ liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
 # grid of its fresh fragment; then each aged corner's fragment from the fit
 surrogate/$(KIT)/%.json: liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
 	$(DD) sample --kit $(KIT) --cell $* --workers $(SAMPLE_WORKERS)
+# The regression draws of a pad (kits/$(KIT).toml, [[surrogate.regression]]), which the tests
+# judge with the held-out gate's bound; no part of the gate
+regression: $(REGRESSION)
+surrogate/$(KIT)/regression/%.json: liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
+	$(DD) sample --kit $(KIT) --cell $* --regression --workers $(SAMPLE_WORKERS)
 liberty/$(KIT)/t1e5/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
 	$(DD) characterise --kit $(KIT) --corner t1e5 --cell $* --surrogate
 liberty/$(KIT)/eol/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
@@ -122,7 +128,8 @@ heldout: | $(PYTHON)
 	$(PYTHON) -m duty_drift.surrogate gate --samples $(SAMPLES) --fresh-dir liberty/$(KIT)/fresh \
 	  --limit-pct 5 --limit-ns 0.002 --csv build/report/heldout.csv
 
-test: netlists kit-median heldout
+# sky130's ref netlist: the gpiov2's DC pull check (tests/test_pad_float.py) runs on it
+test: netlists $(SKY_NETLISTS) kit-median heldout
 	$(PYTHON) -m pytest -q
 
 signoff: netlists merge

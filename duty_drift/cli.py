@@ -51,6 +51,9 @@ def _args(argv):
                     help="pin probabilities by pin name, e.g. c2p=0.3,pad=0.3")
     sm.add_argument("--workers", type=int, default=1,
                     help="ngspice sessions side by side (a count)")
+    sm.add_argument("--regression", action="store_true",
+                    help="the kit's regression draws instead of the plan: "
+                         "surrogate/<kit>/regression/<cell>.json")
     d = sub.add_parser("duty", help="duty table of each cell: reports/duty/<kit>/<cell>.csv")
     d.add_argument("--kit", required=True)
     d.add_argument("--cell", required=True, action="append",
@@ -114,10 +117,10 @@ def _one(job):
     pad = load_pad(kit_name, cell)
     age = _age_point(kit_name, agepoint, prob)
     corner = age.corner(corner_name)
-    rid = char_mod.run_id(kit_name, cell, corner_name, what)
     if what == "netlist":
-        path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, rid, "netlist")
+        path, _, shifted = char_mod.write_netlist(kit, pad, age, corner, target="netlist")
         return f"{path.relative_to(ROOT)}"
+    rid = char_mod.run_id(kit_name, cell, corner_name, what)
     kit_header = header.read_header(kit.liberty_ref, [cell])
     if fit:
         char, figures = sampling.fit_char(kit, pad, age, corner, kit_header, rid)
@@ -253,8 +256,12 @@ def main(argv=None) -> int:
             pad = load_pad(a.kit, a.cell)
             age = _age_point(a.kit, a.agepoint, a.prob)
             rid = char_mod.run_id(a.kit, a.cell, "sample")
-            text, figures = sampling.sample(kit, pad, age, rid, a.workers)
-            out = sampling.samples_path(a.kit, a.cell)
+            if a.regression:
+                text, figures = sampling.sample_regression(kit, pad, age, rid, a.workers)
+                out = sampling.regression_path(a.kit, a.cell)
+            else:
+                text, figures = sampling.sample(kit, pad, age, rid, a.workers)
+                out = sampling.samples_path(a.kit, a.cell)
             atomic.write_text(out, text)
             user = sum(c["user_s"] for c in figures["cost"])
             wall = sum(c["wall_s"] for c in figures["cost"])

@@ -13,18 +13,29 @@ alter) over its own block of a 2-D Sobol draw of (slew, load), which training ma
 of the fresh table's grid and the held-out draw (another seed, box vectors only) takes as they
 fall between the grid's ends (log-spaced).
 
-Fit per arc and table: d = d0(slew, load) * (1 + sum_g alpha_g x_g), x_g = s_g * norm_g with
-norm_g the mean of dVth_eol / (V_domain - |Vth0|) over the group's devices, d0 the fresh table
-at 400 K by OpenSTA's bilinear lookup (tables.lookup); alpha by weighted least squares (NumPy),
-each row weighted by the inverse square of its bound max(5% |d|, 2 ps); then a
-HistGradientBoostingRegressor on the residual over S = sum_g x_g (target r / S, weight w S^2,
-fixed random_state), whose prediction is multiplied by S again, so that it vanishes at no shift
-(R12). Its features are slew, load, the size of the shift S and its mix x_g / S; it is held
-non-decreasing in S (monotonic_cst). Held non-decreasing in every x_g instead, it cannot follow a
-residual over S that rises with one group's share and falls with another's: on
-sg13g2_IOPadIn's pad -> p2c cell_rise (two groups) a leave-one-vector-out cross-validation of
-the training rows of run r20261220T1707Z-fec533 missed the bound by up to 3.95 times with those
-features, 1.05 times with these.
+Fit per arc and table: d - d0 = sum_g x_g (alpha_g d0 + per_slew_g slew + per_load_g load +
+offset_g) + g(S, f) - g(0, f), with x_g = s_g * norm_g, norm_g the mean of
+dVth_eol / (V_domain - |Vth0|) over the group's devices, and d0 the fresh table at 400 K by
+OpenSTA's bilinear lookup (tables.lookup). The linear part (TERMS) is the NBTI paper's share of
+d0 (alpha) and three terms in nanoseconds: near a zero crossing of d0 (pad -> p2c cell_rise turns
+negative with slew) the shift stays about 16 ps while d0 changes sign, and a share of d0 cannot
+follow it. Its coefficients come from weighted least squares (NumPy), each row weighted by the
+inverse square of its bound max(5% |d|, 2 ps); for a PMOS-driven table (PMOS_DRIVEN) the least
+squares is held so that the linear change on the lifetimes' line (every group at one scale) is
+at least 0 at every node of the fresh grid (SLSQP). Then a HistGradientBoostingRegressor g
+(fixed random_state) fits the residual r = d - d0 - linear part; its features f are slew, load,
+the size of the shift S = sum_g x_g and its mix x_g / S, and it is held non-decreasing in S
+(monotonic_cst). The prediction adds g's rise from no shift, g(S, f) - g(0, f), which vanishes at
+no shift and is at least 0 (design review R12). So on the lifetimes' line a PMOS-driven table
+never falls below fresh and never falls from one age to a later one. Held non-decreasing in
+every x_g instead, the regressor cannot follow a residual over S that rises with one group's
+share and falls with another's: on sg13g2_IOPadIn's pad -> p2c cell_rise (two groups) a
+leave-one-vector-out cross-validation of the training rows of run r20261220T1707Z-fec533 missed
+the bound by up to 3.95 times with those features, 1.05 times with these.
+
+Before the terms in nanoseconds and the residual's rise, the linear part was alpha alone and
+the residual S h(f) with h non-decreasing in S; the regression draws review_draws and
+zero_crossing (kits/ihp-sg13g2.toml) hold the points where that form missed.
 """
 from __future__ import annotations
 
@@ -32,10 +43,11 @@ import hashlib
 import json
 import math
 from collections.abc import Callable, Sequence
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize
 from scipy.stats import qmc
 from sklearn.ensemble import HistGradientBoostingRegressor
 from threadpoolctl import threadpool_limits
@@ -52,6 +64,7 @@ GATE_PCT, GATE_NS = 5.0, 0.002
 RESIDUAL = dict(max_iter=100, learning_rate=0.1, max_leaf_nodes=15, min_samples_leaf=8,
                 early_stopping=False, random_state=0)
 SAMPLES_FORMAT = "duty-drift surrogate samples 1"
+REGRESSION_FORMAT = "duty-drift surrogate regression 1"
 # The regressor on one thread, in every process that imports this module: its fits run beside
 # ngspice sessions, one thread each (on many threads a fit of 100 rows took 40 s here, 0.1 s on one)
 threadpool_limits(1)
@@ -86,10 +99,11 @@ def _count(raw: dict, key: str, where: str, power_of_2: bool = False) -> int:
 
 
 def plan_of(raw: dict | None, where: str) -> Plan:
-    """The sampling plan of a kit's [surrogate] table; every key is required."""
+    """The sampling plan of a kit's [surrogate] table; every key is required (its regression
+    draws, regression_of, are read apart)."""
     if raw is None:
         raise SurrogateError(f"{where}: no [surrogate] table (the sampling plan's counts)")
-    unknown = sorted(set(raw) - set(PLAN_KEYS))
+    unknown = sorted(set(raw) - set(PLAN_KEYS) - {"regression"})
     missing = sorted(set(PLAN_KEYS) - set(raw))
     if unknown or missing:
         raise SurrogateError(f"{where} [surrogate]: unknown keys {unknown}, missing {missing}")
@@ -259,6 +273,131 @@ def draw_heldout(plan: Plan, n_groups: int, index_1: Sequence[float],
     return out
 
 
+# ---------------------------------------------------------------- regression draws
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    cell: str
+    arc: str
+    seed: int
+    vector: int
+    reason: str
+
+
+@dataclass(frozen=True)
+class RegressionDraw:
+    """Points that CI judges with the held-out gate's bound but that are no part of the gate:
+    draws whose points shaped the fit or were judged before it was chosen. Either seeds, each a
+    draw as the held-out draw's (draw_heldout with that seed) on every sampled arc, or one shift
+    vector over a grid of slews and loads on one arc of one cell."""
+    name: str
+    reason: str
+    seeds: tuple[int, ...] = ()
+    left_out: tuple[LeftOut, ...] = ()
+    cell: str = ""
+    arc: str = ""
+    scales: tuple[float, ...] = ()
+    slews: tuple[float, ...] = ()
+    loads: tuple[float, ...] = ()
+
+    def sets(self) -> list[str]:
+        """The row sets of the draw in a regression file: name/seed, or name."""
+        return [f"{self.name}/{s}" for s in self.seeds] if self.seeds else [self.name]
+
+
+SEED_KEYS = {"name", "reason", "seeds", "left_out"}
+GRID_KEYS = {"name", "reason", "cell", "arc", "scales", "slews", "loads"}
+LEFT_OUT_KEYS = {"cell", "arc", "seed", "vector", "reason"}
+
+
+def _numbers(raw: dict, key: str, where: str, least: float, above: bool) -> tuple[float, ...]:
+    v = raw[key]
+    ok = isinstance(v, list) and v and all(
+        not isinstance(n, bool) and isinstance(n, (int, float)) and math.isfinite(n)
+        and (n > least if above else n >= least) for n in v)
+    if not ok:
+        raise SurrogateError(f"{where}: {key} {v!r} is not a list of numbers "
+                             f"{'above' if above else 'at least'} {least:g}")
+    return tuple(float(n) for n in v)
+
+
+def regression_of(raw: dict | None, plan: Plan, where: str) -> list[RegressionDraw]:
+    """The regression draws of a kit's [surrogate] table (its `regression` list). A seed that a
+    training draw or the gate's draw uses (seed to seed + 2, heldout_seed and heldout_seed + 1)
+    is refused: those points are fitted or belong to the gate."""
+    draws = []
+    taken = {plan.seed, plan.seed + 1, plan.seed + 2, plan.heldout_seed, plan.heldout_seed + 1}
+    for k, item in enumerate((raw or {}).get("regression", [])):
+        at = f"{where} [surrogate] regression {k}"
+        if not isinstance(item, dict):
+            raise SurrogateError(f"{at}: not a table")
+        kind = SEED_KEYS if "seeds" in item else GRID_KEYS
+        need = kind - {"left_out"}
+        if set(item) - kind or need - set(item):
+            raise SurrogateError(f"{at}: unknown keys {sorted(set(item) - kind)}, missing "
+                                 f"{sorted(need - set(item))}")
+        for key in ("name", "reason"):
+            if not isinstance(item[key], str) or not item[key].strip():
+                raise SurrogateError(f"{at}: {key} {item[key]!r} is not a text")
+        if "/" in item["name"] or any(d.name == item["name"] for d in draws):
+            raise SurrogateError(f"{at}: name {item['name']!r} holds '/' or is taken")
+        if kind is GRID_KEYS:
+            for key in ("cell", "arc"):
+                if not isinstance(item[key], str) or not item[key]:
+                    raise SurrogateError(f"{at}: {key} {item[key]!r} is not a name")
+            draws.append(RegressionDraw(
+                item["name"], item["reason"], cell=item["cell"], arc=item["arc"],
+                scales=_numbers(item, "scales", at, 0.0, False),
+                slews=_numbers(item, "slews", at, 0.0, True),
+                loads=_numbers(item, "loads", at, 0.0, True)))
+            continue
+        seeds = item["seeds"]
+        if (not isinstance(seeds, list) or not seeds
+                or any(isinstance(s, bool) or not isinstance(s, int) or s < 0 for s in seeds)
+                or len(set(seeds)) != len(seeds)):
+            raise SurrogateError(f"{at}: seeds {seeds!r} is not a list of distinct seeds")
+        clash = sorted(taken & {t for s in seeds for t in (s, s + 1)})
+        if clash:
+            raise SurrogateError(f"{at}: seeds {clash} are the training or gate draws' seeds")
+        left = []
+        for m, lo in enumerate(item.get("left_out", [])):
+            lw = f"{at} left_out {m}"
+            if not isinstance(lo, dict) or set(lo) != LEFT_OUT_KEYS:
+                raise SurrogateError(f"{lw}: not a table of {sorted(LEFT_OUT_KEYS)}")
+            if lo["seed"] not in seeds:
+                raise SurrogateError(f"{lw}: seed {lo['seed']!r} is not one of the draw's")
+            for key, kind_ in (("cell", str), ("arc", str), ("reason", str), ("vector", int)):
+                if not isinstance(lo[key], kind_) or isinstance(lo[key], bool):
+                    raise SurrogateError(f"{lw}: {key} {lo[key]!r} is not a {kind_.__name__}")
+            left.append(LeftOut(lo["cell"], lo["arc"], lo["seed"], lo["vector"], lo["reason"]))
+        draws.append(RegressionDraw(item["name"], item["reason"], seeds=tuple(seeds),
+                                    left_out=tuple(left)))
+    return draws
+
+
+def regression_vectors(draw: RegressionDraw, plan: Plan, cell: str, arc: str, n_groups: int,
+                       index_1: Sequence[float], index_2: Sequence[float]
+                       ) -> list[tuple[str, int, list[float], list[tuple[float, float]]]]:
+    """(set, vector, scales, points) of a regression draw on one arc of one cell, less its
+    left-out vectors; none where a grid draw names another cell or arc."""
+    if not draw.seeds:
+        if (draw.cell, draw.arc) != (cell, arc):
+            return []
+        if len(draw.scales) != n_groups:
+            raise SurrogateError(f"regression {draw.name}: {len(draw.scales)} scales for "
+                                 f"{n_groups} groups of {cell}")
+        return [(draw.name, 0, list(draw.scales),
+                 [(s, c) for s in draw.slews for c in draw.loads])]
+    gone = {(lo.seed, lo.vector) for lo in draw.left_out if (lo.cell, lo.arc) == (cell, arc)}
+    out = []
+    for seed, which in zip(draw.seeds, draw.sets()):
+        vectors = draw_heldout(replace(plan, heldout_seed=seed), n_groups, index_1, index_2)
+        out += [(which, j, scales, points) for j, (scales, points) in enumerate(vectors)
+                if (seed, j) not in gone]
+    return out
+
+
 # ---------------------------------------------------------------- sample files
 
 
@@ -289,10 +428,12 @@ class Samples:
         return [r for r in self.rows if r.arc == arc and r.set == which]
 
 
-def samples_text(s: Samples, generator: str, ngspice: dict | None = None) -> str:
-    """The sample file: JSON, one row a line. ngspice: the sessions' cost (user and wall
-    seconds of the sessions, as the run cache stored them where a session came from it)."""
-    head = {"format": SAMPLES_FORMAT, "generated": f"by duty-drift ({generator}); do not edit",
+def samples_text(s: Samples, generator: str, ngspice: dict | None = None,
+                 regression: bool = False) -> str:
+    """The sample file (regression: a regression file, rows of the regression draws' sets):
+    JSON, one row a line. ngspice: the sessions' cost (user and wall seconds of the sessions,
+    as the run cache stored them where a session came from it)."""
+    head = {"format": REGRESSION_FORMAT if regression else SAMPLES_FORMAT, "generated": f"by duty-drift ({generator}); do not edit",
             "kit": s.kit, "cell": s.cell, "run_id": s.run_id, "fresh_run_id": s.fresh_run_id,
             "ngspice": ngspice or {},
             "groups": [{"name": g.name, "domain": g.domain, "ps": g.ps, "devices": list(g.devices),
@@ -329,10 +470,11 @@ def _tables(doc: dict, key: str, where: str, label: str):
         yield at, item
 
 
-def load_samples(path: Path | str) -> Samples:
+def load_samples(path: Path | str, regression: bool = False) -> Samples:
     """Read and check a sample file: every field present and of its kind, rows of known arcs
     and sets, one scale per group, the four tables in every row, both sets present for each
-    arc. Any fault is an error naming the file."""
+    arc. regression: a regression file, whose rows may be of any named set. Any fault is an
+    error naming the file."""
     path = Path(path)
     where = str(path)
     if not path.is_file():
@@ -341,8 +483,9 @@ def load_samples(path: Path | str) -> Samples:
         doc = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as exc:
         raise SurrogateError(f"{where}: not a sample file ({exc})") from exc
-    if not isinstance(doc, dict) or doc.get("format") != SAMPLES_FORMAT:
-        raise SurrogateError(f"{where}: not a sample file of format {SAMPLES_FORMAT!r}")
+    form = REGRESSION_FORMAT if regression else SAMPLES_FORMAT
+    if not isinstance(doc, dict) or doc.get("format") != form:
+        raise SurrogateError(f"{where}: not a sample file of format {form!r}")
     groups = []
     for gw, g in _tables(doc, "groups", where, "group"):
         devices = _need(g, "devices", list, gw)
@@ -364,7 +507,7 @@ def load_samples(path: Path | str) -> Samples:
     for rw, r in _tables(doc, "rows", where, "row"):
         which = _need(r, "set", str, rw)
         arc = _need(r, "arc", str, rw)
-        if which not in SETS or arc not in arcs:
+        if (not which if regression else which not in SETS) or arc not in arcs:
             raise SurrogateError(f"{rw}: set {which!r} or arc {arc!r} unknown")
         scales = [float(_need({"s": s}, "s", float, rw)) for s in _need(r, "scales", list, rw)]
         if len(scales) != len(groups) or min(scales) < 0:
@@ -378,9 +521,11 @@ def load_samples(path: Path | str) -> Samples:
         rows.append(Row(which, arc, _need(r, "vector", int, rw), tuple(scales), slew, load,
                         vals))
     for slug in arcs:
-        for which in SETS:
+        for which in () if regression else SETS:
             if not any(r.arc == slug and r.set == which for r in rows):
                 raise SurrogateError(f"{where}: arc {slug} has no {which} rows")
+    if regression and not rows:
+        raise SurrogateError(f"{where}: no rows")
     ngspice = doc.get("ngspice", {})
     if not isinstance(ngspice, dict):
         raise SurrogateError(f"{where}: ngspice {ngspice!r} is not a table")
@@ -414,54 +559,111 @@ def bound_ns(sim: float, pct: float = GATE_PCT, floor_ns: float = GATE_NS) -> fl
 
 MIX_DIGITS = 9     # the mix is rounded: on the lifetimes' line it is one point, not ulps apart
 
+# The linear part's terms: each group's x_g times the fresh value (the NBTI paper's alpha), the
+# slew in ns, the load in pF, and 1 (ns). The last three move a table by picoseconds where the
+# fresh value sits near zero: pad -> p2c cell_rise changes sign with slew while its shift stays
+# about 16 ps (sg13g2_IOPadIn), which no share of the fresh value can follow.
+TERMS = ("alpha", "per_slew", "per_load", "offset")
+# Tables whose edge is pulled by a PMOS somewhere along the arc, per arc class (arc_class): the
+# fit holds them at or above fresh on the lifetimes' line
+PMOS_DRIVEN = {"core_to_pad": ("cell_rise", "rise_transition"),
+               "three_state_enable": ("cell_rise", "rise_transition"),
+               "pad_to_core": ("cell_rise", "rise_transition", "cell_fall")}
 
-def residual_features(slew: float, load: float, x: np.ndarray) -> np.ndarray:
+
+def linear_terms(d0: float, slew: float, load: float, x: np.ndarray) -> np.ndarray:
+    """The linear part's terms of a point (TERMS order, each one entry a group)."""
+    x = np.asarray(x, float)
+    return np.concatenate([d0 * x, slew * x, load * x, x])
+
+
+def residual_features(slew: float, load: float, x: np.ndarray, size: float | None = None
+                      ) -> np.ndarray:
     """The residual regressor's features: slew, load, the size of the shift S = sum_g x_g and
     its mix x_g / S (S > 0), rounded to MIX_DIGITS decimals: unrounded, the mix of the vectors
     on the lifetimes' line differs by an ulp from scale to scale and the regressor split on it,
-    so that a corner's tables moved with the last bit of its scales."""
+    so that a corner's tables moved with the last bit of its scales. size: S in the features
+    in place of the shift's own (0 for the regressor's value at no shift)."""
     s = float(np.sum(x))
     if not s > 0:
         raise SurrogateError(f"residual features need a shift: S = {s}")
-    return np.concatenate([[slew, load, s], np.round(np.asarray(x, float) / s, MIX_DIGITS)])
+    mix = np.round(np.asarray(x, float) / s, MIX_DIGITS)
+    return np.concatenate([[slew, load, s if size is None else size], mix])
 
 
 @dataclass
 class TableFit:
     norms: np.ndarray                  # norm_g
-    alpha: np.ndarray                  # alpha_g
+    coef: np.ndarray                   # the linear part's coefficients, TERMS x groups
     residual: HistGradientBoostingRegressor | None
 
-    def features(self, slew: float, load: float, scales: Sequence[float]) -> np.ndarray:
-        return residual_features(slew, load, np.asarray(scales, float) * self.norms)
+    @property
+    def alpha(self) -> np.ndarray:
+        return self.coef[:len(self.norms)]
 
-    def linear(self, d0: float, scales: Sequence[float]) -> float:
+    def term(self, name: str) -> np.ndarray:
+        k = TERMS.index(name)
+        return self.coef[k * len(self.norms):(k + 1) * len(self.norms)]
+
+    def linear(self, d0: float, slew: float, load: float, scales: Sequence[float]) -> float:
         x = np.asarray(scales, float) * self.norms
-        return float(d0 * (1.0 + float(self.alpha @ x)))
+        return float(d0 + linear_terms(d0, slew, load, x) @ self.coef)
 
     def predict(self, d0: float, slew: float, load: float, scales: Sequence[float]) -> float:
         return self.predict_many([(d0, slew, load, scales)])[0]
 
     def predict_many(self, points: Sequence[tuple[float, float, float, Sequence[float]]]
                      ) -> list[float]:
-        """predict at each (d0, slew, load, scales), the regressor called once for them all."""
+        """predict at each (d0, slew, load, scales): the linear part plus the residual's rise
+        from no shift, g(S) - g(0), the regressor called once for them all."""
+        values = [self.linear(d0, slew, load, scales) for d0, slew, load, scales in points]
         xs = [np.asarray(scales, float) * self.norms for _, _, _, scales in points]
-        sums = [float(x.sum()) for x in xs]
-        values = [d0 * (1.0 + float(self.alpha @ x)) for (d0, _, _, _), x in zip(points, xs)]
-        shifted = [k for k, s in enumerate(sums) if s > 0]
+        shifted = [k for k, x in enumerate(xs) if float(x.sum()) > 0]
         if self.residual is not None and shifted:
-            feats = np.array([self.features(points[k][1], points[k][2], points[k][3])
-                              for k in shifted])
-            for k, h in zip(shifted, self.residual.predict(feats)):
-                values[k] += sums[k] * float(h)
+            feats = []
+            for k in shifted:
+                _, slew, load, _ = points[k]
+                feats += [residual_features(slew, load, xs[k]),
+                          residual_features(slew, load, xs[k], size=0.0)]
+            g = self.residual.predict(np.array(feats))
+            for n, k in enumerate(shifted):
+                values[k] += float(g[2 * n] - g[2 * n + 1])
         return [float(v) for v in values]
 
 
+def _least_squares(a: np.ndarray, y: np.ndarray, floor: np.ndarray | None, label: str
+                   ) -> np.ndarray:
+    """Coefficients c minimising |a c - y|^2; with floor, subject to floor c >= 0 (SLSQP
+    from the unconstrained solution, columns scaled to their largest entry)."""
+    c, *_ = np.linalg.lstsq(a, y, rcond=None)
+    if floor is None or float(np.min(floor @ c)) >= 0:
+        return c
+    scale = np.abs(a).max(axis=0)
+    scale[scale == 0] = 1.0
+    an, fn = a / scale, floor / scale
+    done = minimize(lambda v: 0.5 * float(np.sum((an @ v - y) ** 2)), c * scale,
+                    jac=lambda v: an.T @ (an @ v - y), method="SLSQP",
+                    constraints=[{"type": "ineq", "fun": lambda v: fn @ v, "jac": lambda v: fn}],
+                    options={"maxiter": 1000, "ftol": 1e-14})
+    c = done.x / scale
+    # SLSQP may stop a rounding error short of the floor
+    if not done.success or float(np.min(floor @ c)) < -FLOOR_SLACK_NS:
+        raise SurrogateError(f"{label}: the least squares held at or above fresh did not "
+                             f"converge ({done.message}; least {float(np.min(floor @ c)):.3g})")
+    return c
+
+
+FLOOR_SLACK_NS = 1e-9    # a thousandth of the written digit
+
+
 def fit_table(rows: Sequence[Row], name: str, fresh: FreshTable, norms: Sequence[float],
-              residual: bool = True, label: str = "") -> TableFit:
-    """Table `name` (one of TABLES): alpha by weighted least squares on
-    d - d0 = d0 * sum_g alpha_g x_g, then the residual regressor on r / S (see the module's
-    text). label names the arc in errors."""
+              residual: bool = True, label: str = "", pmos_driven: bool = False) -> TableFit:
+    """Table `name` (one of TABLES): the linear part by weighted least squares on
+    d - d0 = linear_terms . coef, each row weighted by the inverse square of its bound; for a
+    PMOS-driven table subject to a change of at least 0 at every node of the fresh grid on the
+    lifetimes' line (mix norm_g / sum norm). Then the residual regressor on r = d - d0 - linear,
+    non-decreasing in S, whose rise from no shift is added (see the module's text). label names
+    the arc in errors."""
     norms = np.asarray(norms, float)
     label = f"{label} {name}".strip()
     if name not in TABLES:
@@ -472,19 +674,24 @@ def fit_table(rows: Sequence[Row], name: str, fresh: FreshTable, norms: Sequence
     d = np.array([r.values[name] for r in rows])
     d0 = np.array([fresh.at(r.slew, r.load) for r in rows])
     w = np.array([1.0 / bound_ns(v) ** 2 for v in d])
-    a = d0[:, None] * x
+    a = np.array([linear_terms(b, r.slew, r.load, xr) for b, r, xr in zip(d0, rows, x)])
     sw = np.sqrt(w)
-    alpha, *_ = np.linalg.lstsq(a * sw[:, None], (d - d0) * sw, rcond=None)
-    fit = TableFit(norms, alpha, None)
+    floor = None
+    if pmos_driven:
+        line = norms / norms.sum()
+        floor = np.array([linear_terms(fresh.values[i][j], s, c, line)
+                          for i, s in enumerate(fresh.index_1)
+                          for j, c in enumerate(fresh.index_2)])
+    coef = _least_squares(a * sw[:, None], (d - d0) * sw, floor, label)
+    fit = TableFit(norms, coef, None)
     if residual:
-        s = x.sum(axis=1)
-        if np.any(s <= 0):
+        if np.any(x.sum(axis=1) <= 0):
             raise SurrogateError(f"{label}: a training row with no shift (S = 0)")
-        r = d - d0 * (1.0 + x @ alpha)
+        r = d - d0 - a @ coef
         feats = np.array([residual_features(q.slew, q.load, xq) for q, xq in zip(rows, x)])
         model = HistGradientBoostingRegressor(
             monotonic_cst=[0, 0, 1] + [0] * len(norms), **RESIDUAL)
-        model.fit(feats, r / s, sample_weight=w * s ** 2)
+        model.fit(feats, r, sample_weight=w)
         fit.residual = model
     return fit
 
@@ -528,9 +735,10 @@ def fit_cell(samples: Samples, fresh: dict[str, dict[str, FreshTable]], residual
         if slug not in fresh:
             raise SurrogateError(f"{samples.source}: arc {slug} has no fresh table")
         train = samples.of(slug, "train")
+        pmos = PMOS_DRIVEN.get(arc_class(samples.arcs[slug]), ())
         for name in TABLES:
             fits[(slug, name)] = fit_table(train, name, fresh[slug][name], norms, residual,
-                                           f"{samples.cell} {slug}")
+                                           f"{samples.cell} {slug}", name in pmos)
     return fits
 
 
@@ -586,17 +794,35 @@ class PointError:
 
 def heldout_errors(samples: Samples, fresh: dict[str, dict[str, FreshTable]],
                    fits: dict[tuple[str, str], TableFit], pct: float = GATE_PCT,
-                   floor_ns: float = GATE_NS) -> list[PointError]:
+                   floor_ns: float = GATE_NS, sets: Sequence[str] = ("heldout",)
+                   ) -> list[PointError]:
+    """The error of the fit at each row of the given sets (the gate's: heldout)."""
     out = []
     for slug in samples.arcs:
-        for r in samples.of(slug, "heldout"):
+        for r in (r for r in samples.rows if r.arc == slug and r.set in sets):
+            if slug not in fresh:
+                raise SurrogateError(f"{samples.source}: arc {slug} has no fresh table")
             for name in TABLES:
                 fit = fits[(slug, name)]
                 d0 = fresh[slug][name].at(r.slew, r.load)
                 out.append(PointError(samples.cell, slug, name, r.vector, r.slew, r.load,
                                       r.values[name], fit.predict(d0, r.slew, r.load, r.scales),
-                                      fit.linear(d0, r.scales), pct, floor_ns))
+                                      fit.linear(d0, r.slew, r.load, r.scales), pct, floor_ns))
     return out
+
+
+def regression_errors(samples: Samples, regression: Samples,
+                      fresh: dict[str, dict[str, FreshTable]],
+                      fits: dict[tuple[str, str], TableFit]) -> dict[str, list[PointError]]:
+    """The fit's errors at a regression file's rows, per row set, with the gate's bound. The
+    file must hold the sample file's cell, groups and fresh run."""
+    same = (regression.cell == samples.cell and regression.fresh_run_id == samples.fresh_run_id
+            and [g.name for g in regression.groups] == [g.name for g in samples.groups])
+    if not same:
+        raise SurrogateError(f"{regression.source}: not of the cell, groups and fresh run of "
+                             f"{samples.source}: sample it again")
+    sets = sorted({r.set for r in regression.rows})
+    return {which: heldout_errors(regression, fresh, fits, sets=(which,)) for which in sets}
 
 
 def worst(errors: Sequence[PointError]) -> PointError:

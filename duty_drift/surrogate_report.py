@@ -1,6 +1,7 @@
-"""The surrogate's report (architecture sections 9 and 11): groups, fitted alpha, the held-out
-gate's histogram per arc class and its worst point, and the end-of-life and 1e5 s derates per
-pad, rise and fall apart, from the committed samples and fragments.
+"""The surrogate's report (architecture sections 9 and 11): groups, the fitted linear part, the
+held-out gate's histogram per arc class and its worst point, the regression draws, and the
+end-of-life and 1e5 s derates per pad, rise and fall apart, from the committed samples and
+fragments.
 
     python -m duty_drift.surrogate_report --kit ihp-sg13g2 --cells C... --out reports/F.md
 """
@@ -132,8 +133,37 @@ def signoff_lines(path: Path) -> list[str]:
             ""]
 
 
+def regression_lines(regression: dict, runs: dict, folder: Path | None, raw: dict,
+                     plan) -> list[str]:
+    """The regression draws' section: per draw and cell the points, the misses and the worst
+    point."""
+    if folder is None:
+        return []
+    draws = {d.name: d for d in surrogate.regression_of(raw.get("surrogate"), plan, "kit")}
+    rows, left = [], []
+    for name, d in draws.items():
+        for cell, errs in sorted(regression.get(name, {}).items()):
+            w = surrogate.worst(errs)
+            rows.append(f"| {name} | {cell} | {runs[cell]} | {len(errs)} | "
+                        f"{len(surrogate.misses(errs))} | {w.ratio:.3f} | {w.label()} |")
+        left += [f"- {name}: {lo.cell} {lo.arc} seed {lo.seed} vector {lo.vector} left out "
+                 f"({lo.reason})" for lo in d.left_out]
+    if not rows:
+        raise surrogate.SurrogateError(f"{folder}: no regression rows")
+    return ["## Regression draws", "",
+            "Points that CI judges with the gate's bound (tests/test_surrogate_committed.py), "
+            "read from the regression files (surrogate/<kit>/regression/<cell>.json, "
+            "`duty-drift sample --regression`); no part of the gate, because each was judged or "
+            "used before the fit's form was chosen (the kit file's comment says which and how). "
+            "Each draw's reason:", "",
+            *[f"- {d.name}: {d.reason}" for d in draws.values()], "",
+            "| draw | cell | run | points | past the bound | worst | worst point |",
+            "|---|---|---|---|---|---|---|", *rows, "", *left, ""]
+
+
 def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
-                 signoff_json: Path | None = None) -> list[str]:
+                 signoff_json: Path | None = None, regression_dir: Path | None = None
+                 ) -> list[str]:
     kit = load_kit(kit_name)
     plan = surrogate.plan_of(kit.raw.get("surrogate"), f"kits/{kit_name}.toml")
     base = ROOT / "liberty" / kit_name
@@ -143,6 +173,7 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
              f"{' '.join(cells)}"
              + (f" --direct-rev {direct_rev}" if direct_rev else "")
              + (" --signoff-json build/signoff/sg13g2_pads/report.json" if signoff_json else "")
+             + (f" --regression-dir surrogate/{kit_name}/regression" if regression_dir else "")
              + " --out ...` from the committed sample files "
              f"(surrogate/{kit_name}/<cell>.json) and fragments (liberty/{kit_name}/<corner>/"
              "<cell>.lib); do not edit by hand. The method: architecture section 9; the module "
@@ -160,9 +191,11 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
              f"{plan.heldout_seed + 1}), never fitted. Each group's shift runs from 0 to "
              f"{plan.scale_max:g} times its end-of-life shift. Disable arcs are not sampled "
              "(duty_drift/sampling.py, NOT_SAMPLED, with its reason); they are left out of every "
-             "aged library.",
+             "aged library. The regression draws (section Regression draws) are judged with the "
+             "gate's bound but are no part of the gate.",
              ""]
     errors, classes, alpha_rows, derate_rows, runs, group_rows = [], {}, [], [], [], []
+    regression, regression_runs = {}, {}
     direct_rows, added_rows = [], []
     lin_worst = {}
     for cell in cells:
@@ -206,11 +239,23 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
         for g in s.groups:
             group_rows.append(f"| {cell} | {g.name} | {len(g.devices)} | {g.norm:.5f} | "
                               f"{min(g.eol_v) * 1e3:.1f} to {max(g.eol_v) * 1e3:.1f} |")
+        pmos = {slug: surrogate.PMOS_DRIVEN.get(surrogate.arc_class(arc), ())
+                for slug, arc in s.arcs.items()}
         for (slug, name), fit in fits.items():
-            at_eol = float(fit.alpha @ fit.norms)
+            t = fresh[slug][name]
+            change = [fit.linear(t.values[i][j], sl, ld, [1.0] * len(s.groups))
+                      - t.values[i][j] for i, sl in enumerate(t.index_1)
+                      for j, ld in enumerate(t.index_2)]
             alpha_rows.append(f"| {cell} | {slug} | {name} | "
                               + ", ".join(f"{a:.3f}" for a in fit.alpha)
-                              + f" | {at_eol * 100:+.2f}% |")
+                              + f" | {min(change) * 1e3:+.2f} to {max(change) * 1e3:+.2f} | "
+                              + ("yes" if name in pmos[slug] else "no") + " |")
+        if regression_dir is not None:
+            reg = surrogate.load_samples(regression_dir / f"{cell}.json", regression=True)
+            for which, errs in surrogate.regression_errors(s, reg, fresh, fits).items():
+                draw = which.split("/")[0]
+                regression.setdefault(draw, {}).setdefault(cell, []).extend(errs)
+                regression_runs[cell] = reg.run_id
         for e in errs:
             key = f"{cell} {e.arc}"
             lin = abs(e.linear - e.sim) / surrogate.bound_ns(e.sim)
@@ -231,11 +276,16 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
               "of dVth_eol / (V_domain - |Vth0|) over the group's devices.", "",
               "| cell | group | devices | norm | eol shift (mV) |", "|---|---|---|---|---|",
               *group_rows, "",
-              "## Fitted alpha", "",
-              "alpha_g in the groups' order above; the last column is the linear part's change "
-              "at end of life, sum_g alpha_g norm_g (every group at its eol shift).", "",
-              "| cell | arc | table | alpha | linear change at eol |", "|---|---|---|---|---|",
-              *alpha_rows, ""]
+              "## Fitted linear part", "",
+              "The linear part's terms per group: alpha_g, the NBTI paper's share of the fresh "
+              "value, in the groups' order above, and three terms in picoseconds (per ns of slew, "
+              "per pF of load and alone; duty_drift/surrogate.py, TERMS). The change column is "
+              "the linear part's change at end of life (every group at its eol shift), least and "
+              "greatest over the fresh grid's nodes, in ps. Held at or above 0: the PMOS-driven "
+              "tables, whose linear change on the lifetimes' line is held at least 0 at every "
+              "node; the residual regressor adds its rise from no shift, which is at least 0.",
+              "", "| cell | arc | table | alpha | linear change at eol (ps) | held at or above 0 |",
+              "|---|---|---|---|---|---|", *alpha_rows, ""]
     hist, missed = surrogate._gate_lines(errors, classes)
     lines += ["## Held-out gate", "",
               f"Each held-out point within {surrogate.GATE_PCT:g}% or "
@@ -244,9 +294,10 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
               "bound. Errors in percent of |ngspice|, per arc class:", "", *hist, ""]
     for e in missed:
         lines.append(f"- MISS {e.label()}")
-    lines += ["", "The linear part alone (the NBTI paper's form, no residual regressor), worst "
+    lines += ["", "The linear part alone (its four terms, no residual regressor), worst "
               "error over the bound per arc:", "", "| cell arc | worst, linear part only |",
               "|---|---|", *[f"| {k} | {v:.3f} |" for k, v in sorted(lin_worst.items())], "",
+              *regression_lines(regression, regression_runs, regression_dir, kit.raw, plan),
               "## Derates", "",
               "Per pad and output edge: the largest aged / fresh (400 K) cell delay ratio over "
               "the sampled arcs and the fresh grid's nodes, and where it is set; nodes whose "
@@ -285,11 +336,14 @@ def main(argv=None) -> int:
                     help="a commit whose eol fragments were characterised directly, to compare")
     ap.add_argument("--signoff-json", default=None,
                     help="signoff's report.json of a run on the merged libraries")
+    ap.add_argument("--regression-dir", default=None,
+                    help="the folder of the regression files (surrogate/<kit>/regression)")
     a = ap.parse_args(argv)
     try:
         signoff_json = None if a.signoff_json is None else Path(a.signoff_json)
+        regression_dir = None if a.regression_dir is None else Path(a.regression_dir)
         atomic.write_text(Path(a.out), "\n".join(report_lines(a.kit, a.cells, a.direct_rev,
-                                                              signoff_json)))
+                                                              signoff_json, regression_dir)))
     except Exception as err:
         print(f"surrogate report: {type(err).__name__}: {err}", file=sys.stderr)
         return 2

@@ -29,9 +29,26 @@ def make_benches(kit, cells, base: Path, corner_name: str = "ref") -> dict[str, 
         mp.setattr(characterise, "BUILD", base / "build")
         for cell in cells:
             pad = kitmod.load_pad(kit.name, cell)
-            nl, prep, _ = characterise.write_netlist(kit, pad, age, corner, "rtest")
+            nl, prep, _ = characterise.write_netlist(kit, pad, age, corner)
             assert nl.is_relative_to(base)
             kh = header.read_header(kit.liberty_ref, [cell])
             out[cell] = Bench(pad, prep, nl, characterise.thresholds(kh), kh, corner,
                               base / cell)
     return out
+
+
+class InlinePool:
+    """ProcessPoolExecutor's stand-in: the jobs one after another in this process, where a
+    test's stand-ins hold."""
+
+    def __init__(self, max_workers):
+        self.max_workers = max_workers
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def map(self, fn, jobs):
+        return [fn(job) for job in jobs]

@@ -3,6 +3,7 @@ instances that esd_nfet_bin rewrote, removed or re-expressed with nothing else c
 prepared netlist without them refused; the report of a failed variant gives its error and no
 value."""
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -102,3 +103,43 @@ def test_report_of_a_failed_variant_gives_its_error_and_no_value(kit, prep):
     assert rise == ("| cell_rise | 1.000000 | failed | 1.002000 | not measured | "
                     "+2.000 ps (+0.200%) |")
     assert "- (b) removed: SpiceError: deck.sp: doAnalyses: TRAN:  Timestep too small" in lines
+
+
+# Write one adapted instance just past each limit of adapted_instances and just inside it,
+# both ways: w within 1e-9 um of the adaptation's, l within 1e-9 um of the kit's, the total
+# width w * m within a share of 1e-6 of the kit's.
+INSTANCE = "xipath_q0.xi120.xggnfet6_q0.xi1"
+PAST = [("w", 1.2e-9), ("w", -1.2e-9), ("l", 1.2e-9), ("l", -1.2e-9),
+        ("total", 1.2e-6), ("total", -1.2e-6)]
+INSIDE = [("w", 0.8e-9), ("w", -0.8e-9), ("l", 0.8e-9), ("l", -0.8e-9),
+          ("total", 0.8e-6), ("total", -0.8e-6)]
+
+
+def _written(kit, prep, what, offset):
+    """prep with INSTANCE's w or l written offset um off, or its m written so that its total
+    width is the kit's times 1 + offset."""
+    inst = {a.path: a for a in ae.adapted_instances(kit, prep)}[INSTANCE]
+    if what == "w":
+        key, value = "w", (netlist.ESD_NFET_W_UM + offset) * 1e-6 / netlist.model_scale(kit)
+    elif what == "l":
+        key, value = "l", (inst.kit_l_um + offset) * 1e-6 / netlist.model_scale(kit)
+    else:
+        key, value = "m", inst.total_w_um * (1 + offset) / netlist.ESD_NFET_W_UM
+    leaves = [dataclasses.replace(leaf, params=netlist._set_param(leaf.params, key,
+                                                                  f"{value:.12g}"))
+              if leaf.path == INSTANCE else leaf for leaf in prep.leaves]
+    return dataclasses.replace(prep, leaves=leaves)
+
+
+@pytest.mark.parametrize("what, offset", PAST, ids=[f"{w} {o:+g}" for w, o in PAST])
+def test_a_form_just_past_a_limit_is_refused(kit, prep, what, offset):
+    written = _written(kit, prep, what, offset)
+    with pytest.raises(ae.EffectError, match=rf"^{re.escape(INSTANCE)}: written w=.* not as "
+                                             "esd_nfet_bin writes"):
+        ae.adapted_instances(kit, written)
+
+
+@pytest.mark.parametrize("what, offset", INSIDE, ids=[f"{w} {o:+g}" for w, o in INSIDE])
+def test_a_form_just_inside_a_limit_is_kept(kit, prep, what, offset):
+    written = _written(kit, prep, what, offset)
+    assert ae.adapted_instances(kit, written) == ae.adapted_instances(kit, prep)

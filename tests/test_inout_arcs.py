@@ -22,6 +22,7 @@ arc_error_pct of the ngspice value or arc_error_ps, the larger); capacitance wit
 Run folders under pytest's tmp_path; ngspice on one thread (spice.run writes .spiceinit).
 """
 
+import hashlib
 import re
 import string
 import tomllib
@@ -82,19 +83,20 @@ def within(liberty_value: float, spice_value: float, pct: float, floor: float = 
 
 def eol_netlist(path: Path, fragment_text: str) -> str:
     """The netlist the fragment was made from: there, of the cell at corner eol, with the
-    fragment's age_point_hash. Returns the netlist's run."""
+    fragment's age_point_hash. Returns the first 16 digits of the netlist's sha256, as the
+    characterisation's figures name it (netlist_sha256)."""
     assert path.is_file(), f"{path} is missing: run make netlists (CI makes it before pytest)"
     text = path.read_text(encoding="utf-8")
     head = "\n".join(line for line in text.splitlines()[:12] if line.startswith("*"))
     assert f"{CELL}, kit {KIT}, corner {CORNER}" in head, \
         f"{path}: its header names no {CELL} of kit {KIT} at corner {CORNER}"
-    m = re.search(r"^\* run (?P<run>\S+); age_point_hash (?P<hash>\S+)$", head, re.M)
-    assert m, f"{path}: its header names no run and age_point_hash"
+    m = re.search(r"^\* age_point_hash (?P<hash>\S+)$", head, re.M)
+    assert m, f"{path}: its header names no age_point_hash (run make netlists)"
     want = liberty.read_age_point_hash(fragment_text)
     assert m["hash"] == want, (f"{path}: age_point_hash {m['hash']}, the fragment's is {want}: "
                                "not the netlist the fragment was made from (run make netlists)")
     assert re.search(rf"^\.subckt {CELL} ", text, re.M), f"{path}: no .subckt {CELL}"
-    return m["run"]
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
 def printed(log: str, names: list[str]) -> dict[str, float]:
@@ -272,7 +274,7 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def netlist_run(fragment_text):
+def netlist_sha256(fragment_text):
     return eol_netlist(NETLIST, fragment_text)
 
 
@@ -282,7 +284,7 @@ def test_missing_netlist_fails(tmp_path, fragment_text):
 
 
 @pytest.mark.parametrize("rel, message", [(OTHER_AGE_NETLIST, "age_point_hash 0000000000000000"),
-                                          (NO_AGE_NETLIST, "names no run")])
+                                          (NO_AGE_NETLIST, "names no age_point_hash")])
 def test_netlist_of_another_age_point_or_garbled_fails(fragment_text, rel, message):
     with pytest.raises(AssertionError, match=message):
         eol_netlist(case_path(rel), fragment_text)
@@ -293,9 +295,9 @@ def test_missing_deck_fails():
         case_path("inout_arcs/no_such_deck.sp")
 
 
-def test_netlist_is_the_fragments(netlist_run, fragment_run):
-    """There, at corner eol, with the fragment's age_point_hash (its run is a later remake)."""
-    assert netlist_run and fragment_run
+def test_netlist_is_the_fragments(netlist_sha256, fragment_run):
+    """There, at corner eol, with the fragment's age_point_hash."""
+    assert netlist_sha256 and fragment_run
 
 
 def ramp_ns(slew: float, thresholds: dict) -> float:
@@ -380,19 +382,19 @@ def run_case(kit, rel: str, folder: Path) -> tuple[str, spice.RunResult]:
 
 
 @pytest.fixture(scope="module")
-def enable_second(kit, netlist_run, tmp_path_factory):
+def enable_second(kit, netlist_sha256, tmp_path_factory):
     log, _ = run_case(kit, ENABLE_DECK, tmp_path_factory.mktemp("enable"))
     return printed(log, [n for p in ENABLE_POINTS for n in enable_names(p)])
 
 
 @pytest.fixture(scope="module")
-def p2c_second(kit, netlist_run, tmp_path_factory):
+def p2c_second(kit, netlist_sha256, tmp_path_factory):
     log, _ = run_case(kit, P2C_DECK, tmp_path_factory.mktemp("p2c"))
     return printed(log, [n for p in P2C_POINTS for n in p2c_names(p)])
 
 
 @pytest.fixture(scope="module")
-def cap_second(kit, netlist_run, tmp_path_factory):
+def cap_second(kit, netlist_sha256, tmp_path_factory):
     log, _ = run_case(kit, CAP_DECK, tmp_path_factory.mktemp("c2p_en_cap"))
     bias, c_pf, g_s = encap_curve(log, VDD, CAP_STEP_V)
     return {"c_pf": charge_over_swing_pf(bias, c_pf, VDD), "c_min": float(c_pf.min()),
@@ -404,9 +406,9 @@ def fragment_value(cell, related_pin, pin, timing_type, name, point) -> float:
     return tables.lookup(tab.index_1, tab.index_2, tab.values, *point)
 
 
-def _report(what, cell, arc, points, ours, fragment_run, netlist_run, deck):
-    lines = [f"{CELL} {CORNER} {what}: fragment run {fragment_run} / {deck} on the netlist of "
-             f"run {netlist_run}"]
+def _report(what, cell, arc, points, ours, fragment_run, netlist_sha256, deck):
+    lines = [f"{CELL} {CORNER} {what}: fragment run {fragment_run} / {deck} on the netlist "
+             f"sha256 {netlist_sha256}"]
     for p, point in points.items():
         for name in TABLES:
             lib = fragment_value(cell, *arc, name, point)
@@ -421,10 +423,10 @@ ENABLE_ARC = ("c2p_en", "pad", "three_state_enable")
 
 
 @pytest.fixture(scope="module")
-def enable_ours(enable_second, cell, fragment_run, netlist_run):
+def enable_ours(enable_second, cell, fragment_run, netlist_sha256):
     ours = {p: enable_tables(enable_second, p) for p in ENABLE_POINTS}
     _report("c2p_en->pad three_state_enable", cell, ENABLE_ARC, ENABLE_POINTS, ours,
-            fragment_run, netlist_run, ENABLE_DECK)
+            fragment_run, netlist_sha256, ENABLE_DECK)
     return ours
 
 
@@ -453,9 +455,9 @@ P2C_ARC = ("pad", "p2c", "combinational")
 
 
 @pytest.fixture(scope="module")
-def p2c_ours(p2c_second, cell, fragment_run, netlist_run):
+def p2c_ours(p2c_second, cell, fragment_run, netlist_sha256):
     ours = {p: p2c_tables(p2c_second, p) for p in P2C_POINTS}
-    _report("pad->p2c", cell, P2C_ARC, P2C_POINTS, ours, fragment_run, netlist_run, P2C_DECK)
+    _report("pad->p2c", cell, P2C_ARC, P2C_POINTS, ours, fragment_run, netlist_sha256, P2C_DECK)
     return ours
 
 
@@ -481,7 +483,7 @@ def test_p2c_fragment_matches_second_simulation(p2c_ours, cell, p, name):
 
 @pytest.mark.parametrize("name", ["rise_capacitance", "fall_capacitance"])
 def test_c2p_en_capacitance_matches_ac_charge_over_swing(cap_second, cell, fragment_run,
-                                                         netlist_run, name):
+                                                         netlist_sha256, name):
     """Within 5% (measured: AC 0.026357 pF, C(V) 0.0199..0.0852 pF with its peak near 0.55 V,
     the same to 0.01% at a 5 mV step; fragment rise 0.026298 (-0.2%), fall 0.027295 (+3.6%)).
     The fragment's rise and fall differ by 3.8% while the pin's DC current is below 1 nA at 0
@@ -490,7 +492,7 @@ def test_c2p_en_capacitance_matches_ac_charge_over_swing(cap_second, cell, fragm
     lib = cell.pins["c2p_en"].capacitances[name]
     ref = cap_second["c_pf"]
     print(f"\n{CELL} {CORNER} c2p_en {name}: fragment run {fragment_run} {lib:.6f} pF / "
-          f"{CAP_DECK} on the netlist of run {netlist_run} {ref:.6f} pF "
+          f"{CAP_DECK} on the netlist sha256 {netlist_sha256} {ref:.6f} pF "
           f"({(lib / ref - 1) * 100:+.2f}%), C(V) {cap_second['c_min']:.4f}.."
           f"{cap_second['c_max']:.4f} pF, |Re(Y)| up to {cap_second['g_max']:.3g} S")
     assert cap_second["g_max"] < G_PIN_S

@@ -104,7 +104,7 @@ def runs(kit, th, tmp_path_factory):
         for cell in (OUT4, IN):
             pad = kitmod.load_pad(KIT, cell)
             for name, corner in corners.items():
-                nl, prep, shifted = characterise.write_netlist(kit, pad, age, corner, "rtest")
+                nl, prep, shifted = characterise.write_netlist(kit, pad, age, corner)
                 assert nl.is_relative_to(base)
                 pts = [characterise.Point(s, c) for s, c in POINTS[cell]]
                 vals = characterise.sweep(kit, pad, pad.arcs[0], prep, nl, corner, th, pts,
@@ -409,7 +409,7 @@ def ts_runs(kit, ts_th, tmp_path_factory):
         for cell in TS_CELLS:
             pad = kitmod.load_pad(KIT, cell)
             for name, corner in corners.items():
-                nl, prep, shifted = characterise.write_netlist(kit, pad, age, corner, "rtest")
+                nl, prep, shifted = characterise.write_netlist(kit, pad, age, corner)
                 assert nl.is_relative_to(base)
                 comb = characterise.sweep(kit, pad, _arc(pad, "combinational"), prep, nl, corner,
                                           ts_th, pts, base / f"comb_{cell}_{name}")

@@ -9,7 +9,7 @@ import pytest
 
 from duty_drift import cache, characterise, kit as kitmod, netlist
 from duty_drift.characterise import CharError, Point
-from tests.benches import make_benches
+from tests.benches import InlinePool, make_benches
 
 KIT = "ihp-sg13g2"
 OUT4 = "sg13g2_IOPadOut4mA"
@@ -178,7 +178,7 @@ def test_a_pass_shared_by_two_workers_gives_the_same_tables(monkeypatch, tmp_pat
     folders_one = [f for f, _ in seen]
     seen.clear()
     # a process pool cannot take the stand-in: the pool is replaced by a plain map
-    monkeypatch.setattr(characterise, "ProcessPoolExecutor", _InlinePool)
+    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
     two, fig_two = characterise.characterise_arc(*args, workers=2)
     assert one == two
     assert folders_one == ["c2p-pad-0"]
@@ -186,20 +186,6 @@ def test_a_pass_shared_by_two_workers_gives_the_same_tables(monkeypatch, tmp_pat
     first, second = seen[0][1], seen[1][1]
     assert not set(first) & set(second) and len(first) + len(second) == 3 * 2 + 2
     assert len(fig_two["cost"]) == 2 and len(fig_one["cost"]) == 1
-
-
-class _InlinePool:
-    def __init__(self, max_workers):
-        self.max_workers = max_workers
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-    def map(self, fn, jobs):
-        return [fn(job) for job in jobs]
 
 
 @pytest.mark.parametrize("workers", [0, -1, 1.5, True])

@@ -1,22 +1,24 @@
 """The surrogate of the aged tables (duty_drift/surrogate.py): sampling plan, PMOS groups,
-Sobol draws, OpenSTA lookup of the fresh table, the fit and the held-out gate. Pure Python:
-no ngspice; the rows are made from a known linear model. The fresh fragment of the gate's
+Sobol draws, OpenSTA lookup of the fresh table, the fit and its floor on the lifetimes' line,
+the held-out gate, regression draws and regression files. Pure Python: no ngspice; the rows
+are made from known models. The fresh fragment of the gate's
 command line is tests/cases/surrogate/toy_pad_out.lib."""
 import json
 import math
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from threadpoolctl import threadpool_limits
 
-from duty_drift import header
+from duty_drift import header, surrogate
 from duty_drift.surrogate import (
-    HIST_EDGES_PCT, TABLES, FreshTable, Group, PointError, Row, Samples, SurrogateError,
-    bound_ns, draw_heldout, draw_lifetimes, draw_train, fit_table, fresh_tables, group_scales,
-    groups_of, residual_features,
-    heldout_errors, histogram, load_samples, main, misses, plan_of, samples_text, vector_shifts,
-    worst)
+    FLOOR_SLACK_NS, HIST_EDGES_PCT, TABLES, TERMS, FreshTable, Group, LeftOut, PointError,
+    RegressionDraw, Row, Samples, SurrogateError, bound_ns, draw_heldout, draw_lifetimes,
+    draw_train, fit_cell, fit_table, fresh_tables, group_scales, groups_of, heldout_errors,
+    histogram, linear_terms, load_samples, main, misses, plan_of, regression_errors, regression_of,
+    regression_vectors, residual_features, samples_text, vector_shifts, worst)
 from tests.casefile import case_path
 
 PLAN = dict(shift_vectors=16, lifetime_vectors=4, points_per_vector=8, heldout_vectors=4,
@@ -622,3 +624,529 @@ def test_residual_features_refuse_no_shift(x):
 def test_residual_features_are_slew_load_size_and_mix():
     got = residual_features(0.1, 1.0, np.array([0.03, 0.01]))
     assert got.tolist() == pytest.approx([0.1, 1.0, 0.04, 0.75, 0.25], abs=1e-15)
+
+
+# ---------------------------------------------------------------- linear part
+
+# a model's linear coefficients, TERMS x groups: every one nonzero, unequal between the groups
+COEF = {"alpha": (0.8, 0.1), "per_slew": (0.03, -0.02), "per_load": (0.004, 0.011),
+        "offset": (0.05, -0.03)}
+# a model whose change on the lifetimes' line is below 0 at the node (0.05, 1.0) and above it
+# at the others
+FALLING = {"alpha": (0.4, 0.2), "per_slew": (0.1, 0.05), "per_load": (0.01, 0.0),
+           "offset": (-0.5, -0.2)}
+SCALES_ON_LINE = (0, 0.135, 0.5, 1, 1.25)
+LINE = np.asarray(NORMS) / sum(NORMS)
+NODES = [(i, j) for i in range(len(INDEX_1)) for j in range(len(INDEX_2))]
+
+
+def coef_of(terms):
+    return np.array([v for name in TERMS for v in terms[name]])
+
+
+def linear_model(terms, bend=0.0):
+    """d0 + linear_terms . coef, plus bend x S^2 ns."""
+    coef = coef_of(terms)
+    return lambda d0, slew, load, x: (d0 + float(linear_terms(d0, slew, load, x) @ coef)
+                                      + bend * float(np.sum(x)) ** 2)
+
+
+def training_draws():
+    plan = plan_of(plan_raw(), "kit")
+    return draw_train(plan, 2, INDEX_1, INDEX_2) + draw_lifetimes(plan, 2, INDEX_1, INDEX_2)
+
+
+def model_rows(model, draws=None, which="train"):
+    """Rows of one arc whose every table is model(d0, slew, load, x), x_g = s_g norm_g."""
+    rows = []
+    for j, (scales, points) in enumerate(training_draws() if draws is None else draws):
+        x = np.asarray(scales) * np.asarray(NORMS)
+        for slew, load in points:
+            value = model(D0.at(slew, load), slew, load, x)
+            rows.append(Row(which, ARC, j, tuple(scales), slew, load,
+                            {name: value for name in TABLES}))
+    return rows
+
+
+def line_changes(coef):
+    """The linear change on the lifetimes' line at each node of D0's grid, per unit of S."""
+    return [float(linear_terms(D0.values[i][j], INDEX_1[i], INDEX_2[j], LINE) @ coef)
+            for i, j in NODES]
+
+
+def test_terms_are_alpha_per_slew_per_load_offset():
+    assert TERMS == ("alpha", "per_slew", "per_load", "offset")
+
+
+def test_linear_terms_of_a_point_by_hand():
+    got = linear_terms(1.5, 0.2, 3.0, np.array([0.1, 0.05]))
+    assert got.tolist() == pytest.approx([0.15, 0.075, 0.02, 0.01, 0.3, 0.15, 0.1, 0.05],
+                                         rel=1e-12)
+
+
+def test_fit_recovers_each_term_of_a_linear_model():
+    fit = fit_table(model_rows(linear_model(COEF)), "cell_rise", D0, NORMS, residual=False)
+    for name in TERMS:
+        assert fit.term(name) == pytest.approx(COEF[name], abs=1e-9), name
+    assert fit.alpha == pytest.approx(COEF["alpha"], abs=1e-9)
+    assert fit.coef == pytest.approx(coef_of(COEF), abs=1e-9)
+
+
+def test_fit_of_pure_nbti_rows_gives_alpha_and_no_other_term():
+    fit = fit_table(train_rows(), "cell_rise", D0, NORMS, residual=False)
+    assert fit.alpha == pytest.approx((0.8, 0.1), abs=1e-9)
+    for name in TERMS[1:]:
+        assert np.abs(fit.term(name)).max() < 1e-9, name
+
+
+def test_linear_at_one_point_by_hand():
+    fit = surrogate.TableFit(np.array(NORMS), coef_of(COEF), None)
+    # x = (0.06, 0.045); d0 1.5, slew 0.37, load 4.2
+    # group 1: 0.06 (0.8 x 1.5 + 0.03 x 0.37 + 0.004 x 4.2 + 0.05) = 0.06 x 1.2779 = 0.076674
+    # group 2: 0.045 (0.1 x 1.5 - 0.02 x 0.37 + 0.011 x 4.2 - 0.03) = 0.045 x 0.1588 = 0.007146
+    assert fit.linear(1.5, 0.37, 4.2, (0.6, 0.9)) == pytest.approx(1.58382, rel=1e-12)
+
+
+def test_fit_weights_rows_that_disagree_by_their_bounds():
+    # one point: 8 rows of 0.03 ns (bound 2 ps, weight 250000), 8 of 0.5 ns (bound 25 ps,
+    # weight 1600); the linear part is their weighted mean, the residual's value 0 there
+    rows = [Row("train", ARC, k, (1.0, 1.0), 0.2, 3.0, {name: d for name in TABLES})
+            for k, d in enumerate([0.03] * 8 + [0.5] * 8)]
+    fit = fit_table(rows, "cell_rise", D0, NORMS)
+    mean = (0.03 * 250000 + 0.5 * 1600) / (250000 + 1600)
+    assert fit.linear(1.69, 0.2, 3.0, (1.0, 1.0)) == pytest.approx(mean, abs=1e-9)
+    features = residual_features(0.2, 3.0, np.asarray(NORMS))
+    assert fit.residual.predict(np.array([features]))[0] == pytest.approx(0.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- the form at one point
+
+
+def bent_fit():
+    """cell_rise of COEF's model bent by 3 S^2 ns: the residual rises with S."""
+    return fit_table(model_rows(linear_model(COEF, bend=3.0)), "cell_rise", D0, NORMS)
+
+
+def test_predict_at_one_point_is_the_form_by_hand():
+    fit = bent_fit()
+    slew, load, scales = 0.37, 4.2, (1.2, 0.9)
+    d0 = D0.at(slew, load)
+    x = [1.2 * NORMS[0], 0.9 * NORMS[1]]
+    size = x[0] + x[1]
+    linear = d0
+    for g in range(2):
+        linear += (fit.term("alpha")[g] * d0 * x[g] + fit.term("per_slew")[g] * slew * x[g]
+                   + fit.term("per_load")[g] * load * x[g] + fit.term("offset")[g] * x[g])
+    mix = [round(x[0] / size, 9), round(x[1] / size, 9)]
+    shifted, unshifted = fit.residual.predict(np.array([[slew, load, size, *mix],
+                                                        [slew, load, 0.0, *mix]]))
+    rise = float(shifted - unshifted)
+    assert rise > 1e-3
+    assert fit.linear(d0, slew, load, scales) == pytest.approx(linear, rel=1e-12)
+    assert fit.predict(d0, slew, load, scales) == pytest.approx(linear + rise, rel=1e-12)
+    assert fit.predict(d0, slew, load, (0.0, 0.0)) == d0
+
+
+def test_predict_many_is_predict_at_each_point_in_order():
+    fit = bent_fit()
+    points = [(D0.at(0.37, 4.2), 0.37, 4.2, (1.2, 0.9)), (1.62, 0.05, 3.0, (0.0, 0.0)),
+              (D0.at(0.1, 2.0), 0.1, 2.0, (0.2, 1.1)), (3.45, 0.8, 9.0, (1.25, 0.0))]
+    got = fit.predict_many(points)
+    assert got == [fit.predict(*p) for p in points]
+    assert got[1] == 1.62
+    assert len(set(got)) == 4
+
+
+# ---------------------------------------------------------------- floor on the lifetimes' line
+
+
+def falling_fit(pmos_driven, residual=True):
+    """FALLING's model bent by -3 S^2 ns: its change on the lifetimes' line is below 0."""
+    return fit_table(model_rows(linear_model(FALLING, bend=-3.0)), "cell_rise", D0, NORMS,
+                     residual, pmos_driven=pmos_driven)
+
+
+def on_the_line(fit, i, j):
+    return [fit.predict(D0.values[i][j], INDEX_1[i], INDEX_2[j], (s, s)) for s in SCALES_ON_LINE]
+
+
+def test_falling_model_changes_below_0_on_the_line_at_one_node_only():
+    changes = line_changes(coef_of(FALLING))
+    assert changes[0] < -0.02
+    assert min(changes[1:]) > 0
+
+
+def test_fit_not_pmos_driven_goes_below_fresh_on_the_line():
+    fit = falling_fit(False)
+    assert min(line_changes(fit.coef)) < -0.01
+    assert any(on_the_line(fit, i, j)[-1] < D0.values[i][j] - 0.001 for i, j in NODES)
+
+
+def test_fit_pmos_driven_holds_the_linear_change_on_the_line_at_or_above_0():
+    least = min(line_changes(falling_fit(True, residual=False).coef))
+    assert -FLOOR_SLACK_NS <= least < 1e-6
+
+
+def test_fit_pmos_driven_predicts_non_decreasing_from_fresh_on_the_line():
+    fit = falling_fit(True)
+    for i, j in NODES:
+        values = on_the_line(fit, i, j)
+        assert values[0] == D0.values[i][j]
+        assert all(b >= a - FLOOR_SLACK_NS for a, b in zip(values, values[1:])), (i, j, values)
+        assert min(values) >= D0.values[i][j] - FLOOR_SLACK_NS, (i, j, values)
+
+
+def test_fit_pmos_driven_above_the_floor_is_the_unconstrained_fit(monkeypatch):
+    assert min(line_changes(coef_of(COEF))) > 0
+    rows = model_rows(linear_model(COEF))
+    free = fit_table(rows, "cell_rise", D0, NORMS, residual=False)
+    monkeypatch.setattr(surrogate, "minimize", lambda *a, **k: pytest.fail("SLSQP was run"))
+    held = fit_table(rows, "cell_rise", D0, NORMS, residual=False, pmos_driven=True)
+    assert np.array_equal(held.coef, free.coef)
+
+
+@pytest.mark.parametrize("related_pin, timing_type, held", [
+    ("c2p", "combinational", {"cell_rise", "rise_transition"}),
+    ("c2p_en", "three_state_enable", {"cell_rise", "rise_transition"}),
+    ("pad", "combinational", {"cell_rise", "rise_transition", "cell_fall"}),
+    ("PAD", "combinational", {"cell_rise", "rise_transition", "cell_fall"}),
+    ("c2p_en", "three_state_disable", set()),
+], ids=["core_to_pad", "three_state_enable", "pad_to_core", "pad_to_core_upper_case",
+        "three_state_disable"])
+def test_fit_cell_holds_the_pmos_driven_tables_of_the_arc_class(related_pin, timing_type, held):
+    arcs = {ARC: {"related_pin": related_pin, "pin": "pad", "timing_type": timing_type,
+                  "timing_sense": "positive_unate"}}
+    samples = Samples("mem", "nokit", CELL, "rtoy-aged-1", FRESH_RUN, FIT_GROUPS, arcs,
+                      model_rows(linear_model(FALLING)))
+    fits = fit_cell(samples, {ARC: {name: D0 for name in TABLES}}, residual=False)
+    for name in TABLES:
+        least = min(line_changes(fits[(ARC, name)].coef))
+        assert (least >= -FLOOR_SLACK_NS) is (name in held), name
+
+
+# a = diag(1, 2, 0), y = (-3, 2, 0): unconstrained c = (-3, 1, 0). Held to c_1 + c_2 >= 0 it
+# minimises (c_1 + 3)^2 + (2 c_2 - 2)^2 on c_1 = -c_2: c_2 = 1.4 (the third column is zero)
+SQUARES_A = np.array([[1.0, 0.0, 0.0], [0.0, 2.0, 0.0], [0.0, 0.0, 0.0]])
+SQUARES_Y = np.array([-3.0, 2.0, 0.0])
+
+
+def test_least_squares_with_a_floor_is_the_held_optimum_by_hand():
+    floor = np.array([[1.0, 1.0, 0.0], [0.5, 2.0, 0.0]])
+    c = surrogate._least_squares(SQUARES_A, SQUARES_Y, floor, "t")
+    assert c == pytest.approx([-1.4, 1.4, 0.0], abs=1e-9)
+    assert float(np.min(floor @ c)) >= -FLOOR_SLACK_NS
+
+
+def test_least_squares_without_a_floor_is_the_unconstrained_optimum():
+    c = surrogate._least_squares(SQUARES_A, SQUARES_Y, None, "t")
+    assert c == pytest.approx([-3.0, 1.0, 0.0], abs=1e-12)
+
+
+def test_least_squares_meeting_the_floor_at_exactly_0_is_unconstrained(monkeypatch):
+    monkeypatch.setattr(surrogate, "minimize", lambda *a, **k: pytest.fail("SLSQP was run"))
+    floor = np.array([[0.0, 0.0, 0.0], [0.0, 1.0, 0.0]])
+    free = np.linalg.lstsq(SQUARES_A, SQUARES_Y, rcond=None)[0]
+    assert np.array_equal(surrogate._least_squares(SQUARES_A, SQUARES_Y, floor, "t"), free)
+
+
+@pytest.mark.parametrize("short, success, passes", [
+    (0.0, True, True), (-0.5e-9, True, True), (-1e-9, True, True), (-1.5e-9, True, False),
+    (-3e-9, True, False), (0.0, False, False)])
+def test_least_squares_accepts_slsqp_short_of_the_floor_by_the_slack_only(
+        monkeypatch, short, success, passes):
+    monkeypatch.setattr(surrogate, "minimize", lambda *a, **k: SimpleNamespace(
+        x=np.array([short, 1.0]), success=success, message="stand-in"))
+    a, y, floor = np.eye(2), np.array([-1.0, 1.0]), np.array([[1.0, 0.0]])
+    if passes:
+        assert surrogate._least_squares(a, y, floor, "t").tolist() == [short, 1.0]
+    else:
+        with pytest.raises(SurrogateError, match="did not converge"):
+            surrogate._least_squares(a, y, floor, "t")
+
+
+# ---------------------------------------------------------------- regression draws
+
+# seeds far apart: taken are 11, 12, 13 (training) and 31, 32 (the gate)
+FAR = dict(seed=11, heldout_seed=31)
+
+
+def seeds_draw(**change):
+    return {"name": "review", "reason": "draws that chose the form", "seeds": [21, 40],
+            **change}
+
+
+def grid_draw(**change):
+    return {"name": "corner", "reason": "a miss where the fresh delay changes sign",
+            "cell": CELL, "arc": ARC, "scales": [1.1, 0.5], "slews": [0.1, 0.3],
+            "loads": [2.0, 4.0, 6.0], **change}
+
+
+def left_out(**change):
+    return {"cell": CELL, "arc": ARC, "seed": 40, "vector": 2, "reason": "ngspice stopped",
+            **change}
+
+
+def without(raw, key):
+    return {k: v for k, v in raw.items() if k != key}
+
+
+def regression(*items, **plan):
+    raw = plan_raw(**plan, regression=list(items))
+    return regression_of(raw, plan_of(raw, "kit"), "kit")
+
+
+def test_regression_of_reads_both_kinds():
+    draws = regression(seeds_draw(left_out=[left_out()]), grid_draw(scales=[1, 0.5]))
+    assert draws == [
+        RegressionDraw("review", "draws that chose the form", seeds=(21, 40),
+                       left_out=(LeftOut(CELL, ARC, 40, 2, "ngspice stopped"),)),
+        RegressionDraw("corner", "a miss where the fresh delay changes sign", cell=CELL,
+                       arc=ARC, scales=(1.0, 0.5), slews=(0.1, 0.3), loads=(2.0, 4.0, 6.0))]
+    assert all(type(v) is float for v in draws[1].scales)
+    assert draws[0].sets() == ["review/21", "review/40"]
+    assert draws[1].sets() == ["corner"]
+
+
+def test_regression_of_seeds_without_left_out():
+    assert regression(seeds_draw())[0].left_out == ()
+
+
+def test_no_regression_list_gives_no_draws():
+    plan = plan_of(plan_raw(), "kit")
+    assert regression_of(plan_raw(), plan, "kit") == []
+    assert regression_of(None, plan, "kit") == []
+    assert regression() == []
+
+
+def test_plan_of_reads_the_plan_beside_a_regression_list():
+    assert plan_of(plan_raw(regression=[seeds_draw()]), "kit") == plan_of(plan_raw(), "kit")
+
+
+@pytest.mark.parametrize("items", [
+    ["review"],
+    [seeds_draw(cell=CELL)],
+    [grid_draw(vector=0)],
+    [without(seeds_draw(), "reason")],
+    [without(grid_draw(), "loads")],
+    [without(grid_draw(), "name")],
+    [seeds_draw(name="")],
+    [seeds_draw(name="  ")],
+    [seeds_draw(name=3)],
+    [grid_draw(reason="")],
+    [seeds_draw(name="review/a")],
+    [seeds_draw(), grid_draw(name="review")],
+    [grid_draw(), seeds_draw(name="corner")],
+    [seeds_draw(seeds=21)],
+    [seeds_draw(seeds=[])],
+    [seeds_draw(seeds=[21, 40, 21])],
+    [seeds_draw(seeds=[21, True])],
+    [seeds_draw(seeds=[21, -1])],
+    [seeds_draw(seeds=[21, 40.0])],
+    [seeds_draw(left_out=[left_out(seed=22)])],
+    [seeds_draw(left_out=[without(left_out(), "reason")])],
+    [seeds_draw(left_out=[left_out(when="now")])],
+    [seeds_draw(left_out=["c2p_pad"])],
+    [seeds_draw(left_out=[left_out(vector=2.0)])],
+    [seeds_draw(left_out=[left_out(vector="2")])],
+    [seeds_draw(left_out=[left_out(vector=True)])],
+    [seeds_draw(left_out=[left_out(cell=3)])],
+    [grid_draw(cell="")],
+    [grid_draw(arc=None)],
+    [grid_draw(scales=[-0.001, 0.5])],
+    [grid_draw(slews=[0.0, 0.3])],
+    [grid_draw(loads=[2.0, 0.0])],
+    [grid_draw(slews=[])],
+    [grid_draw(scales=["1.1", 0.5])],
+    [grid_draw(scales=[True, 0.5])],
+    [grid_draw(loads=[2.0, math.inf])],
+    [grid_draw(slews=0.1)],
+], ids=["not_a_table", "unknown_key_of_seeds", "unknown_key_of_grid", "missing_reason",
+        "missing_loads", "missing_name", "name_empty", "name_blank", "name_not_text",
+        "reason_empty", "name_with_slash", "name_taken", "name_taken_reversed",
+        "seeds_not_a_list", "seeds_empty", "seeds_repeated", "seed_bool", "seed_negative",
+        "seed_float", "left_out_seed_not_drawn", "left_out_missing_key", "left_out_unknown_key",
+        "left_out_not_a_table", "left_out_vector_float", "left_out_vector_text",
+        "left_out_vector_bool", "left_out_cell_not_text", "grid_cell_empty", "grid_arc_none",
+        "scale_negative", "slew_0", "load_0", "slews_empty", "scale_text", "scale_bool",
+        "load_infinite", "slews_not_a_list"])
+def test_regression_of_refuses(items):
+    with pytest.raises(SurrogateError):
+        regression(*items)
+
+
+def test_regression_of_refuses_seeds_holding_a_list():
+    with pytest.raises(SurrogateError):
+        regression(seeds_draw(seeds=[[21]]))
+
+
+@pytest.mark.parametrize("seed, refused", [
+    (9, False), (10, True), (11, True), (12, True), (13, True), (14, False),
+    (29, False), (30, True), (31, True), (32, True), (33, False), (0, False)],
+    ids=["seed-2", "seed-1", "seed", "seed+1", "seed+2", "seed+3", "heldout_seed-2",
+         "heldout_seed-1", "heldout_seed", "heldout_seed+1", "heldout_seed+2", "zero"])
+def test_regression_of_refuses_seeds_of_the_training_and_gate_draws(seed, refused):
+    # a draw with seed s takes s and s + 1
+    item = seeds_draw(seeds=[21, seed])
+    if refused:
+        with pytest.raises(SurrogateError, match="training or gate"):
+            regression(item, **FAR)
+    else:
+        assert regression(item, **FAR)[0].seeds == (21, seed)
+
+
+def test_regression_of_grid_limits_pass():
+    draw = regression(grid_draw(scales=[0, 0.5], slews=[1e-9, 0.3], loads=[1e-9]))[0]
+    assert (draw.scales, draw.slews, draw.loads) == ((0.0, 0.5), (1e-9, 0.3), (1e-9,))
+
+
+def test_regression_vectors_of_seeds_are_each_seeds_heldout_draw_less_left_out():
+    plan = plan_of(plan_raw(), "kit")
+    draw = RegressionDraw("review", "r", seeds=(21, 40), left_out=(
+        LeftOut(CELL, ARC, 21, 2, "stopped"), LeftOut("other_pad", ARC, 40, 1, "stopped"),
+        LeftOut(CELL, "p2c_pad", 40, 0, "stopped")))
+    want = []
+    for seed in (21, 40):
+        vectors = draw_heldout(replace(plan, heldout_seed=seed), 2, INDEX_1, INDEX_2)
+        assert vectors != draw_heldout(plan, 2, INDEX_1, INDEX_2)
+        want += [(f"review/{seed}", j, scales, points) for j, (scales, points)
+                 in enumerate(vectors) if (seed, j) != (21, 2)]
+    got = regression_vectors(draw, plan, CELL, ARC, 2, INDEX_1, INDEX_2)
+    assert got == want
+    assert len(got) == 2 * plan.heldout_vectors - 1
+    other_arc = regression_vectors(draw, plan, CELL, "p2c_pad", 2, INDEX_1, INDEX_2)
+    assert [(which, j) for which, j, _, _ in other_arc] == [
+        ("review/21", 0), ("review/21", 1), ("review/21", 2), ("review/21", 3),
+        ("review/40", 1), ("review/40", 2), ("review/40", 3)]
+    other_cell = regression_vectors(draw, plan, "other_pad", ARC, 2, INDEX_1, INDEX_2)
+    assert len(other_cell) == 2 * plan.heldout_vectors - 1
+    assert ("review/40", 1) not in [(which, j) for which, j, _, _ in other_cell]
+
+
+def test_regression_vectors_of_a_grid_draw_are_one_vector_on_its_arc_only():
+    plan = plan_of(plan_raw(), "kit")
+    draw = regression(grid_draw())[0]
+    assert regression_vectors(draw, plan, CELL, ARC, 2, INDEX_1, INDEX_2) == [
+        ("corner", 0, [1.1, 0.5],
+         [(0.1, 2.0), (0.1, 4.0), (0.1, 6.0), (0.3, 2.0), (0.3, 4.0), (0.3, 6.0)])]
+    assert regression_vectors(draw, plan, "other_pad", ARC, 2, INDEX_1, INDEX_2) == []
+    assert regression_vectors(draw, plan, CELL, "p2c_pad", 2, INDEX_1, INDEX_2) == []
+
+
+@pytest.mark.parametrize("n_groups", [1, 3])
+def test_regression_vectors_refuse_a_wrong_count_of_scales(n_groups):
+    draw = regression(grid_draw())[0]
+    with pytest.raises(SurrogateError):
+        regression_vectors(draw, plan_of(plan_raw(), "kit"), CELL, ARC, n_groups, INDEX_1,
+                           INDEX_2)
+
+
+# ---------------------------------------------------------------- regression files
+
+
+def regression_samples(source):
+    s = small_samples(source)
+    for row, which in zip(s.rows, ("review/21", "review/40", "corner")):
+        row.set = which
+    return s
+
+
+def write_regression(tmp_path, samples_of=regression_samples, regression=True):
+    path = tmp_path / "regression.json"
+    path.write_text(samples_text(samples_of(str(path)), "test", regression=regression))
+    return path
+
+
+def test_regression_file_reads_back_equal(tmp_path):
+    path = write_regression(tmp_path)
+    assert json.loads(path.read_text())["format"] == "duty-drift surrogate regression 1"
+    assert load_samples(path, regression=True) == regression_samples(str(path))
+
+
+def test_sample_file_and_regression_file_are_not_read_as_each_other(tmp_path):
+    with pytest.raises(SurrogateError, match="format"):
+        load_samples(write_samples(tmp_path), regression=True)
+    with pytest.raises(SurrogateError, match="format"):
+        load_samples(write_regression(tmp_path))
+    # the train and heldout sets written as a regression file are still no sample file
+    with pytest.raises(SurrogateError, match="format"):
+        load_samples(write_regression(tmp_path, small_samples))
+
+
+def test_regression_file_without_rows_fails(tmp_path):
+    def empty(source):
+        s = regression_samples(source)
+        s.rows = []
+        return s
+    with pytest.raises(SurrogateError, match="no rows"):
+        load_samples(write_regression(tmp_path, empty), regression=True)
+
+
+def test_regression_file_row_with_empty_set_fails(tmp_path):
+    def unnamed(source):
+        s = regression_samples(source)
+        s.rows[2].set = ""
+        return s
+    with pytest.raises(SurrogateError, match="set ''"):
+        load_samples(write_regression(tmp_path, unnamed), regression=True)
+
+
+# ---------------------------------------------------------------- regression_errors
+
+
+def gate_fits():
+    fresh = {ARC: {name: D0 for name in TABLES}}
+    return fresh, {(ARC, name): fit_table(train_rows(), name, D0, NORMS) for name in TABLES}
+
+
+def test_regression_errors_per_set_are_the_heldout_errors_of_its_rows():
+    fresh, fits = gate_fits()
+    plan = plan_of(plan_raw(), "kit")
+    review = linear_rows("review/21",
+                         draw_heldout(replace(plan, heldout_seed=21), 2, INDEX_1, INDEX_2),
+                         (0.8, 0.1))
+    corner = linear_rows("corner", [([1.1, 0.5], [(0.1, 2.0), (0.3, 6.0)])], (0.8, 0.1))
+    errors = regression_errors(fit_samples(train_rows() + heldout_rows()),
+                               fit_samples(corner + review), fresh, fits)
+    assert sorted(errors) == ["corner", "review/21"]
+    for which, rows in (("review/21", review), ("corner", corner)):
+        as_heldout = [replace(r, set="heldout") for r in rows]
+        assert errors[which] == heldout_errors(fit_samples(as_heldout), fresh, fits)
+        assert len(errors[which]) == len(TABLES) * len(rows)
+
+
+def other_cell(s):
+    s.cell = "other_pad"
+
+
+def other_fresh_run(s):
+    s.fresh_run_id = "rtoy-fresh-2"
+
+
+def other_group(s):
+    s.groups = [FIT_GROUPS[0], replace(FIT_GROUPS[1], name="vdd_ps0.300000")]
+
+
+def groups_reversed(s):
+    s.groups = FIT_GROUPS[::-1]
+
+
+@pytest.mark.parametrize("edit", [other_cell, other_fresh_run, other_group, groups_reversed])
+def test_regression_errors_refuse_a_file_of_other_samples(edit):
+    fresh, fits = gate_fits()
+    regression = fit_samples(linear_rows("corner", [([1.1, 0.5], [(0.1, 2.0)])], (0.8, 0.1)))
+    edit(regression)
+    with pytest.raises(SurrogateError, match="sample it again"):
+        regression_errors(fit_samples(train_rows() + heldout_rows()), regression, fresh, fits)
+
+
+def test_regression_errors_miss_a_row_6_pct_off_and_not_one_4_pct_off():
+    fresh, fits = gate_fits()
+    rows = (linear_rows("six", [([1.1, 0.5], [(0.2, 3.0)])], (0.8, 0.1))
+            + linear_rows("four", [([1.1, 0.5], [(0.2, 3.0)])], (0.8, 0.1)))
+    rows[0].values["cell_rise"] *= 1.06
+    rows[1].values["cell_rise"] *= 1.04
+    errors = regression_errors(fit_samples(train_rows() + heldout_rows()), fit_samples(rows),
+                               fresh, fits)
+    assert [e.table for e in misses(errors["six"])] == ["cell_rise"]
+    assert misses(errors["four"]) == []
+    assert 0.6 < max(e.ratio for e in errors["four"]) < 1

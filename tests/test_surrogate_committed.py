@@ -85,15 +85,8 @@ def test_scales_by_hand():
 # ---------------------------------------------------------------- invariant
 
 
-# faster aged nodes found, each a strict xfail
-FASTER_XFAIL = {
-    ("sg13g2_IOPadInOut30mA", "fresh", "t1e5"): (
-        "sg13g2_IOPadInOut30mA pad->p2c rise_transition at slew 3.5 ns: load 0.024 pF t1e5 "
-        "0.142417 ns below fresh 0.142489 ns, load 0.03 pF 0.150711 below 0.150731 ns. At "
-        "s = 0.135 the fit's linear part (+0.91, +0.96 ps) is overturned by the residual S h "
-        "(-0.98 ps): the model does not hold d >= d0 where the true change is a fraction of "
-        "a ps"),
-}
+# faster aged nodes found, each a strict xfail (none now)
+FASTER_XFAIL: dict = {}
 
 
 def age_params():
@@ -245,35 +238,48 @@ ARC = "c2p-pad"
 NS_FLOOR, PCT = 0.002, 5.0          # the held-out bound: 5% or 2 ps
 
 
+def eol_bench(base: Path, cell: str, slug: str, what: str) -> dict:
+    """The end-of-life netlist of a pad as sampling.sample builds it, in base, and a sweep of
+    one arc on it: sweep(points, folder, group scale vectors, steps) gives the session's values
+    keyed (vector, slew, load). characterise.BUILD must point into base."""
+    kit = kitmod.load_kit(KIT)
+    pad = kitmod.load_pad(KIT, cell)
+    age = load_agepoint()
+    corner = age.corner(sampling.AGED_CORNER)
+    (arc,) = [a for a in pad.arcs if characterise.arc_slug(a) == slug]
+    prep = netlist.prepare(kit, cell)
+    shifted = characterise.shifts_for(kit, pad, prep, age, corner, "characterise", sampling.PART)
+    groups = surrogate.groups_of(shifted.duties, shifted.shifts_v, kit.supplies)
+    nl = base / f"{cell}.sp"
+    nl.write_text(netlist.render(prep, shifted.shifts_v, [
+        f"{cell}: the end-of-life netlist of the {what} (test)"]))
+    th = characterise.thresholds(header.read_header(kit.liberty_ref, [cell]))
+
+    def sweep(points, folder, vectors, steps=None):
+        vals = characterise.sweep(kit, pad, arc, prep, nl, corner, th, points, folder,
+                                  steps=steps, shift_vectors=[
+                                      surrogate.vector_shifts(groups, v) for v in vectors])
+        vals.pop("_cost")
+        return vals
+
+    return {"groups": groups, "sweep": sweep,
+            "steps": characterise.steps_per_stop(kit, pad, arc)}
+
+
 @pytest.fixture(scope="module")
 def hand_run(tmp_path_factory):
     """One ngspice session (characterise.sweep) on the end-of-life netlist of Out4mA, built as
     sampling.sample builds it, at the first held-out row of c2p -> pad: every grouped PMOS at
     no shift, then at its eol shift."""
     base = tmp_path_factory.mktemp("surrogate_hand")
-    kit = kitmod.load_kit(KIT)
-    pad = kitmod.load_pad(KIT, OUT4)
-    age = load_agepoint()
-    corner = age.corner(sampling.AGED_CORNER)
-    samples = committed_samples(OUT4)
-    (arc,) = [a for a in pad.arcs if characterise.arc_slug(a) == ARC]
-    row = samples.of(ARC, "heldout")[0]
+    row = committed_samples(OUT4).of(ARC, "heldout")[0]
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(characterise, "BUILD", base / "build")
-        prep = netlist.prepare(kit, OUT4)
-        shifted = characterise.shifts_for(kit, pad, prep, age, corner, "characterise",
-                                          sampling.PART)
-        groups = surrogate.groups_of(shifted.duties, shifted.shifts_v, kit.supplies)
-        nl = base / f"{OUT4}.sp"
-        nl.write_text(netlist.render(prep, shifted.shifts_v, [
-            f"{OUT4}: the end-of-life netlist of the surrogate hand check (test)"]))
-        th = characterise.thresholds(header.read_header(kit.liberty_ref, [OUT4]))
-        n = len(groups)
-        vals = characterise.sweep(kit, pad, arc, prep, nl, corner, th,
-                                  [characterise.Point(row.slew, row.load)], base / "sweep",
-                                  shift_vectors=[surrogate.vector_shifts(groups, [0.0] * n),
-                                                 surrogate.vector_shifts(groups, [1.0] * n)])
-    vals.pop("_cost")
+        bench = eol_bench(base, OUT4, ARC, "surrogate hand check")
+        n = len(bench["groups"])
+        vals = bench["sweep"]([characterise.Point(row.slew, row.load)], base / "sweep",
+                              [[0.0] * n, [1.0] * n])
+    groups = bench["groups"]
     return {"groups": groups, "row": row,
             "d0": vals[(0, row.slew, row.load)], "eol": vals[(1, row.slew, row.load)]}
 
@@ -299,8 +305,8 @@ def test_out4ma_pad_rise_fit_matches_hand_run(hand_run, name):
     row = hand_run["row"]
     d0, d_eol = hand_run["d0"][name], hand_run["eol"][name]
     k_hand = d_eol / d0 - 1
-    k_fit = float(fit.alpha @ fit.norms)
     n = len(fit.norms)
+    k_fit = fit.linear(d0, row.slew, row.load, [1.0] * n) / d0 - 1
     pred = fit.predict(d0, row.slew, row.load, [1.0] * n)
     bound = max(PCT / 100 * abs(d_eol), NS_FLOOR)
     print(f"\n{OUT4} {ARC} {name}, slew {row.slew:g} ns load {row.load:g} pF: d_0 "
@@ -311,3 +317,153 @@ def test_out4ma_pad_rise_fit_matches_hand_run(hand_run, name):
     assert k_hand > 0.01
     assert abs(k_fit - k_hand) <= 0.25 * abs(k_hand)
     assert abs(pred - d_eol) <= bound
+
+
+# ---------------------------------------------------------------- regression draws
+
+
+def regression_draws() -> list[surrogate.RegressionDraw]:
+    raw = kitmod.load_kit(KIT).raw.get("surrogate")
+    where = f"kits/{KIT}.toml"
+    return surrogate.regression_of(raw, surrogate.plan_of(raw, where), where)
+
+
+@cache
+def committed_regression(cell: str) -> surrogate.Samples:
+    path = sampling.regression_path(KIT, cell)
+    if not path.is_file():
+        pytest.fail(f"no committed regression file {path.relative_to(ROOT)}")
+    return surrogate.load_samples(path, regression=True)
+
+
+# regression draws that miss the bound, each a strict xfail: (cell, draw name) -> reason
+REGRESSION_XFAIL: dict = {}
+
+
+def regression_params():
+    out = []
+    for draw in regression_draws():
+        for cell in CELLS:
+            if draw.seeds or draw.cell == cell:
+                marks = ([pytest.mark.xfail(strict=True, raises=AssertionError,
+                                            reason=REGRESSION_XFAIL[(cell, draw.name)])]
+                         if (cell, draw.name) in REGRESSION_XFAIL else [])
+                out.append(pytest.param(cell, draw, id=f"{cell}-{draw.name}", marks=marks))
+    return out
+
+
+@pytest.mark.parametrize("cell, draw", regression_params())
+def test_regression_draw_within_the_bound(cell, draw):
+    """Every point of the draw within the held-out gate's bound, 5% or 2 ps the larger."""
+    fresh, fits = committed_fit(cell)
+    errors = surrogate.regression_errors(committed_samples(cell), committed_regression(cell),
+                                         fresh, fits)
+    points = [e for which in draw.sets() for e in errors.get(which, [])]
+    assert points, f"{cell}: no rows of {draw.name}"
+    missed = surrogate.misses(points)
+    assert not missed, f"{len(missed)} of {len(points)} points past the bound:\n" + "\n".join(
+        f"{e.ratio:.3f} of the bound: {e.label()}" for e in missed)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_regression_file_holds_the_draws_of_the_kit_file(cell):
+    """The rows are the draws' vectors and points as regression_vectors gives them today, on
+    the fresh grid, each arc and set: none missing, none besides."""
+    reg = committed_regression(cell)
+    samples = committed_samples(cell)
+    raw = kitmod.load_kit(KIT).raw.get("surrogate")
+    plan = surrogate.plan_of(raw, KIT)
+    want = set()
+    for slug, arc in samples.arcs.items():
+        t = fragment_cell("fresh", cell).table(arc["related_pin"], arc["pin"], "cell_rise",
+                                               arc["timing_type"])
+        for draw in regression_draws():
+            for which, j, scales, points in surrogate.regression_vectors(
+                    draw, plan, cell, slug, len(samples.groups), list(t.index_1),
+                    list(t.index_2)):
+                want |= {(slug, which, j, tuple(scales), s, c) for s, c in points}
+    got = {(r.arc, r.set, r.vector, r.scales, r.slew, r.load) for r in reg.rows}
+    assert len(got) == len(reg.rows)
+    assert got == want, (f"missing {sorted(want - got)[:3]}, besides {sorted(got - want)[:3]}")
+
+
+# ---------------------------------------------------------------- the form at one node
+
+INOUT = "sg13g2_IOPadInOut30mA"
+P2C = "pad-p2c"
+T1E5_NODES = ((3.5, 0.024), (3.5, 0.03))   # pad -> p2c rise_transition, the former misses
+
+
+@pytest.mark.parametrize("slew, load", T1E5_NODES)
+def test_t1e5_rise_transition_by_hand_at_one_node(slew, load):
+    """The written t1e5 value is d0 + sum_g x_g (alpha_g d0 + per_slew_g slew + per_load_g load
+    + offset_g) + g(S) - g(0), written out term by term; both the linear change and the
+    residual's rise are at least 0, so the table is not below fresh there."""
+    samples = committed_samples(INOUT)
+    fresh, fits = committed_fit(INOUT)
+    fit = fits[(P2C, "rise_transition")]
+    t = fresh[P2C]["rise_transition"]
+    i, j = t.index_1.index(slew), t.index_2.index(load)
+    d0 = t.values[i][j]
+    x = [scale_at(LIFETIME_S["t1e5"]) * g.norm for g in samples.groups]
+    alpha, per_slew = fit.term("alpha"), fit.term("per_slew")
+    per_load, offset = fit.term("per_load"), fit.term("offset")
+    linear = 0.0
+    for g, xg in enumerate(x):
+        linear += xg * (alpha[g] * d0 + per_slew[g] * slew + per_load[g] * load + offset[g])
+    size = sum(x)
+    mix = [round(v / size, surrogate.MIX_DIGITS) for v in x]
+    g_shift, g_none = fit.residual.predict(np.array([[slew, load, size, *mix],
+                                                     [slew, load, 0.0, *mix]]))
+    by_hand = d0 + linear + (g_shift - g_none)
+    written = fragment_cell("t1e5", INOUT).table("pad", "p2c", "rise_transition",
+                                                 "combinational").values[i, j]
+    print(f"\n{INOUT} {P2C} rise_transition at {slew:g} ns, {load:g} pF: d0 {d0 * 1e3:.4f} ps, "
+          f"linear {linear * 1e3:+.4f} ps, residual rise {(g_shift - g_none) * 1e3:+.4f} ps, "
+          f"by hand {by_hand * 1e3:.4f} ps, written {written * 1e3:.4f} ps")
+    assert abs(written - by_hand) <= 1e-6 + written_step_ns(written)
+    assert linear >= -surrogate.FLOOR_SLACK_NS
+    assert g_shift - g_none >= 0
+    assert written >= d0
+
+
+@pytest.fixture(scope="module")
+def t1e5_direct(tmp_path_factory):
+    """pad -> p2c of sg13g2_IOPadInOut30mA at the two nodes, run directly on the end-of-life
+    netlist as sampling builds it, with every group at no shift and at the t1e5 scale, in one
+    session at the kit's steps and one at four times as many."""
+    base = tmp_path_factory.mktemp("t1e5_direct")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(characterise, "BUILD", base / "build")
+        bench = eol_bench(base, INOUT, P2C, "t1e5 direct runs")
+        n = len(bench["groups"])
+        scales = [[0.0] * n, [scale_at(LIFETIME_S["t1e5"])] * n]
+        points = [characterise.Point(s, c) for s, c in T1E5_NODES]
+        out = {k: bench["sweep"](points, base / f"steps{k}", scales, bench["steps"] * k)
+               for k in (1, 4)}
+    return bench["steps"], out
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("slew, load", T1E5_NODES)
+def test_t1e5_nodes_against_direct_runs(t1e5_direct, slew, load):
+    """At four times the steps the t1e5 rise is not faster than fresh; at the kit's steps any
+    difference lies within the step's own resolution (what four times the steps moves fresh
+    by); the written t1e5 value is within the gate's bound of the direct one and not below the
+    written fresh one."""
+    steps, runs = t1e5_direct
+    name = "rise_transition"
+    fresh_k, aged_k = runs[1][(0, slew, load)][name], runs[1][(1, slew, load)][name]
+    fresh_4k, aged_4k = runs[4][(0, slew, load)][name], runs[4][(1, slew, load)][name]
+    written = fragment_cell("t1e5", INOUT).table("pad", "p2c", name, "combinational")
+    fresh = fragment_cell("fresh", INOUT).table("pad", "p2c", name, "combinational")
+    i, j = list(written.index_1).index(slew), list(written.index_2).index(load)
+    print(f"\n{INOUT} {P2C} {name} at {slew:g} ns, {load:g} pF: {steps} steps fresh "
+          f"{fresh_k * 1e3:.4f} ps, t1e5 {aged_k * 1e3:.4f} ps ({(aged_k - fresh_k) * 1e3:+.4f}); "
+          f"{4 * steps} steps fresh {fresh_4k * 1e3:.4f} ps, t1e5 {aged_4k * 1e3:.4f} ps "
+          f"({(aged_4k - fresh_4k) * 1e3:+.4f}); written fresh {fresh.values[i, j] * 1e3:.4f} "
+          f"ps, t1e5 {written.values[i, j] * 1e3:.4f} ps")
+    assert aged_4k >= fresh_4k
+    assert abs(aged_k - fresh_k) < abs(fresh_4k - fresh_k)
+    assert abs(written.values[i, j] - aged_k) <= surrogate.bound_ns(aged_k)
+    assert written.values[i, j] >= fresh.values[i, j]

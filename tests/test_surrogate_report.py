@@ -1,13 +1,14 @@
 """The surrogate's report (duty_drift/surrogate_report.py): derates, added delay, the fit against
-a direct characterisation and the sign-off rows, on small Liberty cells written here (2x2
+a direct characterisation, the sign-off rows and the regression draws' rows, on small Liberty cells written here (2x2
 tables) and small report.json files in tmp_path. No ngspice, no git."""
 import json
 
 import pytest
 
 from duty_drift import header
-from duty_drift.surrogate import SurrogateError
-from duty_drift.surrogate_report import added_delay, against_direct, derates, signoff_lines
+from duty_drift.surrogate import PointError, SurrogateError, plan_of
+from duty_drift.surrogate_report import (added_delay, against_direct, derates, regression_lines,
+                                         signoff_lines)
 
 CELL = "toy_pad_tri"
 INDEX_1 = (0.1, 0.5)        # input_net_transition, ns
@@ -237,3 +238,56 @@ def test_signoff_lines_without_arcs_check_raises(tmp_path):
 def test_signoff_lines_without_delay_or_slew_items_raises(tmp_path):
     with pytest.raises(SurrogateError, match="no delay or slew items"):
         signoff_lines(report(tmp_path, [ITEMS[2]]))
+
+
+# ---------------------------------------------------------------- regression draws
+
+PLAN = plan_of({"shift_vectors": 4, "lifetime_vectors": 2, "points_per_vector": 2,
+                "heldout_vectors": 2, "heldout_points": 2, "scale_max": 1.25, "seed": 100,
+                "heldout_seed": 200}, "toy")
+RAW = {"surrogate": {"regression": [
+    {"name": "old_gate", "reason": "judged before", "seeds": [300]},
+    {"name": "spot", "reason": "one vector", "cell": CELL, "arc": "c2p_pad", "scales": [1.0],
+     "slews": [0.2], "loads": [2.0]}]}}
+
+
+def point(sim, pred, table="cell_rise"):
+    return PointError(CELL, "c2p_pad", table, 0, 0.2, 2.0, sim, pred, pred)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_regression_lines_count_misses_and_name_the_worst_in_either_order(tmp_path, order):
+    # 1.1 / 1.0 ns at 5%: 0.1 ns over 0.05 ns = 2.0 (a miss); 1.02 / 1.0: 0.4
+    errs = [point(1.0, 1.1), point(1.0, 1.02, "cell_fall")][::order]
+    lines = regression_lines({"old_gate": {CELL: errs}, "spot": {CELL: [point(1.0, 1.0)]}},
+                             {CELL: "rtoy-1"}, tmp_path, RAW, PLAN)
+    rows = [line for line in lines if line.startswith("| old_gate") or line.startswith("| spot")]
+    assert rows[0].startswith(f"| old_gate | {CELL} | rtoy-1 | 2 | 1 | 2.000 | ")
+    assert "cell_rise" in rows[0] and "cell_fall" not in rows[0]
+    assert rows[1].startswith(f"| spot | {CELL} | rtoy-1 | 1 | 0 | 0.000 | ")
+    assert "- old_gate: judged before" in lines and "- spot: one vector" in lines
+
+
+def test_regression_lines_just_inside_the_bound_is_no_miss(tmp_path):
+    # 1.0499 / 1.0 ns: 0.998 of the bound
+    lines = regression_lines({"old_gate": {CELL: [point(1.0, 1.0499)]}}, {CELL: "r"}, tmp_path,
+                             RAW, PLAN)
+    assert any(line.startswith(f"| old_gate | {CELL} | r | 1 | 0 | 0.998 |") for line in lines)
+
+
+def test_regression_lines_name_a_left_out_vector(tmp_path):
+    raw = {"surrogate": {"regression": [
+        {"name": "draws", "reason": "r", "seeds": [300], "left_out": [
+            {"cell": CELL, "arc": "c2p_pad", "seed": 300, "vector": 1, "reason": "no op"}]}]}}
+    lines = regression_lines({"draws": {CELL: [point(1.0, 1.0)]}}, {CELL: "r"}, tmp_path, raw,
+                             PLAN)
+    assert f"- draws: {CELL} c2p_pad seed 300 vector 1 left out (no op)" in lines
+
+
+def test_regression_lines_without_a_folder_are_none():
+    assert regression_lines({}, {}, None, RAW, PLAN) == []
+
+
+def test_regression_lines_without_rows_raise(tmp_path):
+    with pytest.raises(SurrogateError, match="no regression rows"):
+        regression_lines({}, {}, tmp_path, RAW, PLAN)

@@ -4,8 +4,8 @@ One row per finding of the plan's design review (*duty-drift: design review of t
 architecture*, its table R1-R14, and its section *Review of the leakage and disable-arc plan*,
 L1-L5), naming the test or run that shows its fix holds, or "not built yet" with the pending
 row that keeps it open. The cases of the second review of the plan stand in
-`doc/design_review.rst`; the repairs of the review of main at a53f344 (issue 16) stand in the
-last table.
+`doc/design_review.rst`; the repairs of the reviews of main at a53f344 (issue 16) and at c3cbb5f
+(issue 21) stand in the last two tables.
 
 | id | finding | status | shown by |
 |---|---|---|---|
@@ -20,7 +20,7 @@ last table.
 | R9 | main job cannot finish in one session | built: one make target a (kit, pad, corner) for ihp-sg13g2 and a (kit, pad, arc, corner) for sky130's gpiov2 (`liberty/sky130/ref/<cell>/<arc>.lib`, `duty-drift characterise --arc`), each ending in a committed fragment with its run id, run side by side on JOBS jobs (default `nproc`, L4); within an arc's pass the points are shared by SKY_WORKERS ngspice sessions (a count); `duty-drift merge` joins a cell's arc fragments (`liberty.combine_parts`); CI merges the committed fragments and does not re-characterise. The gpiov2 targets' measured CPU stands in `reports/cost.md` | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%); `tests/test_liberty_parts.py` (two arc fragments combine into the cell a whole fragment of both arcs gives; a pin whose capacitance differs between parts, other age points, other cells fail; the merge CLI on a part folder); `tests/test_sessions.py::test_a_pass_shared_by_two_workers_gives_the_same_tables`, `::test_the_targets_of_one_cell_and_corner_share_no_run_folder` |
 | R10 | `alterparam` needs `reset` | built for the sessions: one session a (pad, arc, corner) alters the input ramp and the load between transients, and, given shift vectors, the PMOS shift sources (`alter @v.xdut.vdvth_<instance>[dc]`), with no `reset` (`characterise.sweep(..., shift_vectors=...)`). The nested sampling plan (ihp-sg13g2's four pads): `surrogate.draw_train` (a scrambled Sobol draw of shift vectors over the PMOS groups), `surrogate.draw_lifetimes` (vectors on the line of the age point's lifetimes) and `surrogate.draw_heldout` (another seed), each vector one ngspice session (`duty-drift sample`, `sampling.sample`: `characterise.sweep(..., shift_vectors=[v])` on the end-of-life netlist) over its own block of a 2-D Sobol draw of (slew, load); counts and seeds in `kits/ihp-sg13g2.toml`, `[surrogate]`; the samples in `surrogate/ihp-sg13g2/<cell>.json` | `tests/test_sessions.py::test_alter_of_the_shift_sources_changes_the_delay_in_one_session` (sg13g2_IOPadOut4mA, one session: every shift at 0, the eol shifts, 0 again; the PMOS-pulled rise slows by more than 1%, equals a session on the eol netlist's own values within 0.1%, and 0 again gives back the first values; the deck has no reset and loads the netlist once); `tests/test_shift_injection.py` (one PMOS of each kit, a source of +50 mV gives the fresh current at \|Vgs\| - 50 mV within 1e-6, the sign swapped fails; a PMOS-pulled edge slows); `tests/test_surrogate.py` (the plan's limits: `test_plan_of_refuses`, `test_plan_of_seeds_differing_by_3_pass_in_both_orders`; the draws: `test_draws_are_deterministic`, `test_draws_differ_with_the_seed`, `test_draw_train_points_are_grid_nodes`, `test_draw_heldout_points_lie_between_grid_ends_and_off_nodes`, `test_draw_lifetimes_puts_every_group_at_one_scale_on_grid_nodes`); the sample runs named in the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, section Runs); on sky130 not built (row `duty-drift:surrogate:sky130`) |
 | R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of the first two cells converged at 25 C and 400 K, so no probe deck was needed; the three-state pads needed the board's hold of a disabled pad through 50 ohm and the acceptance of operating points that ngspice solves by gmin stepping (six probe decks, `reports/convergence.md`). The adaptation test's 1e-6 bound holds for DC current of both diodes and for dpantenna's capacitance, not for dantenna's reverse-bias capacitance (a listed miss, row `duty-drift:adaptations:antenna_tt0`) | `tests/test_adaptations.py` (`test_antenna_tt0_dc_current_unchanged`, `test_antenna_tt0_reverse_capacitance_unchanged_*`, `test_rppd_bulk_tie_changes_delay_under_1pct`, `test_rppd_bulk_untied_fails_at_400k`) |
-| R12 | 1e5 s point faster than fresh | partly built: the residual regressor (`HistGradientBoostingRegressor`, fixed random_state) is fitted on the residual over the shift's size S (weight S^2) and its prediction multiplied by S again, so it vanishes at no shift; it is held non-decreasing in S (`monotonic_cst`), its other features slew, load and the shift's mix (held non-decreasing in every group's shift instead, it missed a leave-one-vector-out cross-validation of the training rows of sg13g2_IOPadIn's samples run r20261220T1707Z-fec533 by 3.95 times the bound; the module text of `duty_drift/surrogate.py`). The t1e5 and eol fragments take their tables from the fit. Not met at two grid nodes: sg13g2_IOPadInOut30mA's pad->p2c rise_transition at t1e5 comes out 0.07 and 0.02 ps faster than fresh (t1e5 fragment run r20261220T1809Z-558bc1; row `duty-drift:invariant:t1e5`) | `tests/test_surrogate.py::test_fit_with_residual_is_fresh_at_no_shift` (a prediction at no shift equals the fresh table exactly); `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age` (every PMOS-driven table of every pad at t1e5 and eol not below fresh at 400 K, and eol not below t1e5, at every grid node; the case of sg13g2_IOPadInOut30mA fresh -> t1e5 a strict xfail); `test_residual_mix_is_one_point_on_the_lifetimes_line` and `test_aged_tables_do_not_move_with_one_ulp_of_a_scale` (the tables do not move with the last bit of a corner's scales); the held-out gate (`make heldout`, in CI) |
+| R12 | 1e5 s point faster than fresh | built: the fit adds the residual regressor's rise from no shift, g(S) - g(0), with g (`HistGradientBoostingRegressor`, fixed random_state) fitted on the residual and held non-decreasing in the shift's size S (`monotonic_cst`), so the residual part vanishes at no shift and is at least 0; for a PMOS-driven table the linear part's least squares is held so that its change on the lifetimes' line is at least 0 at every node of the fresh grid. On that line such a table therefore never falls below fresh, nor from t1e5 to eol. The residual's features are slew, load, S and the shift's mix (held non-decreasing in every group's shift instead, it missed a leave-one-vector-out cross-validation of the training rows of sg13g2_IOPadIn's samples run r20261220T1707Z-fec533 by 3.95 times the bound; the module text of `duty_drift/surrogate.py`). The t1e5 and eol fragments take their tables from the fit | `tests/test_surrogate.py` (`test_predict_at_one_point_is_the_form_by_hand`, the floor cases `test_fit_pmos_driven_holds_the_linear_change_on_the_line_at_or_above_0` and `test_fit_pmos_driven_predicts_non_decreasing_from_fresh_on_the_line`, a prediction at no shift equal to the fresh table); `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age` (every PMOS-driven table of every pad at t1e5 and eol not below fresh at 400 K, and eol not below t1e5, at every grid node; no case listed as a miss); `test_t1e5_rise_transition_by_hand_at_one_node` and `test_t1e5_nodes_against_direct_runs` (issue-21 table below, item 3); `test_residual_mix_is_one_point_on_the_lifetimes_line` and `test_aged_tables_do_not_move_with_one_ulp_of_a_scale`; the held-out gate (`make heldout`, in CI) |
 | R13 | sky130 OE_N is active low | built: every input pin states its active level in its pad file, and probabilities are by pin name; a pin without one is refused. sky130_fd_io__top_gpiov2's OE_N is `active = "low"`: the age point's OE_N = 0.8 is the probability of OE_N = 0, the driver enabled. Each duty table's header prints each driven pin's probability of being active | `tests/test_kit.py::test_input_pin_without_active_level_is_refused`; `tests/test_patterns.py::test_gpiov2_oe_n_active_low` (the enabled patterns of the gpiov2 sum to 0.8, the disabled to 0.2, and the swap that fault 2 plants gives the other sums) |
 | R14 | aged header would copy the kit's 25 C | built: `nom_temperature`, `nom_voltage` and `operating_conditions` are the characterisation's own | `tests/test_liberty.py` (the eol header says 126.85, not 25) |
 
@@ -43,4 +43,15 @@ last table.
 | 3 | the max step set by hand, at a two-thousandth of the stop time | built: the step study (`duty_drift/stepstudy.py`): every arc of every ihp-sg13g2 pad at ref on the kit's grid, at N = 500 and 2000 steps a stop time, and sg13g2_IOPadInOut30mA's also at 125 and 8000; per arc class the least N whose pair (N, 4 N) keeps every delay and transition within a tenth of signoff's bound and every table's kit median within 0.1 point of N = 2000 (the count before), on every arc of the class: core_to_pad 500, three_state_enable 500, three_state_disable 500 (125 moved sg13g2_IOPadOut4mA's fall_transition median by 0.31 point in a first remake, run r20261220T1041Z-c32e98, which is why the study covers every pad); pad_to_core meets no count (its pair 2000/8000 is 1.186 of the bound; 500 moves a median by 0.29 point) and keeps 2000, row `duty-drift:steps:pad_to_core`. The chosen counts take 46% less ngspice time on these grids (runs r20261220T1017Z-b1e7c7, r20261220T1055Z-8500af, r20261220T1055Z-533307, r20261220T1055Z-5eaa3a; the step study's report); the remade fragments' kit medians beside the earlier ones in the report of the ihp-sg13g2 pads, section Kit median | `tests/test_stepstudy.py` (the rules just inside and past each bound, the worst in both orders and over pads, a count judged only where every arc ran it, garbled and missing runs, the kit's counts equal to the committed study's, every unmet class on the pending list; at one grid point of each deck template the kit's count against four times finer, within the share) |
 | 4 | `spice.run` took a limit in seconds | built: `timeout_s` removed, with its test doubles' copies and the test-side `timeout=` of two subprocess calls | `tests/test_cache.py::test_spice_run_takes_no_limit_in_seconds` |
 | 5 | a fault draw's survivor: the 1mV voltage unit untested | built: a header case per entry of the three unit maps, with hand values, read through `header.read_header` | `tests/test_header.py::test_time_unit_in_seconds`, `test_capacitive_load_unit_in_farads`, `test_voltage_unit_in_volts` (each entry doubled on a copy of the tree fails its case; the survivor 1e-3 -> 2e-3 fails `test_voltage_unit_in_volts[1mV]`), `test_unit_without_factor_is_refused` |
+
+## Review repairs of issue 21 (review of main at c3cbb5f)
+
+| item | finding | status | shown by |
+|---|---|---|---|
+| 1 | the surrogate misses near a delay's zero crossing: a review draw put sg13g2_IOPadIn pad -> p2c cell_rise at group scales 1.1147, 0.5083, 1.30355 ns, 0.193646 pF at 4.150 ps by ngspice against the fit's 1.230 ps (1.46 times the bound) | built: the linear part gains three terms a group in nanoseconds (per ns of slew, per pF of load and alone) beside the NBTI paper's share of d0, because there the shift stays about 16 ps while d0 changes sign. The regression draw `zero_crossing` (the review's vector on 3 slews x 4 loads around the miss, run r20261220T2235Z-71dd79): 6 of its 48 points past the bound with the former form (worst 1.690, 1.30355 ns, 0.204 pF: 12.236 ps against 8.856 ps), none now (worst 0.180). The regression draw `review_draws` (sixteen draws of the gate's kind, seeds 20263000 to 20263150, 7152 points on the four pads; one session left out, row `duty-drift:surrogate:convergence:sg13g2_IOPadTriOut16mA`): 4 past the bound with the former form (sg13g2_IOPadIn 1.332, sg13g2_IOPadInOut30mA up to 2.879), none now (worst 0.416). The gate is a new draw, seed 20261250, judged once with the present form: 0 of 448 points past the bound, worst 0.402. The fit's eol against the direct eol fragments of commit ab9a45e: worst 0.281 of the bound (0.709 before). No pending row is needed | `tests/test_surrogate_committed.py::test_regression_draw_within_the_bound` (`zero_crossing`, `review_draws` on each pad); `make heldout`; the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, sections Fitted linear part, Held-out gate, Regression draws); `tests/test_surrogate.py::test_fit_recovers_each_term_of_a_linear_model` |
+| 2 | the retired held-out draw of seed 20261230 is gone | built: a regression draw, `heldout_20261230`, rows in `surrogate/ihp-sg13g2/regression/<cell>.json` (`duty-drift sample --regression`, runs r20261220T2235Z-71dd79, r20261220T2236Z-055966, r20261220T2246Z-d61b4c, r20261220T2252Z-f07144), judged in CI with the gate's bound. With the former form it missed on sg13g2_IOPadInOut30mA pad -> p2c cell_rise by 1.005 of the bound (1.26148 ns, 0.109092 pF: -51.220 ps against -53.795 ps); with the present one no point misses (worst 0.215). The gate's former draw, seed 20261240, which was judged with each candidate form, is a regression draw too (`heldout_20261240`, worst 0.293). The kit file's comment says which draw is the gate and which are regression draws | `tests/test_surrogate_committed.py::test_regression_draw_within_the_bound[...-heldout_20261230]`, `::test_regression_file_holds_the_draws_of_the_kit_file`; `tests/test_surrogate.py` (regression_of, regression_vectors, the regression file, regression_errors) |
+| 3 | the invariant at t1e5: two nodes of sg13g2_IOPadInOut30mA's pad -> p2c rise_transition 0.07 and 0.02 ps faster than fresh | built by the fit's form (R12 above): on the lifetimes' line the linear change of a PMOS-driven table is held at least 0 at every node and the residual adds only its rise from no shift. Direct runs of the two nodes at t1e5 (3.5 ns; 0.024 and 0.03 pF): at the kit's 2000 steps a stop time -0.060 and +0.058 ps against fresh, at 8000 steps +0.0002 and +0.079 ps, while 8000 steps move fresh itself by 0.59 and 0.65 ps. So neither node is faster than fresh at the simulation's resolution. The fit now writes 142.489 ps (fresh) and 150.809 ps there | `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age[sg13g2_IOPadInOut30mA-fresh-t1e5]` (its strict xfail removed), `::test_t1e5_rise_transition_by_hand_at_one_node` (the written value term by term), `::test_t1e5_nodes_against_direct_runs` (ngspice, both step counts) |
+| 4 | the corner netlist's header carries the run id, so one circuit hashes to several cache keys | built: no run id or time stamp goes into a deck or a file a deck names; the corner netlist and the adaptation-effect netlists name their age point, and the run id stays in the record and the fragment | `tests/test_cache_run_ids.py` (the gpiov2 at eol under two run ids gives one key per pin capacitance and byte-equal netlists; one changed W or one changed shift misses; the adaptation effect's sessions keep their keys under another run) |
+| 5 | no own check stands in for signoff's logic item on the gpiov2's disabled pad | built: the DC pull check covers the gpiov2 at ref in its drive mode on the netlist that signoff simulates, with the supplies and static pins at signoff's bias and a 56.8 kohm pull: a disabled PAD follows the pull, an enabled one follows OUT, IN and IN_H follow PAD, each within 1.92 mV of its rail. `make test` builds the sky130 ref netlist for it | `tests/test_pad_float.py::test_pad_follows_the_pull_when_disabled_and_its_input_when_enabled[sky130_fd_io__top_gpiov2-ref]`, `::test_gpiov2_pins_and_active_low_enable`, `::test_gpiov2_in_within_just_past_the_limit`, `::test_gpiov2_deck_holds_the_bias_of_signoff`; row `sky130_pads:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD` names it |
+| 6 | a fault draw's survivor: `adaptation_effect.py`'s length tolerance doubled to 2e-9 | built: cases just past and just inside each tolerance of the written form (w and l 1e-9 um, total width 1e-6 relative) | `tests/test_adaptation_effect.py::test_a_form_just_past_a_limit_is_refused`, `::test_a_form_just_inside_a_limit_is_kept` (the survivor, and each tolerance doubled or halved on a copy of the tree, fail them) |
 
