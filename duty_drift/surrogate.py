@@ -433,7 +433,8 @@ def samples_text(s: Samples, generator: str, ngspice: dict | None = None,
     """The sample file (regression: a regression file, rows of the regression draws' sets):
     JSON, one row a line. ngspice: the sessions' cost (user and wall seconds of the sessions,
     as the run cache stored them where a session came from it)."""
-    head = {"format": REGRESSION_FORMAT if regression else SAMPLES_FORMAT, "generated": f"by duty-drift ({generator}); do not edit",
+    head = {"format": REGRESSION_FORMAT if regression else SAMPLES_FORMAT,
+            "generated": f"by duty-drift ({generator}); do not edit",
             "kit": s.kit, "cell": s.cell, "run_id": s.run_id, "fresh_run_id": s.fresh_run_id,
             "ngspice": ngspice or {},
             "groups": [{"name": g.name, "domain": g.domain, "ps": g.ps, "devices": list(g.devices),

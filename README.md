@@ -75,7 +75,7 @@ pin capacitances simulated on that corner's netlist. `make heldout` is the held-
 surrogate's report with its derates per pad, rise and fall apart.
 
 Regression draws are points that the tests judge with the gate's bound but that are no part of
-the gate, because they were judged or used before the fit's form was chosen: earlier held-out
+the gate, because they were judged or used before the fit's form was chosen: the gate's former
 draws, review draws and the region of a former miss. The kit file lists them
 (`[[surrogate.regression]]`, each with its reason) and `duty-drift sample --kit K --cell C
 --regression` (`make regression`) writes their rows to `surrogate/<kit>/regression/<cell>.json`.

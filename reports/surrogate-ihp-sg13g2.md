@@ -112,7 +112,7 @@ The linear part alone (its four terms, no residual regressor), worst error over 
 
 Points that CI judges with the gate's bound (tests/test_surrogate_committed.py), read from the regression files (surrogate/<kit>/regression/<cell>.json, `duty-drift sample --regression`); no part of the gate, because each was judged or used before the fit's form was chosen (the kit file's comment says which and how). Each draw's reason:
 
-- heldout_20261230: the held-out draw retired after its one miss with the first residual features
+- heldout_20261230: the gate's first draw, retired after its one miss with the first residual features
 - heldout_20261240: the gate's draw before the present form, judged with each candidate form
 - review_draws: draws of the gate's kind with other seeds, which chose the fit's present form
 - zero_crossing: the review's miss of pad -> p2c cell_rise where the fresh delay changes sign
