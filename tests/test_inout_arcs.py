@@ -441,10 +441,11 @@ def test_enable_pad_starts_at_the_other_rail_and_settles(enable_second, p):
 @pytest.mark.parametrize("name", TABLES)
 @pytest.mark.parametrize("p", list(ENABLE_POINTS))
 def test_enable_fragment_matches_second_simulation(enable_ours, cell, p, name):
-    """Measured (fragment / ngspice, ps): slew 0.17 ns load 3 pF cell_rise 2343.48 / 2343.72,
-    cell_fall 1661.81 / 1661.81, rise_transition 986.43 / 986.49, fall_transition 761.19 /
-    761.23; slew 0.45 ns load 5 pF (bilinear) cell_rise 2601.11 / 2610.76 (-0.37%), cell_fall
-    1866.69 / 1872.26, rise_transition 1286.20 / 1288.95, fall_transition 1038.77 / 1039.21."""
+    """Measured (fragment of run r20261220T2252Z-87f100 / ngspice, ps): slew 0.17 ns load 3 pF
+    cell_rise 2344.67 / 2343.72, cell_fall 1661.78 / 1661.81, rise_transition 987.13 / 986.49,
+    fall_transition 761.84 / 761.23; slew 0.45 ns load 5 pF (bilinear) cell_rise 2602.49 /
+    2610.76 (-0.32%), cell_fall 1866.62 / 1872.26, rise_transition 1287.39 / 1288.95,
+    fall_transition 1039.37 / 1039.21."""
     lib = fragment_value(cell, *ENABLE_ARC, name, ENABLE_POINTS[p])
     assert within(lib, enable_ours[p][name], ARC_PCT, ARC_NS), (p, name, lib, enable_ours[p])
 
@@ -471,10 +472,11 @@ def test_p2c_rests_before_each_edge_and_at_the_end(p2c_second, p):
 @pytest.mark.parametrize("name", TABLES)
 @pytest.mark.parametrize("p", list(P2C_POINTS))
 def test_p2c_fragment_matches_second_simulation(p2c_ours, cell, p, name):
-    """Measured (fragment / ngspice, ps): slew 0.48 ns load 0.096 pF cell_rise 107.82 / 107.75,
-    cell_fall 667.51 / 667.64, rise_transition 188.59 / 188.42, fall_transition 212.14 /
-    211.85; slew 1.4 ns load 0.11 pF (bilinear) cell_rise -88.14 / -87.76 (negative: p2c
-    crosses 0.6 V before the pad crosses 1.65 V), and the other three within 1 ps."""
+    """Measured (fragment of run r20261220T2252Z-87f100 / ngspice, ps): slew 0.48 ns load
+    0.096 pF cell_rise 107.95 / 107.75, cell_fall 667.82 / 667.64, rise_transition 188.51 /
+    188.42, fall_transition 212.11 / 211.85; slew 1.4 ns load 0.11 pF (bilinear) cell_rise
+    -87.90 / -87.76 (negative: p2c crosses 0.6 V before the pad crosses 1.65 V), and the other
+    three within 1 ps."""
     lib = fragment_value(cell, *P2C_ARC, name, P2C_POINTS[p])
     assert within(lib, p2c_ours[p][name], ARC_PCT, ARC_NS), (p, name, lib, p2c_ours[p])
 
