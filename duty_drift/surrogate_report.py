@@ -283,7 +283,10 @@ def report_lines(kit_name: str, cells: list[str], direct_rev: str | None = None,
               "the linear part's change at end of life (every group at its eol shift), least and "
               "greatest over the fresh grid's nodes, in ps. Held at or above 0: the PMOS-driven "
               "tables, whose linear change on the lifetimes' line is held at least 0 at every "
-              "node; the residual regressor adds its rise from no shift, which is at least 0.",
+              "node; the residual regressor adds its rise from no shift, which is at least 0. "
+              "This form replaced the former one (alpha alone, and the residual as S h(f) with h "
+              "non-decreasing in S; commit c3cbb5f), whose misses the reasons of the regression "
+              "draws below name.",
               "", "| cell | arc | table | alpha | linear change at eol (ps) | held at or above 0 |",
               "|---|---|---|---|---|---|", *alpha_rows, ""]
     hist, missed = surrogate._gate_lines(errors, classes)

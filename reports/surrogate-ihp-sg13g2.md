@@ -50,7 +50,7 @@ PMOS with a shift at end of life that share duty cycle and domain. norm: the mea
 
 ## Fitted linear part
 
-The linear part's terms per group: alpha_g, the NBTI paper's share of the fresh value, in the groups' order above, and three terms in picoseconds (per ns of slew, per pF of load and alone; duty_drift/surrogate.py, TERMS). The change column is the linear part's change at end of life (every group at its eol shift), least and greatest over the fresh grid's nodes, in ps. Held at or above 0: the PMOS-driven tables, whose linear change on the lifetimes' line is held at least 0 at every node; the residual regressor adds its rise from no shift, which is at least 0.
+The linear part's terms per group: alpha_g, the NBTI paper's share of the fresh value, in the groups' order above, and three terms in picoseconds (per ns of slew, per pF of load and alone; duty_drift/surrogate.py, TERMS). The change column is the linear part's change at end of life (every group at its eol shift), least and greatest over the fresh grid's nodes, in ps. Held at or above 0: the PMOS-driven tables, whose linear change on the lifetimes' line is held at least 0 at every node; the residual regressor adds its rise from no shift, which is at least 0. This form replaced the former one (alpha alone, and the residual as S h(f) with h non-decreasing in S; commit c3cbb5f), whose misses the reasons of the regression draws below name.
 
 | cell | arc | table | alpha | linear change at eol (ps) | held at or above 0 |
 |---|---|---|---|---|---|
@@ -112,10 +112,10 @@ The linear part alone (its four terms, no residual regressor), worst error over 
 
 Points that CI judges with the gate's bound (tests/test_surrogate_committed.py), read from the regression files (surrogate/<kit>/regression/<cell>.json, `duty-drift sample --regression`); no part of the gate, because each was judged or used before the fit's form was chosen (the kit file's comment says which and how). Each draw's reason:
 
-- heldout_20261230: the gate's first draw, retired after its one miss with the first residual features
+- heldout_20261230: the gate's first draw, retired after its one miss with the first residual features; the former form missed it on sg13g2_IOPadInOut30mA pad -> p2c cell_rise by 1.005 of the bound
 - heldout_20261240: the gate's draw before the present form, judged with each candidate form
-- review_draws: draws of the gate's kind with other seeds, which chose the fit's present form
-- zero_crossing: the review's miss of pad -> p2c cell_rise where the fresh delay changes sign
+- review_draws: draws of the gate's kind with other seeds, which chose the fit's present form; the former form put 4 of their 7152 points past the bound (worst 2.879, sg13g2_IOPadInOut30mA pad -> p2c cell_rise)
+- zero_crossing: the review's miss of pad -> p2c cell_rise where the fresh delay changes sign; the former form put 6 of these 48 points past the bound (worst 1.690)
 
 | draw | cell | run | points | past the bound | worst | worst point |
 |---|---|---|---|---|---|---|
