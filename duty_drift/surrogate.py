@@ -800,9 +800,10 @@ def heldout_errors(samples: Samples, fresh: dict[str, dict[str, FreshTable]],
     """The error of the fit at each row of the given sets (the gate's: heldout)."""
     out = []
     for slug in samples.arcs:
-        for r in (r for r in samples.rows if r.arc == slug and r.set in sets):
-            if slug not in fresh:
-                raise SurrogateError(f"{samples.source}: arc {slug} has no fresh table")
+        rows = [r for r in samples.rows if r.arc == slug and r.set in sets]
+        if rows and slug not in fresh:
+            raise SurrogateError(f"{samples.source}: arc {slug} has no fresh table")
+        for r in rows:
             for name in TABLES:
                 fit = fits[(slug, name)]
                 d0 = fresh[slug][name].at(r.slew, r.load)

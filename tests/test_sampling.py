@@ -262,9 +262,10 @@ def sessions(monkeypatch, no_ngspice):
 
     def prepared(kit, pad, age):
         assert age == "age"
-        return (plan_of(kit.raw["surrogate"], "nokit"), Corner("eol", 400.0, 3.15e8),
-                case_text("surrogate/toy_pad_out.lib"), ToyFreshCell(), "thresholds",
-                "prepared", TOY_GROUPS, "netlist")
+        return sampling.Shared(plan_of(kit.raw["surrogate"], "nokit"),
+                               Corner("eol", 400.0, 3.15e8),
+                               case_text("surrogate/toy_pad_out.lib"), ToyFreshCell(),
+                               "thresholds", "prepared", TOY_GROUPS, "netlist")
 
     def session(job):
         jobs.append(job)

@@ -48,7 +48,7 @@ row that keeps it open. The cases of the second review of the plan stand in
 
 | item | finding | status | shown by |
 |---|---|---|---|
-| 1 | the surrogate misses near a delay's zero crossing: a review draw put sg13g2_IOPadIn pad -> p2c cell_rise at group scales 1.1147, 0.5083, 1.30355 ns, 0.193646 pF at 4.150 ps by ngspice against the fit's 1.230 ps (1.46 times the bound) | built: the linear part gains three terms a group in nanoseconds (per ns of slew, per pF of load and alone) beside the NBTI paper's share of d0, because there the shift stays about 16 ps while d0 changes sign. The regression draw `zero_crossing` (the review's vector on 3 slews x 4 loads around the miss, run r20261220T2235Z-71dd79): 6 of its 48 points past the bound with the former form (worst 1.690, 1.30355 ns, 0.204 pF: 12.236 ps against 8.856 ps), none now (worst 0.180). The regression draw `review_draws` (sixteen draws of the gate's kind, seeds 20263000 to 20263150, 7152 points on the four pads; one session left out, row `duty-drift:surrogate:convergence:sg13g2_IOPadTriOut16mA`): 4 past the bound with the former form (sg13g2_IOPadIn 1.332, sg13g2_IOPadInOut30mA up to 2.879), none now (worst 0.416). The gate is a new draw, seed 20261250, judged once with the present form: 0 of 448 points past the bound, worst 0.402. The fit's eol against the direct eol fragments of commit ab9a45e: worst 0.281 of the bound (0.709 before). No pending row is needed | `tests/test_surrogate_committed.py::test_regression_draw_within_the_bound` (`zero_crossing`, `review_draws` on each pad); `make heldout`; the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, sections Fitted linear part, Held-out gate, Regression draws); `tests/test_surrogate.py::test_fit_recovers_each_term_of_a_linear_model` |
+| 1 | the surrogate misses near a delay's zero crossing: a review draw put sg13g2_IOPadIn pad -> p2c cell_rise at group scales 1.1147, 0.5083, 1.30355 ns, 0.193646 pF at 4.150 ps by ngspice against the fit's 1.230 ps (1.46 times the bound) | built: the linear part gains three terms a group in nanoseconds (per ns of slew, per pF of load and alone) beside the NBTI paper's share of d0, because there the shift stays about 16 ps while d0 changes sign. The regression draw `zero_crossing` (the review's vector on 3 slews x 4 loads around the miss, run r20261220T2235Z-71dd79): 6 of its 48 points past the bound with the former form (worst 1.690, 1.30355 ns, 0.204 pF: 12.236 ps against 8.856 ps), none now (worst 0.180). The regression draw `review_draws` (sixteen draws of the gate's kind, seeds 20263000 to 20263150, 7152 points on the four pads, the regression runs of item 2; one session left out, row `duty-drift:surrogate:convergence:sg13g2_IOPadTriOut16mA`): 4 past the bound with the former form (sg13g2_IOPadIn 1.332, sg13g2_IOPadInOut30mA up to 2.879), none now (worst 0.416). The gate is a new draw, seed 20261250 (samples runs r20261220T2233Z-4fc005, r20261220T2233Z-fac645, r20261220T2234Z-9a5e9c, r20261220T2241Z-4c4fab), judged once with the present form: 0 of 448 points past the bound, worst 0.402. The fit's eol against the direct eol fragments of commit ab9a45e: worst 0.281 of the bound (0.709 in the surrogate's report at c3cbb5f). No pending row is needed | `tests/test_surrogate_committed.py::test_regression_draw_within_the_bound` (`zero_crossing`, `review_draws` on each pad); `make heldout`; the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, sections Fitted linear part, Held-out gate, Regression draws); `tests/test_surrogate.py::test_fit_recovers_each_term_of_a_linear_model` |
 | 2 | the gate's retired draw of seed 20261230 is gone | built: a regression draw, `heldout_20261230`, rows in `surrogate/ihp-sg13g2/regression/<cell>.json` (`duty-drift sample --regression`, runs r20261220T2235Z-71dd79, r20261220T2236Z-055966, r20261220T2246Z-d61b4c, r20261220T2252Z-f07144), judged in CI with the gate's bound. With the former form it missed on sg13g2_IOPadInOut30mA pad -> p2c cell_rise by 1.005 of the bound (1.26148 ns, 0.109092 pF: -51.220 ps against -53.795 ps); with the present one no point misses (worst 0.215). The gate's former draw, seed 20261240, which was judged with each candidate form, is a regression draw too (`heldout_20261240`, worst 0.293). The kit file's comment says which draw is the gate and which are regression draws | `tests/test_surrogate_committed.py::test_regression_draw_within_the_bound[...-heldout_20261230]`, `::test_regression_file_holds_the_draws_of_the_kit_file`; `tests/test_surrogate.py` (regression_of, regression_vectors, the regression file, regression_errors) |
 | 3 | the invariant at t1e5: two nodes of sg13g2_IOPadInOut30mA's pad -> p2c rise_transition 0.07 and 0.02 ps faster than fresh | built by the fit's form (R12 above): on the lifetimes' line the linear change of a PMOS-driven table is held at least 0 at every node and the residual adds only its rise from no shift. Direct runs of the two nodes at t1e5 (3.5 ns; 0.024 and 0.03 pF): at the kit's 2000 steps a stop time -0.060 and +0.058 ps against fresh, at 8000 steps +0.0002 and +0.079 ps, while 8000 steps move fresh itself by 0.59 and 0.65 ps. So neither node is faster than fresh at the simulation's resolution. The fit now writes 142.489 ps (fresh) and 150.809 ps there | `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age[sg13g2_IOPadInOut30mA-fresh-t1e5]` (its strict xfail removed), `::test_t1e5_rise_transition_by_hand_at_one_node` (the written value term by term), `::test_t1e5_nodes_against_direct_runs` (ngspice, both step counts) |
 | 4 | the corner netlist's header carries the run id, so one circuit hashes to several cache keys | built: no run id or time stamp goes into a deck or a file a deck names; the corner netlist and the adaptation-effect netlists name their age point, and the run id stays in the record and the fragment | `tests/test_cache_run_ids.py` (the gpiov2 at eol under two run ids gives one key per pin capacitance and byte-equal netlists; one changed W or one changed shift misses; the adaptation effect's sessions keep their keys under another run) |
