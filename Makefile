@@ -132,13 +132,17 @@ heldout: | $(PYTHON)
 test: netlists $(SKY_NETLISTS) kit-median heldout
 	$(PYTHON) -m pytest -q
 
-signoff: netlists merge
-	signoff run signoff/sg13g2_pads.toml
+# signoff hands its environment to its ngspice runs, which then run with jemalloc preloaded as
+# the project's own do
+signoff: netlists merge | $(PYTHON)
+	preload=$$($(PYTHON) -m duty_drift.allocator --path) && \
+	  LD_PRELOAD=$$preload signoff run signoff/sg13g2_pads.toml
 
 # sky130's sign-off, too slow for CI (design review R8): run in a session, its last line, run
 # and short report committed (reports/signoff-sky130.md)
-signoff-full: $(SKY_NETLISTS) merge
-	signoff run signoff/sky130_pads.toml
+signoff-full: $(SKY_NETLISTS) merge | $(PYTHON)
+	preload=$$($(PYTHON) -m duty_drift.allocator --path) && \
+	  LD_PRELOAD=$$preload signoff run signoff/sky130_pads.toml
 
 clean:
 	rm -rf build $(VENV)

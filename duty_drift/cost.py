@@ -2,7 +2,8 @@
 `duty-drift characterise` writes (build/char/<kit>/<corner>/<cell>.json, or
 <cell>/<arc>.json for one arc's target):
 
-    python -m duty_drift.cost RECORD [RECORD ...] [--out reports/cost.md]
+    python -m duty_drift.cost RECORD [RECORD ...] [--allocator reports/allocator.toml]
+                              [--out reports/cost.md]
 
 Per arc: the ngspice sessions, grid points and transients; ngspice's user seconds in all, its
 transient seconds (the `rusage trantime` count that each session prints after every transient),
@@ -12,12 +13,19 @@ transient seconds, whose compass goal is at most 1.2 (the set-up shared by the p
 user seconds must not exceed the wall seconds (one thread, characterise.check_one_thread), nor
 the transient seconds the wall seconds. A
 session from the run cache is counted as the run that made it and said so. A record without
-transient seconds (made before the decks printed them) is refused."""
+transient seconds (made before the decks printed them) is refused.
+
+With --allocator, a section Allocator follows: per deck, ngspice's time with jemalloc preloaded
+against plain ngspice, from the timings that the file records (whole-process medians of runs
+taken in turn, with the ratio's median, least and greatest of the pairs), and whether the
+waveforms came out equal byte for byte (duty_drift/allocator.py)."""
 from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,9 +132,58 @@ def report_lines(costs: list[ArcCost], sources: list[str]) -> list[str]:
     return lines
 
 
+ALLOCATOR_KEYS = {"kit": str, "deck": str, "run": str, "pairs": int, "user_s_with": float,
+                  "user_s_without": float, "ratio_median": float, "ratio_least": float,
+                  "ratio_greatest": float, "waveforms": str}
+
+
+def allocator_rows(doc: dict, where: str) -> list[dict]:
+    """The timings of an allocator file, each with every key of ALLOCATOR_KEYS; the ratio is
+    user seconds with jemalloc over without (the median of the pairs' ratios, which need not
+    be the ratio of the medians), its median within its least and greatest."""
+    rows = doc.get("timing")
+    if not isinstance(rows, list) or not rows:
+        raise CostError(f"{where}: no [[timing]] entry")
+    for k, row in enumerate(rows):
+        for key, kind in ALLOCATOR_KEYS.items():
+            value = row.get(key)
+            ok = isinstance(value, kind) and not isinstance(value, bool) if kind is not float \
+                else isinstance(value, (int, float)) and not isinstance(value, bool) \
+                and math.isfinite(value) and value > 0
+            if not ok:
+                raise CostError(f"{where}: timing {k}: {key} {value!r}")
+        unknown = sorted(set(row) - set(ALLOCATOR_KEYS))
+        if unknown:
+            raise CostError(f"{where}: timing {k}: unknown keys {unknown}")
+        if row["waveforms"] not in ("equal", "differ"):
+            raise CostError(f"{where}: timing {k}: waveforms is equal or differ, not "
+                            f"{row['waveforms']!r}")
+        if not row["ratio_least"] <= row["ratio_median"] <= row["ratio_greatest"]:
+            raise CostError(f"{where}: timing {k}: the ratio's median is not between its least "
+                            "and greatest")
+    return rows
+
+
+def allocator_lines(rows: list[dict], source: str, note: str) -> list[str]:
+    lines = ["", "## Allocator", "",
+             f"From `{source}`: {note}", "",
+             "| kit | deck | run | pairs | user s with jemalloc | user s without | ratio "
+             "(median) | ratio (least to greatest) | waveforms |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        lines.append(f"| {r['kit']} | {r['deck']} | {r['run']} | {r['pairs']} | "
+                     f"{r['user_s_with']:.2f} | {r['user_s_without']:.2f} | "
+                     f"{r['ratio_median']:.3f} | {r['ratio_least']:.3f} to "
+                     f"{r['ratio_greatest']:.3f} | "
+                     f"{'equal byte for byte' if r['waveforms'] == 'equal' else 'differ'} |")
+    return lines
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m duty_drift.cost")
     ap.add_argument("records", nargs="+")
+    ap.add_argument("--allocator", help="a TOML file of ngspice timings with and without "
+                    "jemalloc ([[timing]] entries)")
     ap.add_argument("--out", default=str(ROOT / "reports" / "cost.md"))
     a = ap.parse_args(argv)
     try:
@@ -140,7 +197,19 @@ def main(argv: list[str] | None = None) -> int:
             costs += arc_costs(record, name)
             sources.append(str(path.resolve().relative_to(ROOT))
                            if path.resolve().is_relative_to(ROOT) else name)
-        atomic.write_text(Path(a.out), "\n".join(report_lines(costs, sources)) + "\n")
+        lines = report_lines(costs, sources)
+        if a.allocator:
+            try:
+                doc = tomllib.loads(Path(a.allocator).read_text())
+            except (OSError, tomllib.TOMLDecodeError) as err:
+                raise CostError(f"{a.allocator}: {err}") from None
+            if not isinstance(doc.get("note"), str):
+                raise CostError(f"{a.allocator}: no note")
+            path = Path(a.allocator).resolve()
+            lines += allocator_lines(allocator_rows(doc, a.allocator),
+                                     str(path.relative_to(ROOT)) if path.is_relative_to(ROOT)
+                                     else a.allocator, doc["note"])
+        atomic.write_text(Path(a.out), "\n".join(lines) + "\n")
     except CostError as err:
         print(f"duty_drift.cost: {err}", file=sys.stderr)
         return 2

@@ -35,6 +35,32 @@ class SpiceError(Exception):
     pass
 
 
+# ngspice runs with the jemalloc allocator preloaded (Debian package libjemalloc2): a gpiov2
+# transient takes about 0.6 of its time, with bit-identical values (reports/cost.md).
+JEMALLOC = "libjemalloc.so.2"
+LIBRARY_DIRS = ("/usr/lib/x86_64-linux-gnu", "/usr/lib64", "/usr/lib", "/lib/x86_64-linux-gnu")
+# ld.so's word when it cannot preload a library: it goes on with the default allocator
+NOT_PRELOADED = re.compile(r"ld\.so: object .* cannot be preloaded", re.I)
+
+
+def allocator(dirs: tuple[str, ...] | None = None) -> str:
+    """The path of jemalloc's shared library (in dirs, default LIBRARY_DIRS), for ngspice's
+    LD_PRELOAD; a missing library is an error naming it and its package."""
+    dirs = LIBRARY_DIRS if dirs is None else dirs
+    for folder in dirs:
+        path = Path(folder) / JEMALLOC
+        if path.is_file():
+            return str(path)
+    raise SpiceError(f"{JEMALLOC} is not in {', '.join(dirs)}: install Debian's package "
+                     "libjemalloc2 (every ngspice of the project runs with it preloaded)")
+
+
+def ngspice_env(dirs: tuple[str, ...] | None = None) -> dict[str, str]:
+    """ngspice's environment: one thread, and jemalloc preloaded (allocator)."""
+    return dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1",
+                LD_PRELOAD=allocator(dirs))
+
+
 @dataclass
 class RunResult:
     folder: Path
@@ -169,6 +195,9 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
 
     def accepted(log: str, messages: str, returncode: int, where: str) -> None:
         (folder / "run.log").write_text(log + MESSAGES_MARK + messages)
+        found = NOT_PRELOADED.search(messages)
+        if found:
+            raise SpiceError(f"{where}: {found.group(0)} (ngspice ran without {JEMALLOC})")
         for text in (messages, log):
             bad = failure_lines(text, op_stepping)
             if bad:
@@ -197,7 +226,7 @@ def run(kit: Kit, folder: Path, deck_text: str, deck_name: str = "deck.sp",
                              made_at=hit.made_at)
         if exe is None:
             raise SpiceError("ngspice is not on PATH")
-    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    env = ngspice_env()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
     if on_line is None:

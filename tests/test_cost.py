@@ -82,3 +82,70 @@ def test_cli_writes_the_report_and_refuses_a_missing_or_garbled_file(tmp_path, c
     assert cost.main([str(tmp_path / "missing.json"), "--out", str(out)]) == 2
     (tmp_path / "bad.json").write_text('{"char": ')
     assert cost.main([str(tmp_path / "bad.json"), "--out", str(out)]) == 2
+
+
+# the allocator section (tests/cases/cost/allocator.toml)
+
+ALLOCATOR = "cost/allocator.toml"
+
+
+def _timings() -> dict:
+    return tomllib.loads(case_path(ALLOCATOR).read_text())
+
+
+def test_allocator_rows_as_written():
+    doc = _timings()
+    lines = cost.allocator_lines(cost.allocator_rows(doc, "case"), "case", doc["note"])
+    assert lines[1] == "## Allocator"
+    assert lines[-2] == ("| nokit | nokit_pad a -> y, one point | r20261220T0000Z-000000 | 3 | "
+                         "30.00 | 50.00 | 0.600 | 0.550 to 0.700 | equal byte for byte |")
+    assert lines[-1].endswith("| 1.000 | 1.000 to 1.000 | differ |")
+
+
+@pytest.mark.parametrize("median, ok", [(0.55, True), (0.7, True), (0.5499, False),
+                                        (0.7001, False)])
+def test_allocator_ratio_median_between_least_and_greatest(median, ok):
+    doc = _timings()
+    doc["timing"][0]["ratio_median"] = median
+    if ok:
+        cost.allocator_rows(doc, "case")
+    else:
+        with pytest.raises(cost.CostError, match="not between its least and greatest"):
+            cost.allocator_rows(doc, "case")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.pop("user_s_with"), "user_s_with None"),
+    (lambda t: t.update(user_s_without=0.0), "user_s_without 0.0"),
+    (lambda t: t.update(ratio_least=float("nan")), "ratio_least nan"),
+    (lambda t: t.update(pairs=True), "pairs True"),
+    (lambda t: t.update(run=7), "run 7"),
+    (lambda t: t.update(waveforms="same"), "waveforms is equal or differ"),
+    (lambda t: t.update(seconds=1.0), "unknown keys"),
+])
+def test_allocator_refuses_a_garbled_timing(change, message):
+    doc = _timings()
+    change(doc["timing"][1])
+    with pytest.raises(cost.CostError, match=f"timing 1: {message}"):
+        cost.allocator_rows(doc, "case")
+
+
+def test_allocator_refuses_a_file_without_timings():
+    with pytest.raises(cost.CostError, match="no \\[\\[timing\\]\\] entry"):
+        cost.allocator_rows({"note": "x"}, "case")
+    with pytest.raises(cost.CostError, match="no \\[\\[timing\\]\\] entry"):
+        cost.allocator_rows({"note": "x", "timing": []}, "case")
+
+
+def test_cli_writes_the_allocator_section_and_refuses_a_bad_file(tmp_path):
+    good = tmp_path / "r.json"
+    good.write_text(json.dumps(_record()))
+    out = tmp_path / "cost.md"
+    assert cost.main([str(good), "--allocator", str(case_path(ALLOCATOR)), "--out",
+                      str(out)]) == 0
+    assert "## Allocator" in out.read_text() and "synthetic timings" in out.read_text()
+    no_note = tmp_path / "no_note.toml"
+    no_note.write_text(case_path(ALLOCATOR).read_text().replace("note = ", "remark = "))
+    assert cost.main([str(good), "--allocator", str(no_note), "--out", str(out)]) == 2
+    assert cost.main([str(good), "--allocator", str(tmp_path / "missing.toml"), "--out",
+                      str(out)]) == 2

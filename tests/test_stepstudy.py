@@ -10,9 +10,18 @@
 2. characterise.step_class on the real pad files; characterise.steps_per_stop on a kit without
    counts (the made-up kit nokit).
 3. kit.load_kit on [transient.steps_per_stop] tables edited from kits/ihp-sg13g2.toml.
-4. kits/ihp-sg13g2.toml's counts against the committed study, reports/step-study.csv.
+4. kits/ihp-sg13g2.toml's counts against the committed study, reports/step-study.csv;
+   kits/sky130.toml's against reports/step-study-sky130.csv, which regenerates from its
+   committed study records; each unmet class's pending row. stepstudy.choose takes the
+   cheapest count that meets both rules (the least N of equal seconds).
 5. (ngspice) one grid point of each arc class at ref, characterise.sweep with the kit's count
    and with 4 times it: every table value within 0.5% or 0.2 ps, the larger.
+6. A study on a subset of the kit's grid, and the points a stopped session leaves unsettled:
+   stepstudy._subset; stepstudy.run's check of the slews and loads of sky130 gpiov2 OUT-PAD,
+   before any ngspice work; stepstudy._one on a session that ngspice stops; stepstudy.settled
+   (tests/cases/stepstudy/settled.toml); stepstudy.choose_all with an unsettled point and with
+   the reference count per class; stepstudy.table_medians on a subset of the kit's grid of
+   sg13g2_IOPadOut4mA c2p->pad, a factor per point worked out by hand.
 
 The share bound of the study: 0.5% of the finer run's value or 0.2 ps, the larger (a tenth of
 signoff's arc bound, signoff/sg13g2_pads.limits.toml: 5% or 2 ps); 0.5% is the larger above
@@ -324,6 +333,11 @@ def test_unmet_classes_of_the_committed_study_stand_on_the_pending_list():
     unmet = stepstudy.read_unmet(ROOT / "reports" / "step-study.csv")
     for cls in kitmod.STEP_CLASSES:
         assert (f"duty-drift:steps:{cls}" in keys) == (cls in unmet), cls
+    # sky130's study, of the gpiov2's two arc classes: duty-drift:steps:sky130:<class>
+    sky_unmet = stepstudy.read_unmet(ROOT / "reports" / "step-study-sky130.csv")
+    for cls in stepstudy.read_chosen(ROOT / "reports" / "step-study-sky130.csv"):
+        assert (f"duty-drift:steps:sky130:{cls}" in keys) == (cls in sky_unmet), cls
+    assert "duty-drift:steps:sky130" not in keys
 
 
 def test_read_unmet_refuses_a_garbled_met_column(tmp_path):
@@ -721,6 +735,15 @@ def test_kit_counts_are_the_studys():
     assert set(in_kit) == set(chosen) == set(kitmod.STEP_CLASSES)
 
 
+def test_sky130_counts_are_the_studys():
+    """kits/sky130.toml [transient.steps_per_stop] against reports/step-study-sky130.csv: the
+    gpiov2's two arc classes, core_to_pad and pad_to_core."""
+    chosen = stepstudy.read_chosen(ROOT / "reports" / "step-study-sky130.csv")
+    with open(ROOT / "kits" / "sky130.toml", "rb") as fh:
+        in_kit = tomllib.load(fh)["transient"]["steps_per_stop"]
+    assert in_kit == chosen == {"core_to_pad": 500, "pad_to_core": 1000}
+
+
 # 5. (ngspice) the kit's count against 4 times it, one grid point an arc class, at ref
 
 @pytest.fixture(scope="module")
@@ -846,3 +869,310 @@ def test_choose_all_refuses_studies_of_different_references():
     second["reference"] = 128
     with pytest.raises(StudyError, match="different reference counts"):
         stepstudy.choose_all([_study(), second], [_changes(), _changes()])
+
+
+# 6. _subset of the kit's grid
+
+SKY130 = "sky130"
+GPIO = "sky130_fd_io__top_gpiov2"
+SETTLED = "stepstudy/settled.toml"
+STOPPED = "delay_slew.sp: doAnalyses: TRAN:  Timestep too small; trouble with node pad"
+
+
+@pytest.fixture(scope="module")
+def gpio_grid():
+    """The kit's slews and loads of sky130 gpiov2 OUT-PAD."""
+    sky = kitmod.load_kit(SKY130)
+    (arc,) = characterise.pad_arcs(kitmod.load_pad(SKY130, GPIO), ["OUT-PAD"])
+    kit_header = header.read_header(sky.liberty_ref, [GPIO])
+    return characterise.arc_grid(kit_header, GPIO, arc["related_pin"], arc["pin"],
+                                 arc["timing_type"], arc.get("when"))
+
+
+def test_subset_takes_values_on_the_grid(gpio_grid):
+    slews, _ = gpio_grid
+    assert stepstudy._subset(None, slews, "slews", "OUT->PAD") == slews
+    # sort and drop the repeat
+    assert stepstudy._subset([slews[6], slews[1], slews[1]], slews, "slews", "OUT->PAD") == \
+        [slews[1], slews[6]]
+    # a hair inside rel_tol 1e-9: the grid's value
+    assert stepstudy._subset([slews[1] * (1 + 1e-10)], slews, "slews", "OUT->PAD") == [slews[1]]
+
+
+@pytest.mark.parametrize("relative", [2e-9, -2e-9, 1e-6], ids=["just_past", "just_below",
+                                                                "a_hair_past"])
+def test_subset_refuses_a_value_off_the_grid(relative, gpio_grid):
+    _, loads = gpio_grid
+    with pytest.raises(StudyError, match=r"OUT->PAD: loads \[.*\] are not on the kit's grid"):
+        stepstudy._subset([loads[0], loads[3] * (1 + relative)], loads, "loads", "OUT->PAD")
+
+
+def test_subset_refuses_an_empty_list(gpio_grid):
+    with pytest.raises(StudyError, match="OUT->PAD: an empty list of slews"):
+        stepstudy._subset([], gpio_grid[0], "slews", "OUT->PAD")
+
+
+# 6. run's check of the slews and loads, before any ngspice work
+
+def _no_ngspice(monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("stepstudy.run went past its checks")
+    monkeypatch.setattr(stepstudy.ch, "sweep", no_run)
+    monkeypatch.setattr(stepstudy.ch, "pin_capacitance", no_run)
+    monkeypatch.setattr(stepstudy, "ProcessPoolExecutor", no_run)
+
+
+# a slew a hair past the grid's 0.26 ns, a load a hair below its 551.117 pF
+@pytest.mark.parametrize("axis, index, relative", [("slews", 1, 1e-6), ("loads", 6, -1e-6)])
+def test_run_refuses_a_value_off_the_kits_grid(axis, index, relative, gpio_grid, tmp_path,
+                                               monkeypatch):
+    _no_ngspice(monkeypatch)
+    grid = dict(zip(("slews", "loads"), gpio_grid))[axis]
+    out = tmp_path / "study.json"
+    with pytest.raises(StudyError, match=rf"OUT->PAD: {axis} \[.*\] are not on the kit's grid"):
+        stepstudy.run(SKY130, GPIO, "ref", [125, 500], 1, out, reference=125,
+                      arcs=["OUT-PAD"], **{axis: [grid[0], grid[index] * (1 + relative)]})
+    assert not out.exists()
+
+
+def test_run_refuses_an_empty_list_of_loads(tmp_path, monkeypatch):
+    _no_ngspice(monkeypatch)
+    with pytest.raises(StudyError, match="OUT->PAD: an empty list of loads"):
+        stepstudy.run(SKY130, GPIO, "ref", [125, 500], 1, tmp_path / "study.json",
+                      reference=125, arcs=["OUT-PAD"], loads=[])
+
+
+def test_run_takes_a_subset_on_the_kits_grid(gpio_grid, tmp_path, monkeypatch):
+    # pass the check, then stop at the pool
+    _no_ngspice(monkeypatch)
+    slews, loads = gpio_grid
+    with pytest.raises(AssertionError, match="went past its checks"):
+        stepstudy.run(SKY130, GPIO, "ref", [125, 500], 1, tmp_path / "study.json",
+                      reference=125, arcs=["OUT-PAD"], slews=[slews[1]], loads=loads[:2])
+
+
+# 6. _one: a session that ngspice stops
+
+def _row_job(tmp_path: Path, loads: list[float]) -> tuple:
+    netlist_file = ROOT / "build" / "netlists" / "ref" / f"{OUT4}.sp"
+    assert netlist_file.is_file(), f"{netlist_file}: missing: run make netlists first"
+    return (KIT, OUT4, "ref", 0, 500, str(netlist_file), None, str(tmp_path / "row"), 0.17,
+            loads)
+
+
+def test_one_returns_a_stopped_row_as_failed(out4_kit_tables, tmp_path, monkeypatch):
+    def stopped(*args, **kwargs):
+        raise spice.SpiceError(STOPPED)
+    monkeypatch.setattr(stepstudy.ch, "sweep", stopped)
+    loads = [float(load) for load in out4_kit_tables["cell_rise"].index_2]
+    arc_name, steps, got = stepstudy._one(_row_job(tmp_path, loads))
+    assert (arc_name, steps) == ("c2p->pad", 500)
+    assert got["points"] == {} and got["wall_s"] is None and got["user_s"] >= 0
+    # every load of the row, 1 to 10 pF
+    assert got["failed"] == {f"0.17,{load}": STOPPED for load in (1, 2, 3, 4, 7, 10)}
+
+
+def test_one_returns_a_settled_row_as_points(tmp_path, monkeypatch):
+    def settled_row(kit, pad, arc, prep, netlist_file, corner, th, points, *rest):
+        return {(point.slew, point.load): {"cell_rise": point.load} for point in points} | \
+            {"_cost": {"user_s": 2.0, "wall_s": 3.0}}
+    monkeypatch.setattr(stepstudy.ch, "sweep", settled_row)
+    _, _, got = stepstudy._one(_row_job(tmp_path, [1.0, 3.0]))
+    assert got == {"user_s": 2.0, "wall_s": 3.0, "failed": {},
+                   "points": {"0.17,1": {"cell_rise": 1.0}, "0.17,3": {"cell_rise": 3.0}}}
+
+
+# 6. settled
+
+def _settled_pair(name: str) -> tuple[dict, dict]:
+    case = case_toml(SETTLED)
+    assert name in case, f"tests/cases/{SETTLED} has no [{name}]"
+    return case[name]["coarse"], case[name]["fine"]
+
+
+# case, the point settled in both, the failed point
+@pytest.mark.parametrize("name, both, failed", [("fine_failed", "0.17,1", "0.17,3"),
+                                                ("coarse_failed", "0.17,3", "0.17,1")])
+def test_settled_leaves_out_a_failed_point(name, both, failed):
+    coarse, fine = _settled_pair(name)
+    got_coarse, got_fine, got_failed = stepstudy.settled("c2p->pad", coarse, fine)
+    assert got_coarse == {both: coarse["points"][both]}
+    assert got_fine == {both: fine["points"][both]}
+    assert got_failed == {failed: STOPPED}
+    # fine_failed 0.17,1: 4 ps / 5 ps = 0.8; coarse_failed 0.17,3: 5 ps / 10 ps = 0.5
+    ratio = stepstudy.worst_deviation(got_coarse, got_fine)["ratio"]
+    assert ratio == pytest.approx({"fine_failed": 0.8, "coarse_failed": 0.5}[name], rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["settled_point_missing_in_fine",
+                                  "failed_point_missing_in_coarse"])
+def test_settled_refuses_runs_of_different_points(name):
+    with pytest.raises(StudyError, match=r"c2p->pad steps 500 and 2000: the runs hold "
+                                         r"different points: \['0\.17,3'\]"):
+        stepstudy.settled("c2p->pad steps 500 and 2000", *_settled_pair(name))
+
+
+# 6. choose_all with an unsettled point
+
+def _unsettled_at_512(study: dict, point: str = "0.48,0.2") -> dict:
+    """pad->p2c with a second point, equal to its first, that the run at 512 left unsettled
+    (the point of the case itself where point is 0.48,0.096)."""
+    runs = study["arcs"]["pad->p2c"]["runs"]
+    for run in runs.values():
+        run["points"][point] = dict(run["points"]["0.48,0.096"])
+        run["failed"] = {}
+    del runs["512"]["points"][point]
+    runs["512"]["failed"][point] = STOPPED
+    return study
+
+
+def test_choose_passes_over_a_pair_with_an_unsettled_point():
+    # pair 128 at its settled point 0.48,0.096: 0.1 ps / 2.5 ps = 0.04, within, but unsettled;
+    # pair 32 settled both points (0.079984) and is chosen
+    entry = stepstudy.choose(_unsettled_at_512(_study()), _changes())["pad_to_core"]
+    assert entry["pairs"][128]["unsettled"] == {"pad->p2c 0.48,0.2": STOPPED}
+    assert entry["pairs"][128]["worst"]["ratio"] == pytest.approx(0.04, rel=1e-9)
+    assert entry["pairs"][32]["unsettled"] == {}
+    assert (entry["chosen"], entry["met"]) == (32, True)
+
+
+def test_choose_keeps_the_reference_where_the_only_pair_in_rule_b_is_unsettled():
+    # pair 32 past rule (b) (0.12 point): settled, pair 128 is met; unsettled, no pair is met
+    # and pad_to_core keeps the reference 128
+    changes = _changes({("pad_to_core", 32): 0.12})
+    study = _study()
+    study["reference"] = 128
+    entry = stepstudy.choose(study, changes)["pad_to_core"]
+    assert (entry["chosen"], entry["met"]) == (128, True)
+    entry = stepstudy.choose(_unsettled_at_512(study), changes)["pad_to_core"]
+    assert (entry["chosen"], entry["met"]) == (128, False)
+
+
+def test_choose_pair_with_no_settled_point_is_not_met():
+    # the run at 512 stopped at the case's only point: pair 128 has no ratio
+    study = _unsettled_at_512(_study(), "0.48,0.096")
+    entry = stepstudy.choose(study, _changes())["pad_to_core"]
+    assert entry["pairs"][128]["worst"]["ratio"] == math.inf
+    assert entry["pairs"][128]["unsettled"] == {"pad->p2c 0.48,0.096": STOPPED}
+    assert (entry["chosen"], entry["met"]) == (32, True)
+
+
+# 6. choose_all: the reference count per class
+
+def _one_class_study(arc_name: str, cell: str, reference: int) -> dict:
+    study = _study()
+    study["arcs"] = {arc_name: study["arcs"][arc_name]}
+    study["cell"], study["reference"] = cell, reference
+    return study
+
+
+def test_choose_all_keeps_each_classs_own_reference():
+    # core_to_pad: pair 32 past (a) (1.798), pair 128 past (b) (0.15): keeps 128;
+    # pad_to_core: both pairs past (b) (0.12): keeps 32
+    first = _one_class_study("c2p->pad", OUT4, 128)
+    second = _one_class_study("pad->p2c", PADIN, 32)
+    first_changes = _changes({("core_to_pad", 128): 0.15})
+    second_changes = _changes({("pad_to_core", 32): 0.12, ("pad_to_core", 128): 0.12})
+    for studies, changes in (([first, second], [first_changes, second_changes]),
+                             ([second, first], [second_changes, first_changes])):
+        chosen = stepstudy.choose_all(studies, changes)
+        got = {cls: (entry["reference"], entry["chosen"], entry["met"])
+               for cls, entry in chosen.items()}
+        assert got == {"core_to_pad": (128, 128, False), "pad_to_core": (32, 32, False)}
+
+
+def test_choose_all_refuses_one_class_of_different_references():
+    first = _one_class_study("c2p->pad", OUT4, 128)
+    second = _one_class_study("c2p->pad", INOUT30, 512)
+    for studies in ([first, second], [second, first]):
+        with pytest.raises(StudyError, match=r"^class core_to_pad: the studies have different "
+                                             r"reference counts: \['128', '512'\]$"):
+            stepstudy.choose_all(studies, [_changes(), _changes()])
+
+
+# 6. table_medians on a subset of the kit's grid
+
+SUBSET_SLEWS, SUBSET_LOADS = [0.1, 0.64], [1.0, 3.0, 10.0]
+# the subset's six points at 2000, in this order: 0.1% to 0.6% from the kit
+SUBSET_FACTORS = dict(zip(["0.1,1", "0.1,3", "0.1,10", "0.64,1", "0.64,3", "0.64,10"],
+                          [1.001, 1.002, 1.003, 1.004, 1.005, 1.006]))
+
+
+def _subset_study(tables: dict) -> dict:
+    """Run 500 at 1.002 on the subset, run 2000 at SUBSET_FACTORS; the grid's other points at
+    1.5 in both (50%, the median were they taken)."""
+    study = _out4_study(tables, {500: 1.5, 2000: 1.5})
+    arc = study["arcs"]["c2p->pad"]
+    arc["slews"], arc["loads"] = list(SUBSET_SLEWS), list(SUBSET_LOADS)
+    for steps, factors in (("500", dict.fromkeys(SUBSET_FACTORS, 1.002)),
+                           ("2000", SUBSET_FACTORS)):
+        for point, factor in factors.items():
+            arc["runs"][steps]["points"][point] = {
+                name: value / 1.5 * factor
+                for name, value in arc["runs"][steps]["points"][point].items()}
+    return study
+
+
+@pytest.mark.parametrize("unsettled, at_2000", [
+    # median of 0.1 to 0.6: (0.3 + 0.4) / 2
+    (set(), 0.35),
+    # less 0.5 and 0.6: (0.2 + 0.3) / 2
+    ({"0.64,3", "0.64,10"}, 0.25),
+], ids=["all", "two_unsettled"])
+def test_table_medians_on_a_subset(unsettled, at_2000, out4_kit_tables, kit):
+    study = _subset_study(out4_kit_tables)
+    info = header.read_header(kit.liberty_ref, [OUT4]).cell(OUT4)
+    medians = stepstudy.table_medians("c2p->pad", study["arcs"]["c2p->pad"], info,
+                                       unsettled)
+    for table in characterise.TABLES:
+        assert medians["500"][table] == pytest.approx(0.2, rel=1e-9), table
+        assert medians["2000"][table] == pytest.approx(at_2000, rel=1e-9), table
+
+
+def test_median_changes_on_a_subset(out4_kit_tables):
+    # at 500: 0.2 - 0.35 = -0.15 point, in every table
+    changes = stepstudy.median_changes(_subset_study(out4_kit_tables))
+    assert changes["core_to_pad"][500]["points"] == pytest.approx(-0.15, rel=1e-9)
+
+
+def test_table_medians_refuses_a_subset_whose_every_point_is_unsettled(out4_kit_tables, kit):
+    study = _subset_study(out4_kit_tables)
+    info = header.read_header(kit.liberty_ref, [OUT4]).cell(OUT4)
+    with pytest.raises(StudyError, match="no settled point"):
+        stepstudy.table_medians("c2p->pad", study["arcs"]["c2p->pad"], info,
+                                set(SUBSET_FACTORS))
+
+
+@pytest.mark.parametrize("axis, values", [("slews", [0.1 * (1 + 1e-6), 0.64]),
+                                          ("loads", [1.0, 3.0, 10.0 * (1 - 1e-6)])])
+def test_table_medians_refuses_a_subset_off_the_kits_grid(axis, values, out4_kit_tables, kit):
+    study = _subset_study(out4_kit_tables)
+    study["arcs"]["c2p->pad"][axis] = values
+    info = header.read_header(kit.liberty_ref, [OUT4]).cell(OUT4)
+    with pytest.raises(StudyError, match="is not on the kit's grid"):
+        stepstudy.table_medians("c2p->pad", study["arcs"]["c2p->pad"], info)
+
+
+# choose: the cheapest count that meets both rules
+
+@pytest.mark.parametrize("user_32, chosen", [(50.0, 128), (39.0, 32), (40.0, 32)],
+                         ids=["coarser_costs_more", "coarser_costs_less", "equal_cost"])
+def test_choose_takes_the_cheapest_count_that_meets_both_rules(user_32, chosen):
+    # three_state_disable meets both rules at 32 and at 128 (ratios 0.5 and 0.25); the run at
+    # 128 took 40 s, the run at 32 user_32: 50 s picks 128, 39 s picks 32, a tie the least N
+    study = _study()
+    study["arcs"]["c2p_en->pad three_state_disable"]["runs"]["32"]["user_s"] = user_32
+    entry = stepstudy.choose(study, _changes())["three_state_disable"]
+    assert entry["met"] and entry["chosen"] == chosen
+    assert entry["pairs"][32]["user_s"] == user_32 and entry["pairs"][128]["user_s"] == 40.0
+
+
+def test_sky130_report_regenerates_from_the_committed_studies(tmp_path):
+    # the study records of run r20261221T0003Z-df5bef, committed beside the report
+    studies = [ROOT / "reports" / "step-study-sky130" / f"{arc}.json"
+               for arc in ("OUT-PAD", "PAD-IN")]
+    md, csv_path = tmp_path / "study.md", tmp_path / "study.csv"
+    assert stepstudy.main(["report", *(x for f in studies for x in ("--study", str(f))),
+                           "--md", str(md), "--csv", str(csv_path)]) == 0
+    assert md.read_text() == (ROOT / "reports" / "step-study-sky130.md").read_text()
+    assert csv_path.read_text() == (ROOT / "reports" / "step-study-sky130.csv").read_text()

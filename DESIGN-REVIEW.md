@@ -5,7 +5,7 @@ architecture*, its table R1-R14, and its section *Review of the leakage and disa
 L1-L5), naming the test or run that shows its fix holds, or "not built yet" with the pending
 row that keeps it open. The cases of the second review of the plan stand in
 `doc/design_review.rst`; the repairs of the reviews of main at a53f344 (issue 16) and at c3cbb5f
-(issue 21) stand in the last two tables.
+(issue 21), and of the review of a gpiov2 transient's cost, stand in the last three tables.
 
 | id | finding | status | shown by |
 |---|---|---|---|
@@ -17,7 +17,7 @@ row that keeps it open. The cases of the second review of the plan stand in
 | R6 | stress temperature had no effect | built: eta is stated at a reference temperature and carried by exp(-Ea/kT) | `tests/test_stress.py`: `test_arrhenius_ratio_at_one_device` (the ratio against Eq. (5) at 400 K and 358 K) and `test_arrhenius_hand_ratio_350k_400k_named_device` (dVth of sg13g2_IOPadOut4mA's `xgatelu.xpgate_levelup.xp_lvld` at 350 K and 400 K against a hand ratio, 0.1312317, written in as a literal) |
 | R7 | a convergence cure that signoff cannot see | built: both adaptations live in the generated netlist that signoff includes (`netlist = "build/netlists/{corner}/{cell}.sp"`); the decks drive with signoff's straight ramp from an ideal source, and the enable decks start the pad at the other rail with a released pull as signoff does | the signoff run in `reports/first-cells.md`, section Sign-off (arcs pass on these netlists for all four pads; logic passes for the first two, and on the three-state pads stands open on rows `sg13g2_pads:logic:*` whose reasons start with 'tool:') |
 | R8 | sky130 signoff cannot run in CI | partly built: `signoff/sky130_pads.toml` (the gpiov2's static control pins, supplies and open ports as `bias`, the kit file's simulator line as `[spice]`) run by `make signoff-full` in the session, not in CI; its last line and figures stand in `reports/sky130-gpiov2.md`, section Sign-off. The row stays open until a full SIGNOFF PASS is recorded with the hashes of what it judged | `reports/sky130-gpiov2.md` (Sign-off); rows `duty-drift:signoff:sky130_pads`, `sky130_pads:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD` |
-| R9 | main job cannot finish in one session | built: one make target a (kit, pad, corner) for ihp-sg13g2 and a (kit, pad, arc, corner) for sky130's gpiov2 (`liberty/sky130/ref/<cell>/<arc>.lib`, `duty-drift characterise --arc`), each ending in a committed fragment with its run id, run side by side on JOBS jobs (default `nproc`, L4); within an arc's pass the points are shared by SKY_WORKERS ngspice sessions (a count); `duty-drift merge` joins a cell's arc fragments (`liberty.combine_parts`); CI merges the committed fragments and does not re-characterise. The gpiov2 targets' measured CPU stands in `reports/cost.md` | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%); `tests/test_liberty_parts.py` (two arc fragments combine into the cell a whole fragment of both arcs gives; a pin whose capacitance differs between parts, other age points, other cells fail; the merge CLI on a part folder); `tests/test_sessions.py::test_a_pass_shared_by_two_workers_gives_the_same_tables`, `::test_the_targets_of_one_cell_and_corner_share_no_run_folder` |
+| R9 | main job cannot finish in one session | built: one make target a (kit, pad, corner) for ihp-sg13g2 and a (kit, pad, arc, corner) for sky130's gpiov2 (`liberty/sky130/ref/<cell>/<arc>.lib`, `duty-drift characterise --arc`), each ending in a committed fragment with its run id, run side by side on JOBS jobs (default `nproc`, L4); within an arc's pass the points are shared by SKY_WORKERS ngspice sessions (a count); `duty-drift merge` joins a cell's arc fragments (`liberty.combine_parts`); CI merges the committed fragments and does not re-characterise. The gpiov2 targets' measured CPU stands in `reports/cost.md`; OUT -> PAD's target, the larger, took 1 h 05 min on two cores with jemalloc (run r20261221T0103Z-4bdadf), within 2 hours | `Makefile` (`characterise`, `merge`); the committed fragments' first lines; `tests/test_cli.py` (`duty-drift merge` on the committed fragments, and `duty-drift characterise` on the kit's first grid point of c2p -> pad at eol, whose four values match the committed fragment's there within 0.1%); `tests/test_liberty_parts.py` (two arc fragments combine into the cell a whole fragment of both arcs gives; a pin whose capacitance differs between parts, other age points, other cells fail; the merge CLI on a part folder); `tests/test_sessions.py::test_a_pass_shared_by_two_workers_gives_the_same_tables`, `::test_the_targets_of_one_cell_and_corner_share_no_run_folder` |
 | R10 | `alterparam` needs `reset` | built for the sessions: one session a (pad, arc, corner) alters the input ramp and the load between transients, and, given shift vectors, the PMOS shift sources (`alter @v.xdut.vdvth_<instance>[dc]`), with no `reset` (`characterise.sweep(..., shift_vectors=...)`). The nested sampling plan (ihp-sg13g2's four pads): `surrogate.draw_train` (a scrambled Sobol draw of shift vectors over the PMOS groups), `surrogate.draw_lifetimes` (vectors on the line of the age point's lifetimes) and `surrogate.draw_heldout` (another seed), each vector one ngspice session (`duty-drift sample`, `sampling.sample`: `characterise.sweep(..., shift_vectors=[v])` on the end-of-life netlist) over its own block of a 2-D Sobol draw of (slew, load); counts and seeds in `kits/ihp-sg13g2.toml`, `[surrogate]`; the samples in `surrogate/ihp-sg13g2/<cell>.json` | `tests/test_sessions.py::test_alter_of_the_shift_sources_changes_the_delay_in_one_session` (sg13g2_IOPadOut4mA, one session: every shift at 0, the eol shifts, 0 again; the PMOS-pulled rise slows by more than 1%, equals a session on the eol netlist's own values within 0.1%, and 0 again gives back the first values; the deck has no reset and loads the netlist once); `tests/test_shift_injection.py` (one PMOS of each kit, a source of +50 mV gives the fresh current at \|Vgs\| - 50 mV within 1e-6, the sign swapped fails; a PMOS-pulled edge slows); `tests/test_surrogate.py` (the plan's limits: `test_plan_of_refuses`, `test_plan_of_seeds_differing_by_3_pass_in_both_orders`; the draws: `test_draws_are_deterministic`, `test_draws_differ_with_the_seed`, `test_draw_train_points_are_grid_nodes`, `test_draw_heldout_points_lie_between_grid_ends_and_off_nodes`, `test_draw_lifetimes_puts_every_group_at_one_scale_on_grid_nodes`); the sample runs named in the surrogate's report (`reports/surrogate-ihp-sg13g2.md`, section Runs); on sky130 not built (row `duty-drift:surrogate:sky130`) |
 | R11 | issue 1 rests on an unsolved convergence failure | built: `antenna_tt0` and `rppd_bulk` rows of `netlist.ADAPTATIONS`; every deck of the first two cells converged at 25 C and 400 K, so no probe deck was needed; the three-state pads needed the board's hold of a disabled pad through 50 ohm and the acceptance of operating points that ngspice solves by gmin stepping (six probe decks, `reports/convergence.md`). The adaptation test's 1e-6 bound holds for DC current of both diodes and for dpantenna's capacitance, not for dantenna's reverse-bias capacitance (a listed miss, row `duty-drift:adaptations:antenna_tt0`) | `tests/test_adaptations.py` (`test_antenna_tt0_dc_current_unchanged`, `test_antenna_tt0_reverse_capacitance_unchanged_*`, `test_rppd_bulk_tie_changes_delay_under_1pct`, `test_rppd_bulk_untied_fails_at_400k`) |
 | R12 | 1e5 s point faster than fresh | built: the fit adds the residual regressor's rise from no shift, g(S) - g(0), with g (`HistGradientBoostingRegressor`, fixed random_state) fitted on the residual and held non-decreasing in the shift's size S (`monotonic_cst`), so the residual part vanishes at no shift and is at least 0; for a PMOS-driven table the linear part's least squares is held so that its change on the lifetimes' line is at least 0 at every node of the fresh grid. On that line such a table therefore never falls below fresh, nor from t1e5 to eol. The residual's features are slew, load, S and the shift's mix (held non-decreasing in every group's shift instead, it missed a leave-one-vector-out cross-validation of the training rows of sg13g2_IOPadIn's samples run r20261220T1707Z-fec533 by 3.95 times the bound; the module text of `duty_drift/surrogate.py`). The t1e5 and eol fragments take their tables from the fit | `tests/test_surrogate.py` (`test_predict_at_one_point_is_the_form_by_hand`, the floor cases `test_fit_pmos_driven_holds_the_linear_change_on_the_line_at_or_above_0` and `test_fit_pmos_driven_predicts_non_decreasing_from_fresh_on_the_line`, a prediction at no shift equal to the fresh table); `tests/test_surrogate_committed.py::test_pmos_driven_tables_not_faster_with_age` (every PMOS-driven table of every pad at t1e5 and eol not below fresh at 400 K, and eol not below t1e5, at every grid node; no case listed as a miss); `test_t1e5_rise_transition_by_hand_at_one_node` and `test_t1e5_nodes_against_direct_runs` (issue-21 table below, item 3); `test_residual_mix_is_one_point_on_the_lifetimes_line` and `test_aged_tables_do_not_move_with_one_ulp_of_a_scale`; the held-out gate (`make heldout`, in CI) |
@@ -55,3 +55,10 @@ row that keeps it open. The cases of the second review of the plan stand in
 | 5 | no own check stands in for signoff's logic item on the gpiov2's disabled pad | built: the DC pull check covers the gpiov2 at ref in its drive mode on the netlist that signoff simulates, with the supplies and static pins at signoff's bias and a 56.8 kohm pull: a disabled PAD follows the pull, an enabled one follows OUT, IN and IN_H follow PAD, each within 1.92 mV of its rail. `make test` builds the sky130 ref netlist for it | `tests/test_pad_float.py::test_pad_follows_the_pull_when_disabled_and_its_input_when_enabled[sky130_fd_io__top_gpiov2-ref]`, `::test_gpiov2_pins_and_active_low_enable`, `::test_gpiov2_in_within_just_past_the_limit`, `::test_gpiov2_deck_holds_the_bias_of_signoff`; row `sky130_pads:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD` names it |
 | 6 | a fault draw's survivor: `adaptation_effect.py`'s length tolerance doubled to 2e-9 | built: cases just past and just inside each tolerance of the written form (w and l 1e-9 um, total width 1e-6 relative) | `tests/test_adaptation_effect.py::test_a_form_just_past_a_limit_is_refused`, `::test_a_form_just_inside_a_limit_is_kept` (the survivor, and each tolerance doubled or halved on a copy of the tree, fail them) |
 
+## Review repairs: the cost of a gpiov2 transient
+
+| item | finding | status | shown by |
+|---|---|---|---|
+| 1 | ngspice with the jemalloc allocator takes 0.51 to 0.71 of the time with bit-identical values | built: `spice.run` starts every ngspice of the project (characterisation, duty, sampling, pin capacitance) with `LD_PRELOAD` of libjemalloc.so.2 (`spice.allocator`); a missing library, or ld.so's word that it could not preload it, is an error that names it. `.ci/run` installs Debian's package libjemalloc2. `make signoff` and `make signoff-full` hand it to signoff, whose ngspice takes its environment: one `make signoff` with it and one without gave the same 171 arcs items, every ngspice figure equal | `tests/test_allocator.py` (the library found and refused, the stand-in ngspice given `LD_PRELOAD`, ld.so's line refused, one ihp-sg13g2 point equal byte for byte with and without it, the make targets' lines); the runs and time ratios of both kits in `reports/cost.md`, section Allocator: sky130 0.593 (run r20261221T0032Z-ee9e40, waveforms equal), ihp-sg13g2 0.958 (run r20261221T0004Z-74dc6c, whose fragment equals the committed one); both gpiov2 arcs characterised whole with it (OUT -> PAD runs r20261221T0029Z-b23fa1 and r20261221T0103Z-4bdadf, PAD -> IN run r20261221T0020Z-4483c4) gave the committed fragments in every value |
+| 2 | sky130's step counts came from single probe points | built: `duty_drift.stepstudy run` takes `--arc`, `--slews` and `--loads` (a subset of the kit's grid), runs one session a slew row and records a session that ngspice stops as unsettled points; the gpiov2's study (run r20261221T0003Z-df5bef) on the slew and load extremes of both arcs and the neighbourhood of PAD -> IN's point at 1500 ns, 0.616004 pF. core_to_pad: 125 and 500 meet both rules, 500 costs less (346 s against 294 s in the study, 1.126 times as long at 125 in a second timing), so the study now chooses the cheapest count that meets them (the ihp-sg13g2 study's choices stand under this rule: each of its classes had one judged count that met both); 500 stays. pad_to_core: no count meets both rules, 1000 stays | `reports/step-study-sky130.md` and `.csv`, regenerated from the committed study records in `tests/test_stepstudy.py::test_sky130_report_regenerates_from_the_committed_studies`; `::test_sky130_counts_are_the_studys`; `::test_choose_takes_the_cheapest_count_that_meets_both_rules`; row `duty-drift:steps:sky130:pad_to_core` |
+| 3 | the pending rows of the study and the budget | built: `duty-drift:steps:sky130` narrowed to `duty-drift:steps:sky130:pad_to_core`; `duty-drift:budget:sky130_fd_io__top_gpiov2/ref/OUT-PAD` removed: the arc's make target, run on two cores (`taskset -c 0,1 make JOBS=1 SKY_WORKERS=2 ...`, run r20261221T0103Z-4bdadf), took 1 h 05 min of wall time and 7072 s of ngspice user time, within the plan's 2 hours on 2 cores, and gave the committed fragment in every value; the KLU finding (its pivot order frozen on the shift sources' rows, where Sparse reorders them) written in `kits/sky130.toml` beside the solver note | `signoff/pending`; `kits/sky130.toml` |

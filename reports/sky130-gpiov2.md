@@ -69,10 +69,16 @@ arc misses), so `make kit-median` passes with no sky130 table in the library.
 
 ## Cost
 
-`reports/cost.md`: set-up about 3 s (OUT -> PAD) and 7 s (PAD -> IN) a session beside
-81 s and 66 s of transient a point; ratio of all ngspice user seconds to transient seconds
-1.003 and 1.020 (compass goal at most 1.2: met). OUT -> PAD is over the plan's budget of
-2 hours on 2 cores (5.03 CPU-hours; pending row `duty-drift:budget:...OUT-PAD`).
+The runs above, without jemalloc: set-up about 3 s (OUT -> PAD) and 7 s (PAD -> IN) a session
+beside 81 s and 66 s of transient a point; ratio of all ngspice user seconds to transient
+seconds 1.003 and 1.020 (compass goal at most 1.2: met); OUT -> PAD took 5.03 CPU-hours, over
+the plan's budget of 2 hours on 2 cores.
+
+Both arcs characterised again with jemalloc preloaded gave the committed fragments in every
+value (`reports/cost.md`): OUT -> PAD's make target on two cores in 1 h 05 min of wall time,
+7072 s of ngspice user time and 31.6 s of transient a point (run r20261221T0103Z-4bdadf),
+within the budget; PAD -> IN on 4 workers in 4933 s of user time, 25.9 s a point (run
+r20261221T0020Z-4483c4). The fragments in the tree stay those of the runs above.
 
 ## Sign-off (`make signoff-full`, `signoff run signoff/sky130_pads.toml`)
 
@@ -96,5 +102,5 @@ line:
   `make kit-median` stands in, in CI.
 - Not run in CI (design review R8): the run took about 5 minutes of wall time here with no arc
   in the library; with arcs it simulates each table's grid point and midpoint on the gpiov2
-  (one transient 66-81 s of ngspice, `reports/cost.md`). CI runs the kit-median gate on the
+  (one transient 26-32 s of ngspice with jemalloc, `reports/cost.md`). CI runs the kit-median gate on the
   committed fragments.
