@@ -147,9 +147,12 @@ def allocator_rows(doc: dict, where: str) -> list[dict]:
     for k, row in enumerate(rows):
         for key, kind in ALLOCATOR_KEYS.items():
             value = row.get(key)
-            ok = isinstance(value, kind) and not isinstance(value, bool) if kind is not float \
-                else isinstance(value, (int, float)) and not isinstance(value, bool) \
-                and math.isfinite(value) and value > 0
+            # a float key takes an int too, and must be finite and above 0
+            number = isinstance(value, (int, float)) and not isinstance(value, bool)
+            if kind is float:
+                ok = number and math.isfinite(value) and value > 0
+            else:
+                ok = isinstance(value, kind) and not isinstance(value, bool)
             if not ok:
                 raise CostError(f"{where}: timing {k}: {key} {value!r}")
         unknown = sorted(set(row) - set(ALLOCATOR_KEYS))

@@ -37,6 +37,7 @@ import resource
 import sys
 from types import SimpleNamespace
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -62,29 +63,44 @@ def _key(slew: float, load: float) -> str:
     return f"{slew:g},{load:g}"
 
 
-def _one(job) -> tuple[str, float, dict]:
-    """One session: one slew row of an arc at one count. A session that ngspice stops returns
-    its points as failed, with the message and the user seconds it took."""
-    kit_name, cell, corner_name, arc_index, steps, netlist_file, c_pad_pf, folder, slew, loads = job
-    kit = load_kit(kit_name)
-    pad = load_pad(kit_name, cell)
-    corner = load_agepoint().corner(corner_name)
-    kit_header = header.read_header(kit.liberty_ref, [cell])
+@dataclass
+class Session:
+    """One ngspice session of a study: one slew row of an arc at one count."""
+    kit: str
+    cell: str
+    corner: str
+    arc_index: int            # in the pad file's arcs
+    steps: int
+    netlist: str
+    c_pad_pf: float | None    # a disable arc's pad capacitance
+    folder: str
+    slew: float
+    loads: list[float]
+
+
+def _one(job: Session) -> tuple[str, float, dict]:
+    """Run one session. A session that ngspice stops returns its points as failed, with the
+    message and the user seconds it took."""
+    kit = load_kit(job.kit)
+    pad = load_pad(job.kit, job.cell)
+    corner = load_agepoint().corner(job.corner)
+    kit_header = header.read_header(kit.liberty_ref, [job.cell])
     th = ch.thresholds(kit_header)
-    prep = ch.netlist.prepare(kit, cell)
-    arc = pad.arcs[arc_index]
-    points = [ch.Point(slew, c) for c in loads]
+    prep = ch.netlist.prepare(kit, job.cell)
+    arc = pad.arcs[job.arc_index]
+    points = [ch.Point(job.slew, c) for c in job.loads]
+    c_pad_pf = job.c_pad_pf if arc["timing_type"] == "three_state_disable" else None
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        vals = ch.sweep(kit, pad, arc, prep, Path(netlist_file), corner, th, points,
-                        Path(folder),
-                        c_pad_pf if arc["timing_type"] == "three_state_disable" else None, steps)
+        vals = ch.sweep(kit, pad, arc, prep, Path(job.netlist), corner, th, points,
+                        Path(job.folder), c_pad_pf, job.steps)
     except spice.SpiceError as err:
         used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        return ch.arc_key(arc), steps, {"user_s": used, "wall_s": None, "points": {},
-                                        "failed": {_key(slew, c): str(err) for c in loads}}
+        return ch.arc_key(arc), job.steps, {
+            "user_s": used, "wall_s": None, "points": {},
+            "failed": {_key(job.slew, c): str(err) for c in job.loads}}
     cost = vals.pop("_cost")
-    return ch.arc_key(arc), steps, {"user_s": cost["user_s"], "wall_s": cost["wall_s"],
+    return ch.arc_key(arc), job.steps, {"user_s": cost["user_s"], "wall_s": cost["wall_s"],
                                     "points": {_key(*k): v for k, v in vals.items()},
                                     "failed": {}}
 
@@ -149,10 +165,11 @@ def run(kit_name: str, cell: str, corner_name: str, ladder, jobs: int, out: Path
         i1, _ = ch.arc_grid(kit_header, cell, *ch._any_arc_at(pad, three[0]))
         cap = ch.pin_capacitance(kit, pad, three[0], prep, netlist_file, corner, th, i1[0])
         c_pad_pf = ch.pad_capacitance_pf(cap)
-    work = [(kit_name, cell, corner_name, pad.arcs.index(a), n, str(netlist_file), c_pad_pf,
-             str(base / f"{ch.arc_slug(a)}-{n}-s{slew:g}"), slew, grids[ch.arc_key(a)][1])
+    work = [Session(kit_name, cell, corner_name, pad.arcs.index(a), n, str(netlist_file),
+                    c_pad_pf, str(base / f"{ch.arc_slug(a)}-{n}-s{slew:g}"), slew,
+                    grids[ch.arc_key(a)][1])
             for a in chosen for n in ladder for slew in grids[ch.arc_key(a)][0]]
-    work.sort(key=lambda w: (-w[4], -w[8]))     # the finest and slowest runs first
+    work.sort(key=lambda w: (-w.steps, -w.slew))     # the finest and slowest runs first
     given = "".join(f" --arc {ch.arc_slug(a)}" for a in chosen) if arcs else ""
     given += f" --slews {','.join(f'{x:g}' for x in slews)}" if slews else ""
     given += f" --loads {','.join(f'{x:g}' for x in loads)}" if loads else ""

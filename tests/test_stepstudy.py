@@ -953,11 +953,11 @@ def test_run_takes_a_subset_on_the_kits_grid(gpio_grid, tmp_path, monkeypatch):
 
 # 6. _one: a session that ngspice stops
 
-def _row_job(tmp_path: Path, loads: list[float]) -> tuple:
+def _row_job(tmp_path: Path, loads: list[float]) -> stepstudy.Session:
     netlist_file = ROOT / "build" / "netlists" / "ref" / f"{OUT4}.sp"
     assert netlist_file.is_file(), f"{netlist_file}: missing: run make netlists first"
-    return (KIT, OUT4, "ref", 0, 500, str(netlist_file), None, str(tmp_path / "row"), 0.17,
-            loads)
+    return stepstudy.Session(KIT, OUT4, "ref", 0, 500, str(netlist_file), None,
+                             str(tmp_path / "row"), 0.17, loads)
 
 
 def test_one_returns_a_stopped_row_as_failed(out4_kit_tables, tmp_path, monkeypatch):

@@ -60,5 +60,5 @@ row that keeps it open. The cases of the second review of the plan stand in
 | item | finding | status | shown by |
 |---|---|---|---|
 | 1 | ngspice with the jemalloc allocator takes 0.51 to 0.71 of the time with bit-identical values | built: `spice.run` starts every ngspice of the project (characterisation, duty, sampling, pin capacitance) with `LD_PRELOAD` of libjemalloc.so.2 (`spice.allocator`); a missing library, or ld.so's word that it could not preload it, is an error that names it. `.ci/run` installs Debian's package libjemalloc2. `make signoff` and `make signoff-full` hand it to signoff, whose ngspice takes its environment: one `make signoff` with it and one without gave the same 171 arcs items, every ngspice figure equal | `tests/test_allocator.py` (the library found and refused, the stand-in ngspice given `LD_PRELOAD`, ld.so's line refused, one ihp-sg13g2 point equal byte for byte with and without it, the make targets' lines); the runs and time ratios of both kits in `reports/cost.md`, section Allocator: sky130 0.593 (run r20261221T0032Z-ee9e40, waveforms equal), ihp-sg13g2 0.958 (run r20261221T0004Z-74dc6c, whose fragment equals the committed one); both gpiov2 arcs characterised whole with it (OUT -> PAD runs r20261221T0029Z-b23fa1 and r20261221T0103Z-4bdadf, PAD -> IN run r20261221T0020Z-4483c4) gave the committed fragments in every value |
-| 2 | sky130's step counts came from single probe points | built: `duty_drift.stepstudy run` takes `--arc`, `--slews` and `--loads` (a subset of the kit's grid), runs one session a slew row and records a session that ngspice stops as unsettled points; the gpiov2's study (run r20261221T0003Z-df5bef) on the slew and load extremes of both arcs and the neighbourhood of PAD -> IN's point at 1500 ns, 0.616004 pF. core_to_pad: 125 and 500 meet both rules, 500 costs less (346 s against 294 s in the study, 1.126 times as long at 125 in a second timing), so the study now chooses the cheapest count that meets them (the ihp-sg13g2 study's choices stand under this rule: each of its classes had one judged count that met both); 500 stays. pad_to_core: no count meets both rules, 1000 stays | `reports/step-study-sky130.md` and `.csv`, regenerated from the committed study records in `tests/test_stepstudy.py::test_sky130_report_regenerates_from_the_committed_studies`; `::test_sky130_counts_are_the_studys`; `::test_choose_takes_the_cheapest_count_that_meets_both_rules`; row `duty-drift:steps:sky130:pad_to_core` |
+| 2 | sky130's step counts came from single probe points | built: `duty_drift.stepstudy run` takes `--arc`, `--slews` and `--loads` (a subset of the kit's grid), runs one session a slew row and records a session that ngspice stops as unsettled points; the gpiov2's study (run r20261221T0003Z-df5bef) on the slew and load extremes of both arcs and the neighbourhood of PAD -> IN's point at 1500 ns, 0.616004 pF. core_to_pad: 125 and 500 meet both rules, 500 costs less (346 s against 294 s in the study, 1.126 times as long at 125 when the study's decks of that run's OUT -> PAD row at 0.76 ns were timed whole in turn), so the study now chooses the cheapest count that meets them (the ihp-sg13g2 study's choices stand under this rule: each of its classes had one judged count that met both); 500 stays. pad_to_core: no count meets both rules, 1000 stays | `reports/step-study-sky130.md` and `.csv`, regenerated from the committed study records in `tests/test_stepstudy.py::test_sky130_report_regenerates_from_the_committed_studies`; `::test_sky130_counts_are_the_studys`; `::test_choose_takes_the_cheapest_count_that_meets_both_rules`; row `duty-drift:steps:sky130:pad_to_core` |
 | 3 | the pending rows of the study and the budget | built: `duty-drift:steps:sky130` narrowed to `duty-drift:steps:sky130:pad_to_core`; `duty-drift:budget:sky130_fd_io__top_gpiov2/ref/OUT-PAD` removed: the arc's make target, run on two cores (`taskset -c 0,1 make JOBS=1 SKY_WORKERS=2 ...`, run r20261221T0103Z-4bdadf), took 1 h 05 min of wall time and 7072 s of ngspice user time, within the plan's 2 hours on 2 cores, and gave the committed fragment in every value; the KLU finding (its pivot order frozen on the shift sources' rows, where Sparse reorders them) written in `kits/sky130.toml` beside the solver note | `signoff/pending`; `kits/sky130.toml` |

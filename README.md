@@ -43,8 +43,9 @@ of the project runs with the jemalloc allocator preloaded (`LD_PRELOAD`, Debian'
 libjemalloc2, which `.ci/run` installs): it gives the same values bit for bit in less time
 (`reports/cost.md`, section Allocator). A missing library is an error that names it; no run
 falls back to the default allocator. signoff hands its environment to the ngspice runs it
-makes, so `make signoff` and `make signoff-full` give it `LD_PRELOAD` too: in a run of each
-form, with and without, signoff's 171 arcs items came out the same, every ngspice figure equal. `make` runs its
+makes, so `make signoff` and `make signoff-full` give it `LD_PRELOAD` too: in two runs of `make
+signoff` on 2026-12-21, one with it and one without, signoff's 171 arcs items came out the same,
+every ngspice figure equal. `make` runs its
 targets side by side on JOBS jobs, by default the machine's count of cores (`nproc`); `make
 JOBS=4` sets the count (make's own `-j4` is taken as it stands). Each job runs one ngspice at a
 time on one thread. While `characterise` runs, it prints its progress on standard error, one
