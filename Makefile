@@ -3,12 +3,15 @@
 # surrogate's committed samples), merge, and the kit-median gate. `make test` runs the tests and
 # the checks that CI runs (the held-out gate among them), on the committed fragments and samples.
 #
-# Targets run side by side on JOBS jobs, by default the machine's count of cores (nproc); set a
-# count with `make JOBS=N` (make's own -jN is taken as it stands). Each job is one process
-# running one ngspice at a time on one thread (spice.py: num_threads=1, OMP_NUM_THREADS=1).
-# Jobs share no path: run folders and intermediate netlists are named by corner and target, and
-# output files are written whole under a temporary name, then renamed (duty_drift/atomic.py).
-# The sub-makes of `all` join the top make's job slots.
+# Targets run side by side on JOBS job slots, by default the machine's count of cores (nproc);
+# set a count with `make JOBS=N` (make's own -jN is taken as it stands). Every ngspice runs on
+# one thread (spice.py: num_threads=1, OMP_NUM_THREADS=1) and holds one slot: a target runs its
+# first session on its own slot and each further one side by side on a slot that it takes from
+# make's jobserver while one is free (duty_drift/jobslots.py, GNU make 4.4's named pipe), so
+# that a long target uses the slots that finished targets leave. Jobs share no path: run
+# folders and intermediate netlists are named by corner and target, and output files are
+# written whole under a temporary name, then renamed (duty_drift/atomic.py). The sub-makes of
+# `all` join the top make's job slots.
 ifeq ($(MAKELEVEL),0)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
 JOBS ?= $(shell nproc)
@@ -21,7 +24,7 @@ DD      = $(PYTHON) -m duty_drift.cli
 KIT     = ihp-sg13g2
 CELLS   = sg13g2_IOPadOut4mA sg13g2_IOPadIn sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
 # ref and fresh (400 K) are simulated; t1e5 and eol take their tables from the surrogate's fit
-# of the pad's samples (surrogate/<kit>/<cell>.json) on its fresh fragment (architecture section 9)
+# of the pad's samples (surrogate/<kit>/<cell>.json) on its fresh fragment
 SIM_CORNERS = ref fresh
 FIT_CORNERS = t1e5 eol
 CORNERS = $(SIM_CORNERS) $(FIT_CORNERS)
@@ -29,14 +32,20 @@ SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/$(KIT).toml pads/$(KIT)/*.t
 FRAGMENTS = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),liberty/$(KIT)/$(c)/$(x).lib))
 SAMPLES   = $(foreach x,$(CELLS),surrogate/$(KIT)/$(x).json)
 REGRESSION = $(foreach x,$(CELLS),surrogate/$(KIT)/regression/$(x).json)
-SAMPLE_WORKERS ?= 2
+# The most ngspice sessions side by side a target of ihp-sg13g2 (each pass of an arc cut into as
+# many shares, and a pad's sample sessions), within make's job slots
+WORKERS ?= 8
+# Longest first: make starts targets in this order (each aged fragment starts its pad's fresh
+# one, through its samples), so that the long chains do not start last
+COST_ORDER = sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadOut4mA sg13g2_IOPadIn
+ORDERED = $(foreach x,$(COST_ORDER),$(foreach c,eol t1e5 ref,liberty/$(KIT)/$(c)/$(x).lib))
 NETLISTS  = $(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/netlists/$(c)/$(x).sp))
 KIT_LIB   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib
-# Duty tables of all five pads, both kits (issue 3): reports/duty/<kit>/<cell>.csv
+# Duty tables of all five pads, both kits: reports/duty/<kit>/<cell>.csv
 SKY_KIT   = sky130
 SKY_CELLS = sky130_fd_io__top_gpiov2
-# sky130: one target a (pad, arc, corner) (design review R9), each ending in a part fragment
-# liberty/sky130/<corner>/<cell>/<arc>.lib; SKY_WORKERS ngspice sessions share each pass.
+# sky130: one target a (pad, arc, corner), each ending in a part fragment
+# liberty/sky130/<corner>/<cell>/<arc>.lib; each pass is cut into SKY_WORKERS sessions.
 SKY_CORNERS = ref
 SKY_ARCS    = OUT-PAD PAD-IN
 SKY_WORKERS ?= 2
@@ -48,7 +57,11 @@ DUTY_SOURCES = $(wildcard duty_drift/*.py decks/*.sp kits/*.toml pads/*/*.toml) 
 DUTY_TABLES  = $(foreach x,$(CELLS),reports/duty/$(KIT)/$(x).csv) \
                $(foreach x,$(SKY_CELLS),reports/duty/$(SKY_KIT)/$(x).csv)
 
-.PHONY: all characterise netlists duty merge kit-median heldout regression test signoff signoff-full clean
+.PHONY: all characterise $(KIT) $(SKY_KIT) samples netlists duty merge kit-median heldout \
+  regression test signoff signoff-full clean
+# Keep every file that a chain of pattern rules makes (the samples between a fresh and an aged
+# fragment are committed data): no target is intermediate, so make deletes none when it ends.
+.NOTINTERMEDIATE:
 # Two sub-makes one after the other: every fragment and duty table first (side by side), then
 # merge and the kit-median gate, which reads the merged library (kit-median depends on merge).
 all:
@@ -62,19 +75,23 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 # One target a (kit, pad, corner), remade when a source or the age point changes; sky130 one
-# a (pad, arc, corner).
-characterise: $(FRAGMENTS) $(SKY_FRAGMENTS)
+# a (pad, arc, corner). `make ihp-sg13g2` and `make sky130` make one kit's.
+characterise: $(SKY_KIT) $(KIT)
+$(KIT): $(ORDERED) $(FRAGMENTS)
+$(SKY_KIT): $(SKY_FRAGMENTS)
 liberty/$(KIT)/%.lib: $(SOURCES) | $(PYTHON)
-	$(DD) characterise --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*))
+	$(DD) characterise --kit $(KIT) --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
+	  --workers $(WORKERS)
 # The surrogate's samples of a pad (its sampling plan in kits/$(KIT).toml [surrogate]), on the
 # grid of its fresh fragment; then each aged corner's fragment from the fit
+samples: $(SAMPLES)
 surrogate/$(KIT)/%.json: liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
-	$(DD) sample --kit $(KIT) --cell $* --workers $(SAMPLE_WORKERS)
+	$(DD) sample --kit $(KIT) --cell $* --workers $(WORKERS)
 # The regression draws of a pad (kits/$(KIT).toml, [[surrogate.regression]]), which the tests
 # judge with the held-out gate's bound; no part of the gate
 regression: $(REGRESSION)
 surrogate/$(KIT)/regression/%.json: liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
-	$(DD) sample --kit $(KIT) --cell $* --regression --workers $(SAMPLE_WORKERS)
+	$(DD) sample --kit $(KIT) --cell $* --regression --workers $(WORKERS)
 liberty/$(KIT)/t1e5/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
 	$(DD) characterise --kit $(KIT) --corner t1e5 --cell $* --surrogate
 liberty/$(KIT)/eol/%.lib: surrogate/$(KIT)/%.json liberty/$(KIT)/fresh/%.lib $(SOURCES) | $(PYTHON)
@@ -138,7 +155,7 @@ signoff: netlists merge | $(PYTHON)
 	preload=$$($(PYTHON) -m duty_drift.allocator --path) && \
 	  LD_PRELOAD=$$preload signoff run signoff/sg13g2_pads.toml
 
-# sky130's sign-off, too slow for CI (design review R8): run in a session, its last line, run
+# sky130's sign-off, too slow for CI: run in a session, its last line, run
 # and short report committed (reports/signoff-sky130.md)
 signoff-full: $(SKY_NETLISTS) merge | $(PYTHON)
 	preload=$$($(PYTHON) -m duty_drift.allocator --path) && \

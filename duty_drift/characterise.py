@@ -11,13 +11,12 @@ import shutil
 import sys
 import time
 from collections.abc import Callable
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 import numpy as np
 
-from . import atomic, duty, measure, netlist, progress, spice, stress, tables
+from . import atomic, duty, jobslots, measure, netlist, progress, spice, stress, tables
 from . import cache as run_cache
 from .agepoint import AgePoint, Corner
 from .kit import ROOT, Kit, Pad
@@ -630,8 +629,9 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
     refine_log = []
 
     def one_pass(label: str, points: list[Point]) -> dict:
-        """The pass's points over `workers` ngspice sessions side by side (share k: every
-        workers-th point from the k-th), each in its own run folder with its progress."""
+        """The pass's points in `workers` ngspice sessions (share k: every workers-th point
+        from the k-th), each in its own run folder with its progress; under make, the shares
+        beyond the first run side by side as make's job slots allow (jobslots.run_each)."""
         shares = [points[k::workers] for k in range(workers)]
         shares = [share for share in shares if share]
         jobs = [(kit, pad, arc, prep, netlist_file, corner, th, share,
@@ -640,11 +640,7 @@ def characterise_arc(kit, pad, arc, prep, netlist_file, corner, th, index_1, ind
                             part=part),
                  c_pad_pf, label + (f" w{k}" if len(shares) > 1 else ""), cost)
                 for k, share in enumerate(shares)]
-        if len(jobs) == 1:
-            done = [_pass_share(jobs[0])]
-        else:
-            with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-                done = list(pool.map(_pass_share, jobs))
+        done = jobslots.run_each(_pass_share, jobs, len(jobs))
         vals = {}
         for got in done:
             cost.append(got.pop("_cost"))

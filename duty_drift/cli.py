@@ -36,8 +36,9 @@ def _args(argv):
                            help="one arc of the pad (as RELATED-PIN, e.g. OUT-PAD): its own make "
                                 "target, written to liberty/<kit>/<corner>/<cell>/<arc>.lib")
             p.add_argument("--workers", type=int, default=1,
-                           help="ngspice sessions side by side within each pass of an arc "
-                                "(a count)")
+                           help="ngspice sessions that share each pass of an arc, side by "
+                                "side (a count); under make, the sessions beyond the first "
+                                "each take a free job slot")
             p.add_argument("--surrogate", action="store_true",
                            help="an aged corner's tables from the fit of the pad's samples "
                                 "(surrogate/<kit>/<cell>.json) on its fresh fragment; pin "
@@ -50,7 +51,8 @@ def _args(argv):
     sm.add_argument("--prob", default="",
                     help="pin probabilities by pin name, e.g. c2p=0.3,pad=0.3")
     sm.add_argument("--workers", type=int, default=1,
-                    help="ngspice sessions side by side (a count)")
+                    help="the most ngspice sessions side by side (a count); under make, the "
+                         "sessions beyond the first each take a free job slot")
     sm.add_argument("--regression", action="store_true",
                     help="the kit's regression draws instead of the plan: "
                          "surrogate/<kit>/regression/<cell>.json")

@@ -1,9 +1,9 @@
-"""Cost of the characterisation sessions (architecture section 13), from the records that
+"""Cost of the characterisation sessions, from the records that
 `duty-drift characterise` writes (build/char/<kit>/<corner>/<cell>.json, or
 <cell>/<arc>.json for one arc's target):
 
     python -m duty_drift.cost RECORD [RECORD ...] [--allocator reports/allocator.toml]
-                              [--out reports/cost.md]
+                              [--main-job reports/main-job.toml] [--out reports/cost.md]
 
 Per arc: the ngspice sessions, grid points and transients; ngspice's user seconds in all, its
 transient seconds (the `rusage trantime` count that each session prints after every transient),
@@ -18,7 +18,11 @@ transient seconds (made before the decks printed them) is refused.
 With --allocator, a section Allocator follows: per deck, ngspice's time with jemalloc preloaded
 against plain ngspice, from the timings that the file records (whole-process medians of runs
 taken in turn, with the ratio's median, least and greatest of the pairs), and whether the
-waveforms came out equal byte for byte (duty_drift/allocator.py)."""
+waveforms came out equal byte for byte (duty_drift/allocator.py).
+
+With --main-job, a section Main job follows: one make run's wall seconds against its CPU seconds
+over its job slots, whose compass goal is at most 1.1, the ngspice running at each sample and the
+runs made (the record of duty_drift/mainjob.py)."""
 from __future__ import annotations
 
 import argparse
@@ -182,11 +186,94 @@ def allocator_lines(rows: list[dict], source: str, note: str) -> list[str]:
     return lines
 
 
+GOAL_SLOTS = 1.1
+MAIN_JOB_KEYS = {"command": str, "note": str, "jobs": int, "wall_s": float, "user_s": float,
+                 "sys_s": float, "sample_s": float, "samples_by_count": list,
+                 "all_slots_until_s": float, "made": list}
+
+
+def main_job_record(doc: dict, where: str) -> dict:
+    """A record of duty_drift.mainjob, every key of MAIN_JOB_KEYS of its kind: seconds finite
+    and at least 0 (wall and sample above 0), a count of samples for each count of ngspice
+    from 0 to jobs, and each run made as "file run"."""
+    for key, kind in MAIN_JOB_KEYS.items():
+        value = doc.get(key)
+        number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if kind is float:
+            ok = number and math.isfinite(value) and value >= 0
+        elif kind is int:
+            ok = isinstance(value, int) and not isinstance(value, bool) and value >= 1
+        else:
+            ok = isinstance(value, kind)
+        if not ok:
+            raise CostError(f"{where}: {key} {value!r}")
+    for key in ("wall_s", "sample_s"):
+        if not doc[key] > 0:
+            raise CostError(f"{where}: {key} {doc[key]!r}")
+    unknown = sorted(set(doc) - set(MAIN_JOB_KEYS))
+    if unknown:
+        raise CostError(f"{where}: unknown keys {unknown}")
+    counts = doc["samples_by_count"]
+    if (len(counts) != doc["jobs"] + 1 or not sum(counts)
+            or any(not isinstance(n, int) or isinstance(n, bool) or n < 0 for n in counts)):
+        raise CostError(f"{where}: samples_by_count {counts!r} is not {doc['jobs'] + 1} counts "
+                        "of samples")
+    if doc["all_slots_until_s"] > doc["wall_s"]:
+        raise CostError(f"{where}: all_slots_until_s past the run's wall seconds")
+    for entry in doc["made"]:
+        if not isinstance(entry, str) or len(entry.split()) != 2:
+            raise CostError(f"{where}: made {entry!r} is not 'file run'")
+    return doc
+
+
+def main_job_lines(doc: dict, source: str) -> list[str]:
+    """Section Main job: wall against CPU / jobs, the ngspice running at the samples, the runs."""
+    jobs = doc["jobs"]
+    cpu = doc["user_s"] + doc["sys_s"]
+    ideal = cpu / jobs
+    ratio = doc["wall_s"] / ideal
+    counts = doc["samples_by_count"]
+    total = sum(counts)
+    lines = ["", "## Main job", "",
+             f"From `{source}` (python -m duty_drift.mainjob): `{doc['command']}`. "
+             f"{doc['note']} CPU seconds are the user and system seconds of make and every "
+             "process it started; with every slot busy from start to end the run would take "
+             f"CPU / jobs. Compass goal: wall / (CPU / jobs) at most {GOAL_SLOTS:g}.", "",
+             "| jobs | wall s | user s | system s | CPU / jobs s | wall / (CPU / jobs) | goal |",
+             "|---|---|---|---|---|---|---|",
+             f"| {jobs} | {doc['wall_s']:.1f} | {doc['user_s']:.1f} | {doc['sys_s']:.1f} | "
+             f"{ideal:.1f} | {ratio:.3f} | {'met' if ratio <= GOAL_SLOTS else 'not met'} |", "",
+             f"ngspice processes running under make, sampled every {doc['sample_s']:g} s "
+             f"({total} samples); every slot ran an ngspice until {doc['all_slots_until_s']:.0f} "
+             f"s of the run's {doc['wall_s']:.0f} s.", "",
+             "| ngspice running | " + " | ".join(str(n) for n in range(jobs + 1)) + " |",
+             "|---|" + "---|" * (jobs + 1),
+             "| samples | " + " | ".join(str(n) for n in counts) + " |",
+             "| share | " + " | ".join(f"{n / total:.3f}" for n in counts) + " |"]
+    if doc["made"]:
+        lines += ["", "| file made | run |", "|---|---|"]
+        lines += [f"| {entry.split()[0]} | {entry.split()[1]} |" for entry in doc["made"]]
+    return lines
+
+
+def _toml(name: str) -> dict:
+    try:
+        return tomllib.loads(Path(name).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise CostError(f"{name}: {err}") from None
+
+
+def _shown(name: str) -> str:
+    path = Path(name).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else name
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m duty_drift.cost")
     ap.add_argument("records", nargs="+")
     ap.add_argument("--allocator", help="a TOML file of ngspice timings with and without "
                     "jemalloc ([[timing]] entries)")
+    ap.add_argument("--main-job", help="a record of python -m duty_drift.mainjob")
     ap.add_argument("--out", default=str(ROOT / "reports" / "cost.md"))
     a = ap.parse_args(argv)
     try:
@@ -202,16 +289,14 @@ def main(argv: list[str] | None = None) -> int:
                            if path.resolve().is_relative_to(ROOT) else name)
         lines = report_lines(costs, sources)
         if a.allocator:
-            try:
-                doc = tomllib.loads(Path(a.allocator).read_text())
-            except (OSError, tomllib.TOMLDecodeError) as err:
-                raise CostError(f"{a.allocator}: {err}") from None
+            doc = _toml(a.allocator)
             if not isinstance(doc.get("note"), str):
                 raise CostError(f"{a.allocator}: no note")
-            path = Path(a.allocator).resolve()
-            lines += allocator_lines(allocator_rows(doc, a.allocator),
-                                     str(path.relative_to(ROOT)) if path.is_relative_to(ROOT)
-                                     else a.allocator, doc["note"])
+            lines += allocator_lines(allocator_rows(doc, a.allocator), _shown(a.allocator),
+                                     doc["note"])
+        if a.main_job:
+            lines += main_job_lines(main_job_record(_toml(a.main_job), a.main_job),
+                                    _shown(a.main_job))
         atomic.write_text(Path(a.out), "\n".join(lines) + "\n")
     except CostError as err:
         print(f"duty_drift.cost: {err}", file=sys.stderr)

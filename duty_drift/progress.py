@@ -1,8 +1,10 @@
-"""Progress of characterise on standard error, one refinement pass of one arc at a time: the grid
-points done of the pass's total and ngspice's CPU time. The points of a pass run in one ngspice
-session; each point of its control loop ends with point_written_line(k), and spice.run hands every
-line that ngspice prints to PassProgress.line while ngspice runs. A terminal gets a tqdm bar;
-anything else (make's log, a pipe, a file) a plain line a point.
+"""Progress of characterise and sample on standard error. characterise: one refinement pass of
+one arc at a time, the grid points done of the pass's total and ngspice's CPU time; sample: a
+line as each session ends (SampleProgress) and each session's points as a pass's. Each share of
+a pass runs in one ngspice session; each point of its control loop ends with
+point_written_line(k), and spice.run hands every line that ngspice prints to PassProgress.line
+while ngspice runs. A terminal gets a tqdm bar; anything else (make's log, a pipe, a file) a
+plain line a point.
 
 CPU time is that of the arc's finished passes (resource.getrusage after each ngspice session);
 the running pass is shown by its wall time, as ngspice's CPU is read once it has ended."""
@@ -35,14 +37,18 @@ def _is_terminal(stream) -> bool:
 class PassProgress:
     """One pass of an arc: `name` (cell, corner, arc), pass label, its count of points, and the
     ngspice CPU seconds of the arc's passes before it. line() takes ngspice's output lines;
-    finish() the pass's CPU seconds once ngspice has ended; close() ends a bar left open."""
+    finish() the pass's CPU seconds once ngspice has ended; close() ends a bar left open.
+    title, before and unit name another kind of session (a sample session: SampleProgress)."""
 
     def __init__(self, name: str, pass_label: str, total: int, cpu_before_s: float,
-                 stream=None):
+                 stream=None, title: str | None = None,
+                 before: str = "the arc's finished passes", unit: str = "pass"):
         if total < 1:
             raise ProgressError(f"{name} pass {pass_label}: {total} points")
         self.stream = sys.stderr if stream is None else stream
-        self.title = f"characterise {name} pass {pass_label}"
+        self.title = f"characterise {name} pass {pass_label}" if title is None else title
+        self.before = before      # the CPU seconds before: of what (None: not shown)
+        self.unit = unit
         self.total = total
         self.cpu_before_s = cpu_before_s
         self.done = 0
@@ -56,8 +62,10 @@ class PassProgress:
             self._say(f"0/{total} points; {self._cpu_text()}")
 
     def _cpu_text(self) -> str:
-        return (f"ngspice CPU {self.cpu_before_s:.1f} s in the arc's finished passes, "
-                f"wall {time.monotonic() - self.t0:.1f} s in this pass")
+        wall = f"wall {time.monotonic() - self.t0:.1f} s in this {self.unit}"
+        if self.cpu_before_s is None:
+            return wall
+        return f"ngspice CPU {self.cpu_before_s:.1f} s in {self.before}, {wall}"
 
     def _say(self, text: str) -> None:
         print(f"{self.title}: {text}", file=self.stream, flush=True)
@@ -86,13 +94,14 @@ class PassProgress:
         if 0 < self.done < self.total:
             raise ProgressError(f"{self.title}: ngspice ended after {self.done} of "
                                 f"{self.total} points")
-        cpu = self.cpu_before_s + user_s
-        text = (f"{self.total}/{self.total} points done; ngspice CPU {user_s:.1f} s in this "
-                f"pass, {cpu:.1f} s in the arc's finished passes")
+        cpu = (self.cpu_before_s or 0.0) + user_s
+        cpu_text = f"ngspice CPU {user_s:.1f} s in this {self.unit}"
+        if self.cpu_before_s is not None:
+            cpu_text += f", {cpu:.1f} s in {self.before}"
+        text = f"{self.total}/{self.total} points done; {cpu_text}"
         if self.bar is not None:
             self.bar.update(self.total - self.done)
-            self.bar.set_postfix_str(f"ngspice CPU {user_s:.1f} s in this pass, {cpu:.1f} s "
-                                     "in the arc's finished passes")
+            self.bar.set_postfix_str(cpu_text)
             self.close()
         else:
             self._say(text)
@@ -103,3 +112,40 @@ class PassProgress:
         if self.bar is not None:
             self.bar.close()
             self.bar = None
+
+
+class SampleProgress:
+    """`duty-drift sample` of a pad on standard error: a line as each session (one shift vector
+    of one arc) ends, with the vectors and points done of the plan's totals and the ngspice CPU
+    seconds of the sessions ended. Each session prints its own points (session_progress)."""
+
+    def __init__(self, cell: str, vectors: int, points: int, stream=None):
+        if vectors < 1 or points < 1:
+            raise ProgressError(f"sample {cell}: {vectors} vectors, {points} points")
+        self.stream = sys.stderr if stream is None else stream
+        self.title = f"sample {cell}"
+        self.vectors, self.points = vectors, points
+        self.vectors_done, self.points_done = 0, 0
+        self.cpu_s = 0.0
+        print(f"{self.title}: 0/{vectors} vectors, 0/{points} points", file=self.stream,
+              flush=True)
+
+    def session_done(self, points: int, user_s: float) -> None:
+        """A session of `points` points has ended with user_s ngspice CPU seconds."""
+        self.vectors_done += 1
+        self.points_done += points
+        if self.vectors_done > self.vectors or self.points_done > self.points:
+            raise ProgressError(f"{self.title}: {self.vectors_done} vectors and "
+                                f"{self.points_done} points ended of a plan of {self.vectors} "
+                                f"and {self.points}")
+        self.cpu_s += user_s
+        print(f"{self.title}: {self.vectors_done}/{self.vectors} vectors, "
+              f"{self.points_done}/{self.points} points done; ngspice CPU {self.cpu_s:.1f} s "
+              "in the sessions ended", file=self.stream, flush=True)
+
+
+def session_progress(cell: str, what: str, total: int, stream=None) -> PassProgress:
+    """One sample session's points (`what`: arc, set and vector), as characterise shows a pass;
+    sessions run side by side, so the CPU seconds of the others are SampleProgress's."""
+    return PassProgress(cell, what, total, None, stream, title=f"sample {cell} {what}",
+                        unit="session")

@@ -18,11 +18,11 @@ needed stepping."""
 from __future__ import annotations
 
 import hashlib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import atomic, characterise as char_mod, header, liberty, netlist, surrogate
+from . import atomic, characterise as char_mod, header, jobslots, liberty, netlist, progress
+from . import surrogate
 from .agepoint import AgePoint, Corner
 from .kit import ROOT, Kit, Pad
 
@@ -61,8 +61,14 @@ def sampled_arcs(pad: Pad) -> list[dict]:
 def _session(job) -> tuple:
     (kit, pad, arc, prep, nl, corner, th, points, folder, c_pad, shifts, key) = job
     pts = [char_mod.Point(s, c) for s, c in points]
-    vals = char_mod.sweep(kit, pad, arc, prep, nl, corner, th, pts, folder, c_pad,
-                          shift_vectors=[shifts], op_stepping=True)
+    slug, which, j, _ = key
+    shown = progress.session_progress(pad.cell, f"{slug} {which} {j}", len(pts))
+    try:
+        vals = char_mod.sweep(kit, pad, arc, prep, nl, corner, th, pts, folder, c_pad,
+                              on_line=shown.line, shift_vectors=[shifts], op_stepping=True)
+        shown.finish(vals["_cost"]["user_s"])
+    finally:
+        shown.close()
     cost = vals.pop("_cost")
     return key, {(s, c): v for (_, s, c), v in vals.items()}, cost
 
@@ -114,7 +120,9 @@ def _prepared(kit: Kit, pad: Pad, age: AgePoint) -> Shared:
 def _run(kit: Kit, pad: Pad, arcs: list[tuple[dict, list]], shared: Shared, workers: int
          ) -> tuple[list, list]:
     """One session a (arc, set, vector): arcs pairs each arc with its (set, vector, scales,
-    points); returns the rows and each session's cost."""
+    points); returns the rows and each session's cost. At most `workers` sessions run side by
+    side, under make as its job slots allow (jobslots.run_each); each session ended prints a
+    progress line (progress.SampleProgress)."""
     corner, th, prep, groups, nl = (shared.corner, shared.th, shared.prep, shared.groups,
                                     shared.netlist)
     jobs = []
@@ -125,11 +133,10 @@ def _run(kit: Kit, pad: Pad, arcs: list[tuple[dict, list]], shared: Shared, work
                                          f"{slug}-{which.replace('/', '-')}{j}", part=PART)
             jobs.append((kit, pad, arc, prep, nl, corner, th, points, folder, None,
                          surrogate.vector_shifts(groups, scales), (slug, which, j, scales)))
-    if workers == 1:
-        done = [_session(job) for job in jobs]
-    else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            done = list(pool.map(_session, jobs))
+    shown = progress.SampleProgress(pad.cell, len(jobs), sum(len(job[7]) for job in jobs))
+    done = jobslots.run_each(_session, jobs, workers,
+                             on_done=lambda job, got: shown.session_done(len(job[7]),
+                                                                         got[2]["user_s"]))
     rows, cost = [], []
     for (slug, which, j, scales), values, c in done:
         cost.append(c)

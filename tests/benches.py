@@ -1,5 +1,6 @@
 """Benches of the ngspice tests: the netlists at a corner as the characterisation writes them
 (characterise.write_netlist), in a folder of the test's own (characterise.BUILD patched)."""
+from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,3 +53,12 @@ class InlinePool:
 
     def map(self, fn, jobs):
         return [fn(job) for job in jobs]
+
+    def submit(self, fn, job):
+        """fn(job) now; a finished future holding its result or its error."""
+        future = Future()
+        try:
+            future.set_result(fn(job))
+        except Exception as err:        # handed on as a process pool's future would
+            future.set_exception(err)
+        return future

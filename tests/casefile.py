@@ -9,7 +9,7 @@ from pathlib import Path
 CASES = Path(__file__).resolve().parent / "cases"
 
 # first-line comment marker by file suffix
-COMMENT = {".toml": "#", ".txt": "#", ".sp": "*", ".lib": "/*"}
+COMMENT = {".toml": "#", ".txt": "#", ".sp": "*", ".lib": "/*", ".patch": "#"}
 
 
 def case_path(rel: str) -> Path:

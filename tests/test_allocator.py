@@ -264,8 +264,10 @@ def test_make_hands_jemalloc_to_signoff(target, config):
 
 def test_ngspice_starts_only_through_spice_run():
     # the modules that start processes: spice.py (every ngspice run), cache.py (ngspice
-    # --version), allocator.py (plain ngspice for the comparison), surrogate_report.py (git)
+    # --version), allocator.py (plain ngspice for the comparison), surrogate_report.py (git),
+    # mainjob.py (make, whose targets run ngspice through spice.py)
     package = Path(__file__).resolve().parent.parent / "duty_drift"
     starting = sorted(p.name for p in package.glob("*.py")
                       if "subprocess." in p.read_text() or "os.system" in p.read_text())
-    assert starting == ["allocator.py", "cache.py", "spice.py", "surrogate_report.py"]
+    assert starting == ["allocator.py", "cache.py", "mainjob.py", "spice.py",
+                        "surrogate_report.py"]

@@ -149,3 +149,76 @@ def test_cli_writes_the_allocator_section_and_refuses_a_bad_file(tmp_path):
     assert cost.main([str(good), "--allocator", str(no_note), "--out", str(out)]) == 2
     assert cost.main([str(good), "--allocator", str(tmp_path / "missing.toml"), "--out",
                       str(out)]) == 2
+
+
+MAIN_JOB = "cost/main_job.toml"
+
+
+def _main_job() -> dict:
+    return tomllib.loads(case_path(MAIN_JOB).read_text())
+
+
+def test_main_job_figures_by_hand():
+    """12000 + 500 CPU seconds over 5 slots: 2500 s; 3000 s of wall time is 1.2 of it."""
+    lines = cost.main_job_lines(cost.main_job_record(_main_job(), "case"), "case.toml")
+    text = "\n".join(lines)
+    assert "| 5 | 3000.0 | 12000.0 | 500.0 | 2500.0 | 1.200 | not met |" in text
+    assert "| samples | 10 | 20 | 30 | 40 | 50 | 450 |" in text
+    assert "| share | 0.017 | 0.033 | 0.050 | 0.067 | 0.083 | 0.750 |" in text
+    assert "every slot ran an ngspice until 2400 s of the run's 3000 s" in text
+    assert "| liberty/ihp-sg13g2/ref/sg13g2_IOPadIn.lib | r20261221T0246Z-c6ab37 |" in text
+    assert "`make -j5 ihp-sg13g2`. synthetic record for the test." in text
+
+
+@pytest.mark.parametrize("wall, verdict", [(2750.0, "met"), (2750.5, "not met")])
+def test_main_job_goal_just_either_side(wall, verdict):
+    doc = _main_job() | {"wall_s": wall, "all_slots_until_s": 100.0}
+    text = "\n".join(cost.main_job_lines(cost.main_job_record(doc, "case"), "case.toml"))
+    assert f"| {wall / 2500:.3f} | {verdict} |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"jobs": 0}, "jobs 0"),
+    ({"jobs": True}, "jobs True"),
+    ({"wall_s": 0.0}, "wall_s 0.0"),
+    ({"user_s": -1.0}, "user_s -1.0"),
+    ({"sys_s": "500"}, "sys_s '500'"),
+    ({"samples_by_count": [10, 20, 30, 40, 50]}, "not 6 counts"),
+    ({"samples_by_count": [0, 0, 0, 0, 0, 0]}, "not 6 counts"),
+    ({"samples_by_count": [10, 20, 30, 40, -1, 450]}, "not 6 counts"),
+    ({"all_slots_until_s": 3000.5}, "past the run's wall seconds"),
+    ({"made": ["liberty/x.lib"]}, "not 'file run'"),
+    ({"extra": 1}, "unknown keys"),
+])
+def test_main_job_refuses_a_garbled_record(change, message):
+    with pytest.raises(cost.CostError, match=message):
+        cost.main_job_record(_main_job() | change, "case")
+
+
+def test_main_job_refuses_a_missing_key():
+    doc = _main_job()
+    del doc["note"]
+    with pytest.raises(cost.CostError, match="note None"):
+        cost.main_job_record(doc, "case")
+
+
+@pytest.mark.parametrize("given, rc", [("case", 0), ("missing", 2), ("garbled", 2)])
+def test_cli_writes_the_main_job_section_or_refuses_the_file(tmp_path, given, rc):
+    (tmp_path / "r.json").write_text(json.dumps(_record()))
+    files = {"case": case_path(MAIN_JOB), "missing": tmp_path / "missing.toml",
+             "garbled": tmp_path / "garbled.toml"}
+    files["garbled"].write_text(case_path(MAIN_JOB).read_text().replace("jobs = 5", "jobs = "))
+    out = tmp_path / "cost.md"
+    assert cost.main([str(tmp_path / "r.json"), "--main-job", str(files[given]), "--out",
+                      str(out)]) == rc
+    assert ("## Main job" in out.read_text()) if rc == 0 else not out.exists()
+
+
+def test_the_committed_main_job_section_is_the_record_s():
+    """reports/cost.md, section Main job, as the committed record renders it."""
+    root = case_path(MAIN_JOB).parents[3]
+    record = tomllib.loads((root / "reports" / "main-job.toml").read_text())
+    lines = cost.main_job_lines(cost.main_job_record(record, "reports/main-job.toml"),
+                                "reports/main-job.toml")
+    text = (root / "reports" / "cost.md").read_text()
+    assert "\n".join(lines) + "\n" == text[text.index("\n## Main job") :]

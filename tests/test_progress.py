@@ -16,7 +16,8 @@ from pathlib import Path
 
 import pytest
 
-from duty_drift import characterise, header, kit as kitmod, measure, netlist, progress, spice
+from duty_drift import characterise, header, kit as kitmod, measure, netlist, progress, sampling
+from duty_drift import spice
 from duty_drift.agepoint import Corner
 
 KIT = "ihp-sg13g2"
@@ -251,3 +252,68 @@ def test_a_pass_on_ngspice_shows_each_point_while_it_runs(tmp_path, monkeypatch,
     end = re.match(rf"^{name}: 2/2 points done; ngspice CPU ([0-9.]+) s in this pass", err[3])
     assert end and end.group(1) == f"{fig['cost'][0]['user_s']:.1f}" and len(err) == 4
     assert all(v[0] > 0 for v in arc["tables"]["cell_rise"])
+
+
+# ---------------------------------------------------------------- duty-drift sample
+
+
+SESSION = f"sample {OUT4} c2p-pad train 3"
+SESSION_POINT = re.compile(rf"^{re.escape(SESSION)}: (\d+)/2 points; wall ([0-9.]+) s in this "
+                           r"session$")
+SESSION_END = re.compile(rf"^{re.escape(SESSION)}: 2/2 points done; ngspice CPU ([0-9.]+) s in "
+                         r"this session$")
+
+
+def test_a_sample_session_prints_its_points_as_they_end(standin, monkeypatch, capsys):
+    """One sample session (sampling._session) on the stand-in: a line a point while ngspice
+    runs, then its end with its CPU seconds."""
+    folder = standin / "run"
+    seen = []
+    _acknowledging(monkeypatch, folder, seen)
+    kit = kitmod.load_kit(KIT)
+    pad = kitmod.load_pad(KIT, OUT4)
+    points = [(s, LOADS[0]) for s in SLEWS]
+    key = ("c2p-pad", "train", 3, [1.0, 0.5])
+    job = (kit, pad, pad.arcs[0], _nokit_prep(), standin / "nokit.sp", CORNER, TH, points,
+           folder, None, {}, key)
+    got_key, values, cost = sampling._session(job)
+    err = capsys.readouterr().err.splitlines()
+    assert got_key == key and set(values) == set(points)
+    assert seen == [(0, 1, False), (1, 2, False)]
+    assert len(err) == 4, err
+    lines = [SESSION_POINT.match(line) for line in err[:3]]
+    assert all(lines), err
+    assert [int(m.group(1)) for m in lines] == [0, 1, 2]
+    end = SESSION_END.match(err[3])
+    assert end and end.group(1) == f"{cost['user_s']:.1f}", err[3]
+
+
+def test_sample_progress_counts_vectors_points_and_cpu():
+    out = io.StringIO()
+    shown = progress.SampleProgress("TOY", 3, 7, stream=out)
+    shown.session_done(2, 1.5)
+    shown.session_done(3, 2.25)
+    shown.session_done(2, 0.3)
+    assert out.getvalue().splitlines() == [
+        "sample TOY: 0/3 vectors, 0/7 points",
+        "sample TOY: 1/3 vectors, 2/7 points done; ngspice CPU 1.5 s in the sessions ended",
+        "sample TOY: 2/3 vectors, 5/7 points done; ngspice CPU 3.8 s in the sessions ended",
+        "sample TOY: 3/3 vectors, 7/7 points done; ngspice CPU 4.0 s in the sessions ended"]
+
+
+@pytest.mark.parametrize("vectors, points, sessions", [
+    (2, 9, [1, 1, 1]),          # one session past the plan's vectors
+    (3, 4, [2, 2, 1]),          # one point past the plan's points
+])
+def test_sample_progress_past_the_plan_is_an_error(vectors, points, sessions):
+    shown = progress.SampleProgress("TOY", vectors, points, stream=io.StringIO())
+    for n in sessions[:-1]:
+        shown.session_done(n, 1.0)
+    with pytest.raises(progress.ProgressError, match="plan"):
+        shown.session_done(sessions[-1], 1.0)
+
+
+@pytest.mark.parametrize("vectors, points", [(0, 4), (2, 0)])
+def test_sample_progress_of_an_empty_plan_is_refused(vectors, points):
+    with pytest.raises(progress.ProgressError, match="TOY"):
+        progress.SampleProgress("TOY", vectors, points, stream=io.StringIO())

@@ -396,3 +396,64 @@ def test_sample_runs_the_plan_on_each_sampled_arc(sessions, tmp_path):
     assert list(got.arcs) == list(SLUGS)
     assert len(got.rows) == sum(len(points) for _, points in want)
     assert "--regression" not in json.loads(text)["generated"]
+
+
+def test_sample_prints_a_line_as_each_session_ends(sessions, capsys):
+    """The plan's vectors and points, counted up a session at a time with the sessions' CPU
+    seconds (toy_cost: 1.5 s each)."""
+    sampling.sample(toy_kit(REVIEW), toy_pad(), "age", "rtest-samples")
+    err = capsys.readouterr().err.splitlines()
+    vectors = len(sessions)
+    points = sum(len(job[7]) for job in sessions)
+    assert err[0] == f"sample {TOY}: 0/{vectors} vectors, 0/{points} points"
+    assert len(err) == vectors + 1
+    done = 0
+    for k, (line, job) in enumerate(zip(err[1:], sessions), start=1):
+        done += len(job[7])
+        assert line == (f"sample {TOY}: {k}/{vectors} vectors, {done}/{points} points done; "
+                        f"ngspice CPU {1.5 * k:.1f} s in the sessions ended")
+
+
+MEETING_POLLS, MEETING_POLL_S = 400, 0.01
+
+
+def meeting_session(job):
+    """A session for worker processes (they start by fork, so this stand-in holds there): it
+    marks itself running in the folder above its run folder, waits until two sessions run,
+    and records the count that it saw in each value."""
+    import os
+    import time
+    folder = job[8].parent / "meeting"
+    folder.mkdir(parents=True, exist_ok=True)
+    mark = folder / job[8].name
+    mark.touch()
+    seen = 0
+    for _ in range(MEETING_POLLS):
+        seen = len(list(folder.iterdir()))
+        if seen >= 2:
+            break
+        time.sleep(MEETING_POLL_S)
+    time.sleep(0.05)
+    mark.unlink()
+    key, points = job[-1], job[7]
+    values = {(s, c): {name: float(seen) for name in TABLES} for s, c in points}
+    return key, values, toy_cost(points) | {"pid": os.getpid()}
+
+
+def test_sample_runs_its_sessions_side_by_side(monkeypatch, no_ngspice, tmp_path):
+    """Two workers outside make: sessions meet in pairs, in two processes."""
+    monkeypatch.delenv("MAKEFLAGS", raising=False)
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+
+    def prepared(kit, pad, age):
+        return sampling.Shared(plan_of(kit.raw["surrogate"], "nokit"),
+                               Corner("eol", 400.0, 3.15e8),
+                               case_text("surrogate/toy_pad_out.lib"), ToyFreshCell(),
+                               "thresholds", "prepared", TOY_GROUPS, "netlist")
+    monkeypatch.setattr(sampling, "_prepared", prepared)
+    monkeypatch.setattr(sampling, "_session", meeting_session)
+    text, figures = sampling.sample(toy_kit(REVIEW), toy_pad(), "age", "rtest-samples",
+                                    workers=2)
+    seen = {v for row in json.loads(text)["rows"] for v in row["values"].values()}
+    assert max(seen) == 2.0          # a last session may find its partner gone
+    assert len({c["pid"] for c in figures["cost"]}) == 2

@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from duty_drift import cache, characterise, kit as kitmod, netlist
+from duty_drift import cache, characterise, jobslots, kit as kitmod, netlist
 from duty_drift.characterise import CharError, Point
 from tests.benches import InlinePool, make_benches
 
@@ -178,7 +178,7 @@ def test_a_pass_shared_by_two_workers_gives_the_same_tables(monkeypatch, tmp_pat
     folders_one = [f for f, _ in seen]
     seen.clear()
     # a process pool cannot take the stand-in: the pool is replaced by a plain map
-    monkeypatch.setattr(characterise, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(jobslots, "ProcessPoolExecutor", InlinePool)
     two, fig_two = characterise.characterise_arc(*args, workers=2)
     assert one == two
     assert folders_one == ["c2p-pad-0"]
@@ -271,3 +271,45 @@ def test_the_targets_of_one_cell_and_corner_share_no_run_folder(monkeypatch, tmp
     # a whole cell's target keeps the folders it had
     assert characterise.run_folder("sky130", cell, "ref", "logic_op") == \
         tmp_path / "run" / "sky130" / cell / "ref" / "characterise" / "logic_op"
+
+
+# A stand-in sweep for worker processes (they start by fork, so the module's stand-in holds
+# there): it marks itself running and waits until MEETING shares run, RENDEZVOUS polls at most
+RENDEZVOUS, RENDEZVOUS_POLL_S = 400, 0.01
+
+
+def _meeting_sweep(kit, pad, arc, prep, netlist_file, corner, th, points, folder, c_pad_pf=None,
+                   on_line=None):
+    import os
+    import time
+    meeting = folder.parent / "meeting"
+    meeting.mkdir(parents=True, exist_ok=True)
+    (meeting / folder.name).touch()
+    seen = 0
+    for _ in range(RENDEZVOUS):
+        seen = len(list(meeting.iterdir()))
+        if seen >= 2:
+            break
+        time.sleep(RENDEZVOUS_POLL_S)
+    out = {(p.slew, p.load): {name: p.slew + 10 * p.load + seen
+                              for name in characterise.TABLES} for p in points}
+    out["_cost"] = {"user_s": 1.0, "wall_s": 1.0, "points": len(points), "cached": False,
+                    "pid": os.getpid()}
+    return out
+
+
+def test_the_shares_of_a_pass_run_side_by_side(monkeypatch, tmp_path):
+    """Two workers outside make: both shares of the pass in their own processes at once (each
+    saw the other running, so every value carries 2)."""
+    monkeypatch.delenv("MAKEFLAGS", raising=False)
+    monkeypatch.setattr(characterise, "sweep", _meeting_sweep)
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
+    kit = kitmod.load_kit(KIT)
+    pad = kitmod.load_pad(KIT, OUT4)
+    prep = netlist.Prepared("nokit", OUT4, list(pad.ports), [], [], [], "")
+    arc, fig = characterise.characterise_arc(
+        kit, pad, pad.arcs[0], prep, tmp_path / "nokit.sp",
+        characterise.Corner("nokit", 298.15, 0.0), None, [0.1, 1.0], [1.0], workers=2)
+    assert arc["tables"]["cell_rise"] == [[0.1 + 10 + 2], [1.0 + 10 + 2]]
+    assert len({c["pid"] for c in fig["cost"]}) == 2

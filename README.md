@@ -45,13 +45,29 @@ libjemalloc2, which `.ci/run` installs): it gives the same values bit for bit in
 falls back to the default allocator. signoff hands its environment to the ngspice runs it
 makes, so `make signoff` and `make signoff-full` give it `LD_PRELOAD` too: in two runs of `make
 signoff` on 2026-12-21, one with it and one without, signoff's 171 arcs items came out the same,
-every ngspice figure equal. `make` runs its
-targets side by side on JOBS jobs, by default the machine's count of cores (`nproc`); `make
-JOBS=4` sets the count (make's own `-j4` is taken as it stands). Each job runs one ngspice at a
-time on one thread. While `characterise` runs, it prints its progress on standard error, one
-refinement pass of one arc at a time: the grid points done of the pass's total and the ngspice
-CPU seconds of the arc's finished passes, with the wall seconds of the running pass (ngspice's
-CPU time is read when its session ends); a bar on a terminal, a plain line a point in a log.
+every ngspice figure equal.
+
+`make` runs its targets side by side on JOBS job slots, by default the machine's count of cores
+(`nproc`); `make JOBS=4` sets the count (make's own `-j4` is taken as it stands). Every ngspice
+runs on one thread and holds one slot. A target runs its first ngspice session on its own slot
+and each further session side by side on a slot that it takes from make's jobserver while one
+is free, giving it back when the session ends: an ihp-sg13g2 target runs up to WORKERS sessions
+(default 8: each refinement pass of an arc is cut into 8 shares, and a pad's sample sessions
+are one a shift vector), a gpiov2 target up to SKY_WORKERS (default 2). So a long target takes
+the slots that finished targets leave, and a run never holds more ngspice than slots. This
+needs GNU make 4.4 or later, whose jobserver is a named pipe; under an older make each target
+runs one session at a time. make starts the longest chains first (sg13g2_IOPadInOut30mA's
+fresh fragment, its samples and its aged fragments). `make ihp-sg13g2` and `make sky130` make
+one kit's fragments. make keeps every file that it makes: a pad's samples, made between its
+fresh and aged fragments, are committed data.
+
+While `characterise` runs, it prints its progress on standard error, one refinement pass of one
+arc at a time: the grid points done of the pass's total and the ngspice CPU seconds of the
+arc's finished passes, with the wall seconds of the running pass (ngspice's CPU time is read
+when its session ends); a bar on a terminal, a plain line a point in a log. `duty-drift sample`
+prints a line as each session ends, with the vectors and grid points done of the plan's totals
+and the ngspice CPU seconds of the sessions ended, and each session prints its points as a pass
+does.
 `make signoff` runs the project's sign-off, `signoff run signoff/sg13g2_pads.toml`; `.ci/run`
 runs `make test`, then `make signoff`, and prints signoff's last line and the pending list.
 `make signoff-full` runs sky130's sign-off, `signoff run signoff/sky130_pads.toml`, which CI
@@ -59,9 +75,8 @@ does not run (too slow for it, design review R8; `signoff/pending` gives the mea
 
 The gpiov2's arcs are one make target each, `liberty/sky130/ref/<cell>/<arc>.lib`
 (`duty-drift characterise ... --arc OUT-PAD --workers N`): the points of each refinement pass
-are shared among SKY_WORKERS ngspice sessions side by side (default 2, a count; `make
-SKY_WORKERS=4`; these sessions come on top of make's JOBS), each in its own run folder, and `make merge` joins a cell's arc fragments
-into one cell. Every characterisation session goes through the ngspice run cache
+are shared among SKY_WORKERS ngspice sessions (default 2, a count; `make SKY_WORKERS=4`), each
+in its own run folder, and `make merge` joins a cell's arc fragments into one cell. Every characterisation session goes through the ngspice run cache
 (`build/cache`): its key is the deck, every file it names, the start-up file, ngspice's
 version and the code that measures the waveforms, and a hit returns the stored measurements
 without running ngspice. No run id or time stamp goes into a deck or a file that a deck names
@@ -107,12 +122,12 @@ and judges the merged Liberty of each corner. Only a last line `SIGNOFF PASS` is
 | `pads/<kit>/*.toml` | pins, domains, active levels (sky130's OE_N is active low), three_state and the pin each pin follows (design review R1), static control pins and open analog ports (sky130), arcs |
 | `agepoints/default.toml` | pin probabilities, eta and its reference device, corners |
 | `decks/*.sp` | SPICE deck templates (string.Template) |
-| `duty_drift/` | the surrogate (`surrogate.py`: sampling plan, fit, held-out gate; `sampling.py`: its ngspice sessions and the aged fragments), netlist preparation, duty cycle and its switch-level cross-check, duty tables, stress model, runner and its run cache (`build/cache`), measurement, Liberty reader and writer, kit-median gate, CLI, report (`python -m duty_drift.report` writes `reports/first-cells.md` from `build/char`, the committed fragments and signoff's `report.json`), step study (`python -m duty_drift.stepstudy run` then `report`: `reports/step-study.md` and `.csv` for ihp-sg13g2, `reports/step-study-sky130.md` and `.csv` for the gpiov2), ngspice with and without jemalloc (`python -m duty_drift.allocator`: one grid point twice, the waveforms compared byte for byte) |
+| `duty_drift/` | the surrogate (`surrogate.py`: sampling plan, fit, held-out gate; `sampling.py`: its ngspice sessions and the aged fragments), netlist preparation, duty cycle and its switch-level cross-check, duty tables, stress model, runner and its run cache (`build/cache`), measurement, Liberty reader and writer, kit-median gate, CLI, report (`python -m duty_drift.report` writes `reports/first-cells.md` from `build/char`, the committed fragments and signoff's `report.json`), step study (`python -m duty_drift.stepstudy run` then `report`: `reports/step-study.md` and `.csv` for ihp-sg13g2, `reports/step-study-sky130.md` and `.csv` for the gpiov2), ngspice with and without jemalloc (`python -m duty_drift.allocator`: one grid point twice, the waveforms compared byte for byte), make's job slots for a target's sessions (`jobslots.py`), the main job's timing (`python -m duty_drift.mainjob --jobs N --record FILE [TARGET ...]`: make on N slots, its wall and CPU seconds and the ngspice running at each sample) |
 | `liberty/ihp-sg13g2/{ref,fresh,t1e5,eol}/*.lib`, `liberty/sky130/ref/<cell>/<arc>.lib` | committed fragments, generated by `duty-drift characterise` (their first lines say so; t1e5 and eol by `--surrogate`); sky130's a fragment an arc |
 | `surrogate/ihp-sg13g2/<cell>.json`, `surrogate/ihp-sg13g2/regression/<cell>.json` | the surrogate's samples of each pad, training and held-out, and its regression draws' rows, generated by `duty-drift sample` and `duty-drift sample --regression` (their `generated` field says so) |
 | `signoff/` | sign-off configurations (`sg13g2_pads.toml`, `sky130_pads.toml`), locked limits, pending list |
-| `reports/` | short reports; each figure names its run. `reports/duty/` holds the duty tables and `summary.md` (ngspice CPU time of each table's operating points), generated by `make duty`; `step-study.md` and `step-study.csv` the step study of the ihp-sg13g2 pads and its chosen counts, `step-study-sky130.md` and `.csv` the gpiov2's, from its study records in `step-study-sky130/`; `kit-median-r20261219T2240Z.csv` the kit medians of the fragments made before the study, which the first-cells report compares with; `cost.md` the cost of the characterisation sessions and ngspice's time with and without jemalloc (`python -m duty_drift.cost`, the timings from `allocator.toml`); `adaptation-effect-sky130.md` the effect of sky130's one adaptation on PAD -> IN (`python -m duty_drift.adaptation_effect`); `sky130-gpiov2.md` the gpiov2's fragments, kit medians and sign-off run; `surrogate-ihp-sg13g2.md` the surrogate's runs, groups, fitted alpha, held-out histograms, derates and its eol tables against a direct eol characterisation (`python -m duty_drift.surrogate_report`) |
-| `tests/` | pytest; `tests/cases/` holds the test inputs that the project writes itself (garbled Liberty, bad TOML files, synthetic waveforms, small characterisation records), each naming in its first line what it is and which test reads it; files taken from elsewhere would go to `tests/fixtures/` with their source (none yet). Kit files are read under `$PDK_ROOT`, never copied. `tests/standin_ngspice.py` stands in for ngspice and `tests/standin_dd.py` for the operating points where a test must not wait for a simulator (the progress lines, make's jobs side by side) |
+| `reports/` | short reports; each figure names its run. `reports/duty/` holds the duty tables and `summary.md` (ngspice CPU time of each table's operating points), generated by `make duty`; `step-study.md` and `step-study.csv` the step study of the ihp-sg13g2 pads and its chosen counts, `step-study-sky130.md` and `.csv` the gpiov2's, from its study records in `step-study-sky130/`; `kit-median-r20261219T2240Z.csv` the kit medians of the fragments made before the study, which the first-cells report compares with; `cost.md` the cost of the characterisation sessions, ngspice's time with and without jemalloc and the main job's wall time against its CPU time on five slots (`python -m duty_drift.cost`, the timings from `allocator.toml` and the make run's record `main-job.toml`); `adaptation-effect-sky130.md` the effect of sky130's one adaptation on PAD -> IN (`python -m duty_drift.adaptation_effect`); `sky130-gpiov2.md` the gpiov2's fragments, kit medians and sign-off run; `surrogate-ihp-sg13g2.md` the surrogate's runs, groups, fitted alpha, held-out histograms, derates and its eol tables against a direct eol characterisation (`python -m duty_drift.surrogate_report`) |
+| `tests/` | pytest; `tests/cases/` holds the test inputs that the project writes itself (garbled Liberty, bad TOML files, synthetic waveforms, small characterisation records), each naming in its first line what it is and which test reads it; files taken from elsewhere would go to `tests/fixtures/` with their source (none yet). Kit files are read under `$PDK_ROOT`, never copied. `tests/standin_ngspice.py` stands in for ngspice and `tests/standin_dd.py` for the operating points where a test must not wait for a simulator (the progress lines, make's jobs side by side); `tests/standin_make.py` for duty-drift's commands where make runs on a copy of the tree (every committed file kept) |
 | `DESIGN-REVIEW.md` | the project's review table |
 
 Run folders go to `build/run/<kit>/<cell>/<corner>/<target>/<deck>/` and the fresh netlists of

@@ -16,3 +16,41 @@ From `reports/allocator.toml`: ngspice's user seconds with the jemalloc allocato
 |---|---|---|---|---|---|---|---|---|
 | sky130 | sky130_fd_io__top_gpiov2 OUT -> PAD, one point | r20261221T0032Z-ee9e40 | 5 | 26.70 | 45.00 | 0.593 | 0.540 to 0.710 | equal byte for byte |
 | ihp-sg13g2 | sg13g2_IOPadOut4mA c2p -> pad, a session of 72 points | r20261221T0004Z-74dc6c | 5 | 32.49 | 34.94 | 0.958 | 0.840 to 1.303 | equal byte for byte |
+
+## Main job
+
+From `reports/main-job.toml` (python -m duty_drift.mainjob): `make -j5 ihp-sg13g2`. The sixteen ihp-sg13g2 fragment targets and the four sample targets between them, made on a copy of this tree whose sources were newer than every output, with an empty ngspice run cache, on this machine (8 cores; no other ngspice run beside it). CPU seconds are the user and system seconds of make and every process it started; with every slot busy from start to end the run would take CPU / jobs. Compass goal: wall / (CPU / jobs) at most 1.1.
+
+| jobs | wall s | user s | system s | CPU / jobs s | wall / (CPU / jobs) | goal |
+|---|---|---|---|---|---|---|
+| 5 | 1447.6 | 7047.5 | 106.9 | 1430.9 | 1.012 | met |
+
+ngspice processes running under make, sampled every 5 s (289 samples); every slot ran an ngspice until 1418 s of the run's 1448 s.
+
+| ngspice running | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| samples | 2 | 1 | 3 | 1 | 14 | 268 |
+| share | 0.007 | 0.003 | 0.010 | 0.003 | 0.048 | 0.927 |
+
+| file made | run |
+|---|---|
+| liberty/ihp-sg13g2/fresh/sg13g2_IOPadOut4mA.lib | r20261221T0311Z-346c48 |
+| liberty/ihp-sg13g2/ref/sg13g2_IOPadOut4mA.lib | r20261221T0311Z-4cf72c |
+| liberty/ihp-sg13g2/fresh/sg13g2_IOPadIn.lib | r20261221T0312Z-0633fb |
+| liberty/ihp-sg13g2/fresh/sg13g2_IOPadTriOut16mA.lib | r20261221T0311Z-831da6 |
+| liberty/ihp-sg13g2/ref/sg13g2_IOPadIn.lib | r20261221T0313Z-c2b038 |
+| liberty/ihp-sg13g2/ref/sg13g2_IOPadTriOut16mA.lib | r20261221T0311Z-179e7f |
+| surrogate/ihp-sg13g2/sg13g2_IOPadIn.json | r20261221T0315Z-5a7d51 |
+| liberty/ihp-sg13g2/eol/sg13g2_IOPadIn.lib | r20261221T0316Z-e6540e |
+| liberty/ihp-sg13g2/t1e5/sg13g2_IOPadIn.lib | r20261221T0316Z-eaa32f |
+| surrogate/ihp-sg13g2/sg13g2_IOPadOut4mA.json | r20261221T0314Z-6223d6 |
+| liberty/ihp-sg13g2/eol/sg13g2_IOPadOut4mA.lib | r20261221T0316Z-52dbf2 |
+| liberty/ihp-sg13g2/t1e5/sg13g2_IOPadOut4mA.lib | r20261221T0316Z-2d05ab |
+| surrogate/ihp-sg13g2/sg13g2_IOPadTriOut16mA.json | r20261221T0315Z-665854 |
+| liberty/ihp-sg13g2/eol/sg13g2_IOPadTriOut16mA.lib | r20261221T0320Z-f10135 |
+| liberty/ihp-sg13g2/t1e5/sg13g2_IOPadTriOut16mA.lib | r20261221T0320Z-1b06f2 |
+| liberty/ihp-sg13g2/fresh/sg13g2_IOPadInOut30mA.lib | r20261221T0311Z-4778ea |
+| liberty/ihp-sg13g2/ref/sg13g2_IOPadInOut30mA.lib | r20261221T0311Z-47c5c0 |
+| surrogate/ihp-sg13g2/sg13g2_IOPadInOut30mA.json | r20261221T0326Z-6703aa |
+| liberty/ihp-sg13g2/eol/sg13g2_IOPadInOut30mA.lib | r20261221T0335Z-e73a71 |
+| liberty/ihp-sg13g2/t1e5/sg13g2_IOPadInOut30mA.lib | r20261221T0335Z-cd1daa |
