@@ -1,5 +1,6 @@
 """Benches of the ngspice tests: the netlists at a corner as the characterisation writes them
 (characterise.write_netlist), in a folder of the test's own (characterise.BUILD patched)."""
+import time
 from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,3 +63,20 @@ class InlinePool:
         except Exception as err:        # handed on as a process pool's future would
             future.set_exception(err)
         return future
+
+
+MEET_POLLS, MEET_POLL_S = 400, 0.01
+
+
+def meet(folder: Path, name: str, count: int) -> int:
+    """For jobs in worker processes: mark `name` running in folder and wait until `count` marks
+    are there, MEET_POLLS polls at most; the count of marks seen."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).touch()
+    seen = 0
+    for _ in range(MEET_POLLS):
+        seen = len(list(folder.iterdir()))
+        if seen >= count:
+            break
+        time.sleep(MEET_POLL_S)
+    return seen

@@ -16,6 +16,7 @@ from duty_drift.kit import load_kit, load_pad
 from duty_drift.surrogate import (
     TABLES, Group, Row, Samples, SurrogateError, draw_heldout, draw_lifetimes, draw_train,
     load_samples, plan_of, regression_of, samples_text, vector_shifts)
+from tests.benches import meet
 from tests.casefile import case_text
 
 KIT = "ihp-sg13g2"
@@ -414,27 +415,16 @@ def test_sample_prints_a_line_as_each_session_ends(sessions, capsys):
                         f"ngspice CPU {1.5 * k:.1f} s in the sessions ended")
 
 
-MEETING_POLLS, MEETING_POLL_S = 400, 0.01
-
-
 def meeting_session(job):
     """A session for worker processes (they start by fork, so this stand-in holds there): it
-    marks itself running in the folder above its run folder, waits until two sessions run,
-    and records the count that it saw in each value."""
+    waits until two sessions run (benches.meet) and records the count that it saw in each
+    value."""
     import os
     import time
     folder = job[8].parent / "meeting"
-    folder.mkdir(parents=True, exist_ok=True)
-    mark = folder / job[8].name
-    mark.touch()
-    seen = 0
-    for _ in range(MEETING_POLLS):
-        seen = len(list(folder.iterdir()))
-        if seen >= 2:
-            break
-        time.sleep(MEETING_POLL_S)
+    seen = meet(folder, job[8].name, 2)
     time.sleep(0.05)
-    mark.unlink()
+    (folder / job[8].name).unlink()
     key, points = job[-1], job[7]
     values = {(s, c): {name: float(seen) for name in TABLES} for s, c in points}
     return key, values, toy_cost(points) | {"pid": os.getpid()}

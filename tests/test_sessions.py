@@ -9,7 +9,7 @@ import pytest
 
 from duty_drift import cache, characterise, jobslots, kit as kitmod, netlist
 from duty_drift.characterise import CharError, Point
-from tests.benches import InlinePool, make_benches
+from tests.benches import InlinePool, make_benches, meet
 
 KIT = "ihp-sg13g2"
 OUT4 = "sg13g2_IOPadOut4mA"
@@ -153,6 +153,19 @@ def test_an_entry_without_measurements_or_with_garbled_ones_fails(eol, tmp_path,
 # ---------------------------------------------------------------- workers and one thread
 
 
+def _one_pass_arc(monkeypatch, tmp_path, sweep, slews, loads) -> tuple:
+    """characterise_arc's arguments for sg13g2_IOPadOut4mA's first arc on a nokit corner, with
+    `sweep` standing in and one pass (no refinement)."""
+    monkeypatch.setattr(characterise, "sweep", sweep)
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
+    kit = kitmod.load_kit(KIT)
+    pad = kitmod.load_pad(KIT, OUT4)
+    prep = netlist.Prepared("nokit", OUT4, list(pad.ports), [], [], [], "")
+    return (kit, pad, pad.arcs[0], prep, tmp_path / "nokit.sp",
+            characterise.Corner("nokit", 298.15, 0.0), None, slews, loads)
+
+
 def test_a_pass_shared_by_two_workers_gives_the_same_tables(monkeypatch, tmp_path):
     """Two workers: each its own run folder and share of the points (every second point), and
     the same tables as one worker; a stand-in sweep whose values depend on the point only."""
@@ -166,14 +179,7 @@ def test_a_pass_shared_by_two_workers_gives_the_same_tables(monkeypatch, tmp_pat
                for p in points}
         out["_cost"] = {"user_s": 1.0, "wall_s": 1.0, "points": len(points), "cached": False}
         return out
-    monkeypatch.setattr(characterise, "sweep", stand_in)
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
-    kit = kitmod.load_kit(KIT)
-    pad = kitmod.load_pad(KIT, OUT4)
-    prep = netlist.Prepared("nokit", OUT4, list(pad.ports), [], [], [], "")
-    args = (kit, pad, pad.arcs[0], prep, tmp_path / "nokit.sp", characterise.Corner(
-        "nokit", 298.15, 0.0), None, [0.1, 0.5, 1.0], [1.0, 4.0])
+    args = _one_pass_arc(monkeypatch, tmp_path, stand_in, [0.1, 0.5, 1.0], [1.0, 4.0])
     one, fig_one = characterise.characterise_arc(*args, workers=1)
     folders_one = [f for f, _ in seen]
     seen.clear()
@@ -273,24 +279,12 @@ def test_the_targets_of_one_cell_and_corner_share_no_run_folder(monkeypatch, tmp
         tmp_path / "run" / "sky130" / cell / "ref" / "characterise" / "logic_op"
 
 
-# A stand-in sweep for worker processes (they start by fork, so the module's stand-in holds
-# there): it marks itself running and waits until MEETING shares run, RENDEZVOUS polls at most
-RENDEZVOUS, RENDEZVOUS_POLL_S = 400, 0.01
-
-
 def _meeting_sweep(kit, pad, arc, prep, netlist_file, corner, th, points, folder, c_pad_pf=None,
                    on_line=None):
+    """A stand-in sweep for worker processes (they start by fork, so the module's stand-in
+    holds there): it waits until two shares run (benches.meet) and adds the count it saw."""
     import os
-    import time
-    meeting = folder.parent / "meeting"
-    meeting.mkdir(parents=True, exist_ok=True)
-    (meeting / folder.name).touch()
-    seen = 0
-    for _ in range(RENDEZVOUS):
-        seen = len(list(meeting.iterdir()))
-        if seen >= 2:
-            break
-        time.sleep(RENDEZVOUS_POLL_S)
+    seen = meet(folder.parent / "meeting", folder.name, 2)
     out = {(p.slew, p.load): {name: p.slew + 10 * p.load + seen
                               for name in characterise.TABLES} for p in points}
     out["_cost"] = {"user_s": 1.0, "wall_s": 1.0, "points": len(points), "cached": False,
@@ -302,14 +296,7 @@ def test_the_shares_of_a_pass_run_side_by_side(monkeypatch, tmp_path):
     """Two workers outside make: both shares of the pass in their own processes at once (each
     saw the other running, so every value carries 2)."""
     monkeypatch.delenv("MAKEFLAGS", raising=False)
-    monkeypatch.setattr(characterise, "sweep", _meeting_sweep)
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    monkeypatch.setattr(characterise, "REFINE_PASSES", 0)
-    kit = kitmod.load_kit(KIT)
-    pad = kitmod.load_pad(KIT, OUT4)
-    prep = netlist.Prepared("nokit", OUT4, list(pad.ports), [], [], [], "")
-    arc, fig = characterise.characterise_arc(
-        kit, pad, pad.arcs[0], prep, tmp_path / "nokit.sp",
-        characterise.Corner("nokit", 298.15, 0.0), None, [0.1, 1.0], [1.0], workers=2)
+    args = _one_pass_arc(monkeypatch, tmp_path, _meeting_sweep, [0.1, 1.0], [1.0])
+    arc, fig = characterise.characterise_arc(*args, workers=2)
     assert arc["tables"]["cell_rise"] == [[0.1 + 10 + 2], [1.0 + 10 + 2]]
     assert len({c["pid"] for c in fig["cost"]}) == 2
