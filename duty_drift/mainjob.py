@@ -104,8 +104,9 @@ def run(jobs: int, targets: list[str], log: Path, note: str = "") -> dict:
     with open(log, "w", encoding="utf-8") as out:
         proc = subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
+        # Poll with wait4 without blocking (the rusage of make and all it waited for): make's
+        # end is seen up to SAMPLE_S late, so the wall seconds may be that much high.
         while True:
-            # wait4 without blocking: the rusage of make and all it waited for
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
             if pid == proc.pid:
                 break

@@ -47,7 +47,7 @@ class PassProgress:
             raise ProgressError(f"{name} pass {pass_label}: {total} points")
         self.stream = sys.stderr if stream is None else stream
         self.title = f"characterise {name} pass {pass_label}" if title is None else title
-        self.before = before      # the CPU seconds before: of what (None: not shown)
+        self.before = before      # what the CPU seconds before count (none shown for None)
         self.unit = unit
         self.total = total
         self.cpu_before_s = cpu_before_s
