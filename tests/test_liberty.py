@@ -38,8 +38,9 @@ def kit():
     return read_header(KIT_LIB, [OUT4, IN])
 
 
-def sta_output(lib_path, workdir):
-    """OpenSTA's output of read_liberty on lib_path; the sta binary must be there."""
+def sta_read(lib_path, workdir):
+    """OpenSTA's read_liberty of lib_path: its exit status and its output; the sta binary must
+    be there."""
     sta = shutil.which("sta")
     assert sta is not None, "OpenSTA (sta) is not on PATH: this check cannot run"
     script = workdir / "read_lib.tcl"
@@ -47,12 +48,18 @@ def sta_output(lib_path, workdir):
                       "foreach cell [get_lib_cells */*] { puts \"lib_cell [get_name $cell]\" }\n"
                       "exit\n", encoding="utf-8")
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=workdir,
-                          capture_output=True, text=True)
-    return done.stdout + done.stderr
+                          capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+def sta_output(lib_path, workdir):
+    """OpenSTA's output of read_liberty on lib_path."""
+    return sta_read(lib_path, workdir)[1]
 
 
 def assert_sta_reads_cleanly(lib_path, workdir, cells):
-    out = sta_output(lib_path, workdir)
+    status, out = sta_read(lib_path, workdir)
+    assert status == 0, f"OpenSTA ended with status {status} on {lib_path.name}:\n{out}"
     bad = [line for line in out.splitlines() if "Warning" in line or "Error" in line]
     assert not bad, f"OpenSTA on {lib_path.name}:\n" + "\n".join(bad)
     for cell in cells:
