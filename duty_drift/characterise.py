@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import atomic, duty, jobslots, measure, netlist, progress, spice, stress, tables
+from . import atomic, duty, jobslots, liberty, measure, netlist, progress, spice, stress, tables
 from . import cache as run_cache
 from .agepoint import AgePoint, Corner
 from .kit import ROOT, Kit, Pad
@@ -779,15 +779,20 @@ def pad_arcs(pad: Pad, slugs: list[str] | None) -> list[dict]:
 
 
 def part_pins(pad: Pad, arcs: list[dict]) -> set[str]:
-    """The pins that a part's fragment writes: the arcs' pins, and the pins that the
-    three_state of an arc's pin names (sky130's PAD names OE_N), so that each pin a written
-    attribute names is in the fragment."""
+    """The pins that a part's fragment writes: the arcs' pins, and every pin of the pad that a
+    written function, three_state or when names, until no more are added (sky130's PAD -> IN
+    part holds OE_N and OUT, which PAD's three_state and function name). So a part declares
+    each pin it names and reads as a cell of its own. The mode's static control pins are no
+    pins of the pad: a when that names them is the listed miss of the gpiov2's when."""
     pins = {a[end] for a in arcs for end in ("related_pin", "pin")}
-    for pin in list(pins):
-        if "three_state" in pad.pins[pin]:
-            names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*", pad.pins[pin]["three_state"]))
-            pins |= names & set(pad.pins)
-    return pins
+    whens = [a["when"] for a in arcs if a.get("when")]
+    while True:
+        texts = whens + [pad.pins[pin][key] for pin in pins
+                         for key in ("function", "three_state") if key in pad.pins[pin]]
+        named = {n for text in texts for n in liberty.pin_names(text)} & set(pad.pins)
+        if named <= pins:
+            return pins
+        pins |= named
 
 
 def characterise(kit: Kit, pad: Pad, age: AgePoint, corner: Corner, kit_header,

@@ -37,6 +37,7 @@ AGE_POINT_PREFIX = "/* age_point "
 _TOKEN_RE = re.compile(r"^[A-Za-z0-9][A-Za-z0-9._+-]*$")
 _NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _COMMENT_HASH_RE = re.compile(r"age_point_hash ([A-Za-z0-9._+-]+)")
+_PIN_NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 
 # pin attributes copied from the kit, and how each is written
 _PIN_QUOTED = ("input_voltage", "output_voltage")
@@ -62,6 +63,11 @@ def fmt(x: Any) -> str:
 
 def _fmt_list(values: Sequence[float]) -> str:
     return ", ".join(fmt(v) for v in values)
+
+
+def pin_names(expression: str) -> set[str]:
+    """The pin names in a Liberty expression (function, three_state, when): DM[2], OE_N."""
+    return set(_PIN_NAME_RE.findall(expression))
 
 
 def _value(x: Any) -> str:
@@ -316,12 +322,16 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
                                       char.get("static", {})):
                     raise ValueError(f"cell {cell_name} pin {pin_name}: function {function!r} "
                                      f"differs from the kit's {kit_attr['function']!r}")
+                _check_declared(f"cell {cell_name} pin {pin_name}: function {function!r}",
+                                function, char_pins)
                 lines.append(f"      function : {_quoted(function)};")
             three_state = pin.get("three_state")
             if three_state != kit_attr.get("three_state"):
                 raise ValueError(f"cell {cell_name} pin {pin_name}: three_state {three_state!r} "
                                  f"differs from the kit's {kit_attr.get('three_state')!r}")
             if three_state is not None:
+                _check_declared(f"cell {cell_name} pin {pin_name}: three_state "
+                                f"{three_state!r}", three_state, char_pins)
                 lines.append(f"      three_state : {_quoted(three_state)};")
             if "drive_current" in kit_attr:
                 lines.append(f"      drive_current : {_value(kit_attr['drive_current'])};")
@@ -337,6 +347,8 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
             lines += ["      timing () {",
                       f"        related_pin : {_quoted(_name(arc['related_pin'], 'related_pin'))};"]
             if arc.get("when"):
+                _check_declared(f"{where}: when {arc['when']!r}", arc["when"],
+                                char_pins, char.get("static", {}))
                 lines.append(f"        when : {_quoted(arc['when'])};")
             lines += [f"        timing_sense : {_name(arc['timing_sense'], 'timing_sense')};",
                       f"        timing_type : {_name(arc['timing_type'], 'timing_type')};"]
@@ -346,6 +358,17 @@ def _cell_lines(char: dict, kit: KitHeader, templates: dict) -> list[str]:
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def _check_declared(what: str, expression: str, pins: dict, static: dict | None = None) -> None:
+    """Refuse an expression that names a pin the written cell (or part) does not declare: a
+    part declares every pin that it names (characterise.part_pins). A when may also name the
+    mode's static control pins, which are no pins of the cell; OpenSTA warns on those (the
+    gpiov2's listed when miss)."""
+    undeclared = sorted(pin_names(expression) - set(pins) - set(static or {}))
+    if undeclared:
+        raise ValueError(f"{what} names {', '.join(undeclared)}, which the cell does not "
+                         "declare")
 
 
 def _same_in_mode(function: str, kit_function: str, pins: dict, static: dict) -> bool:

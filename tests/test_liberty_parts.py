@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from duty_drift import cli
-from duty_drift.characterise import arc_slug
+from duty_drift.characterise import arc_slug, part_pins
 from duty_drift.header import TABLE_NAMES, header_from_text, normal_when, read_header
-from duty_drift.kit import load_kit
+from duty_drift.kit import load_kit, load_pad
 from duty_drift.liberty import (GENERATED_RE, combine_parts, fmt, fragment_run_id, merge,
                                 read_age_point_hash, write_cell_fragment)
 from tests.casefile import case_toml
@@ -35,12 +35,15 @@ def sky_kit():
 
 
 def part_char(char, arcs, run_id):
-    """The part of char holding its arcs number `arcs` and the pins on them, as
-    characterise(..., arcs) gives it."""
+    """The part of char holding its arcs number `arcs` and the pins that characterise(...,
+    arcs) gives it (part_pins: the pins on them and the pins their logic names)."""
     part = copy.deepcopy(char)
     part["arcs"] = [part["arcs"][k] for k in arcs]
-    ends = {arc[end] for arc in part["arcs"] for end in ("related_pin", "pin")}
-    part["pins"] = {name: pin for name, pin in part["pins"].items() if name in ends}
+    pad = load_pad(char["kit"], char["cell"])
+    held = part_pins(pad, part["arcs"])
+    part["pins"] = {name: pin for name, pin in part["pins"].items() if name in held}
+    if pad.static:
+        part["static"] = {pin: spec["level"] for pin, spec in pad.static.items()}
     part["run_id"] = run_id
     part["part"] = [arc_slug(arc) for arc in part["arcs"]]
     part["generator"] += "".join(f" --arc {x}" for x in part["part"])
@@ -170,16 +173,18 @@ def test_combination_merges_like_a_cell_fragment(kit):
 # ---------------------------------------------------------------- write_cell_fragment of a part
 
 
-def test_part_writes_only_its_pins(kit):
+def test_part_writes_its_pins_and_those_that_its_logic_names(kit):
+    """c2p_en -> pad: pad's function names c2p, which the part declares with no arc of its own."""
     text = write_cell_fragment(part_char(case_toml(TRI16_RECORD), [1], "b"), kit)
     cell = header_from_text(text, "part", [TRI16]).cell(TRI16)
-    assert list(cell.pins) == ["pad", "c2p_en"]
+    assert list(cell.pins) == ["pad", "c2p", "c2p_en"]
     assert [(a.related_pin, a.timing_type) for a in cell.arcs] == [("c2p_en", "three_state_enable")]
 
 
 def test_part_refuses_an_arc_whose_pin_is_not_among_its_pins(kit):
     part = part_char(case_toml(TRI16_RECORD), [0], "a")
     part["arcs"].append(copy.deepcopy(case_toml(TRI16_RECORD)["arcs"][1]))
+    del part["pins"]["c2p_en"]
     with pytest.raises(ValueError,
                        match="arc related_pin c2p_en is not a pin of the characterisation"):
         write_cell_fragment(part, kit)
@@ -208,12 +213,12 @@ def test_parts_whose_same_size_grids_differ_combine(sky_kit):
     gpio = case_toml(GPIO_RECORD)
     kit_cell = sky_kit.cell(GPIO)
     when = "!IB_MODE_SEL & !VTRIP_SEL"
-    char = {**gpio, "arcs": [], "pins": {"PAD": gpio["pins"]["PAD"]}}
+    char = {**gpio, "arcs": [], "pins": dict(gpio["pins"])}
     for pin in ("IN", "IN_H"):
         grid = kit_cell.table("PAD", pin, "cell_rise", "combinational", when)
         i1, i2 = grid.index_1.tolist(), grid.index_2.tolist()
         values = (1.0 + np.add.outer(0.01 * np.arange(len(i1)), 0.1 * np.arange(len(i2)))).tolist()
-        char["pins"][pin] = {"direction": "output", "function": "(PAD&!INP_DIS)"}
+        char["pins"][pin] = {"direction": "output", "function": "(PAD)"}
         char["arcs"].append({"related_pin": "PAD", "pin": pin, "timing_sense": "positive_unate",
                              "timing_type": "combinational", "when": when, "index_1": i1,
                              "index_2": i2, "tables": {n: values for n in TABLE_NAMES}})
@@ -224,6 +229,31 @@ def test_parts_whose_same_size_grids_differ_combine(sky_kit):
     cell = header_from_text(combined, "combined", [GPIO]).cell(GPIO)
     for arc in char["arcs"]:
         assert cell.table("PAD", arc["pin"], "cell_rise").index_2.tolist() == arc["index_2"]
+
+
+def test_part_refuses_logic_that_names_a_pin_it_does_not_declare(sky_kit):
+    """A part declares each pin that its function, three_state and when name; a when may name
+    the mode's static control pins as well, a function may not."""
+    def fails(part, match):
+        with pytest.raises(ValueError, match=match):
+            write_cell_fragment(part, sky_kit)
+    part = part_char(case_toml(GPIO_RECORD), [0], "a")
+    write_cell_fragment(part, sky_kit)
+    no_out = part_char(case_toml(GPIO_RECORD), [1], "a")      # no arc at OUT, as PAD -> IN
+    del no_out["pins"]["OUT"]
+    fails(no_out, r"pin PAD: function '\(OUT\)' names OUT, which the cell does not declare")
+    no_oe_n = copy.deepcopy(part)
+    del no_oe_n["pins"]["OE_N"]
+    fails(no_oe_n, "pin PAD: three_state 'OE_N' names OE_N, which")
+    when = copy.deepcopy(part)
+    when["arcs"][0]["when"] += " & IN_H & IN"
+    fails(when, r"arc OUT -> PAD: when .* names IN, IN_H, which the cell does not declare")
+    not_static = copy.deepcopy(part)
+    del not_static["static"]["SLOW"]
+    fails(not_static, "when .* names SLOW, which")
+    function = copy.deepcopy(part)
+    function["pins"]["PAD"]["function"] = "(OUT&!INP_DIS)"
+    fails(function, r"function '\(OUT&!INP_DIS\)' names INP_DIS, which")
 
 
 # the writer took nom_voltage from supplies['vdd'] before, which kits/sky130.toml does not have
@@ -338,3 +368,18 @@ def test_fragment_command_writes_a_record_again_with_the_pad_file_s_logic(tmp_pa
     (tmp_path / "bad.json").write_text('{"char": ')
     with pytest.raises(cli.ConfigError, match="not a characterisation record"):
         cli.rewrite_fragment(tmp_path / "bad.json")
+
+
+def test_fragment_command_refuses_a_part_record_without_a_pin_that_its_logic_names(
+        tmp_path, monkeypatch, capsys):
+    """A record of a part made before the part declared the pins that its logic names (the
+    gpiov2's PAD -> IN record of run r20261220T1534Z-f7d547 held no OUT): no fragment."""
+    import json
+    char = part_char(case_toml(GPIO_RECORD), [1], "r20261220T0000Z-000000")
+    del char["pins"]["OUT"]
+    record = tmp_path / "OE_N-PAD-three_state_enable.json"
+    record.write_text(json.dumps({"char": char, "figures": {}}))
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main(["fragment", "--record", str(record)]) == 2
+    assert "function '(OUT)' names OUT, which the cell does not declare" in capsys.readouterr().err
+    assert not list(tmp_path.glob("liberty/**/*.lib"))

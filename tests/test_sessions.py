@@ -4,6 +4,7 @@ set by `alter` inside one ngspice session, the run cache of a session's measurem
 ngspice runs on sg13g2_IOPadOut4mA (a few seconds each); the rest uses stand-ins."""
 import json
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
@@ -253,13 +254,27 @@ def test_measurement_hash_follows_the_measuring_code_and_constants(monkeypatch):
     assert "arc_slug" not in characterise.MEASURING
 
 
-def test_a_part_writes_its_arcs_pins_and_those_their_three_state_names():
+def test_a_part_writes_its_arcs_pins_and_those_their_logic_names():
     pad = kitmod.load_pad("sky130", "sky130_fd_io__top_gpiov2")
     out_pad, pad_in = (characterise.pad_arcs(pad, [x]) for x in ("OUT-PAD", "PAD-IN"))
     assert characterise.part_pins(pad, out_pad) == {"OUT", "PAD", "OE_N"}
-    assert characterise.part_pins(pad, pad_in) == {"PAD", "IN", "OE_N"}
+    assert characterise.part_pins(pad, pad_in) == {"PAD", "IN", "OE_N", "OUT"}
     tri = kitmod.load_pad(KIT, "sg13g2_IOPadTriOut16mA")
     assert characterise.part_pins(tri, tri.arcs[:1]) == {"c2p", "pad", "c2p_en"}
+    assert characterise.part_pins(tri, tri.arcs[1:2]) == {"c2p", "pad", "c2p_en"}
+
+
+def test_a_part_takes_the_pins_that_its_added_pins_name_in_turn():
+    """A -> B: B's function names C, C's names D, D's three_state names E; a when names F and
+    a static pin, which is no pin of the pad; G stays out."""
+    pad = SimpleNamespace(pins={
+        "A": {"direction": "input"}, "B": {"direction": "output", "function": "(C)"},
+        "C": {"direction": "output", "function": "(!D)"},
+        "D": {"direction": "inout", "function": "(A)", "three_state": "E"},
+        "E": {"direction": "input"}, "F": {"direction": "input"}, "G": {"direction": "input"}})
+    arc = {"related_pin": "A", "pin": "B"}
+    assert characterise.part_pins(pad, [arc]) == {"A", "B", "C", "D", "E"}
+    assert characterise.part_pins(pad, [arc | {"when": "F & !DM[2]"}]) == set("ABCDEF")
 
 
 def test_the_targets_of_one_cell_and_corner_share_no_run_folder(monkeypatch, tmp_path):

@@ -1,4 +1,4 @@
-# Ref-corner record skeleton of the made-up cell gpio_standin, one drive mode: arc OUT -> PAD combinational when DM=110 !SLOW (written without the kit's enclosing parentheses), without index_1, index_2 and tables; tests/test_kitmedian.py fills them from tests/cases/kitmedian/gpio_standin_kit.lib
+# Ref-corner record skeleton of the made-up cell gpio_standin, one drive mode: arc OUT -> PAD combinational when DM=110 !SLOW (written without the kit's enclosing parentheses), with the mode's static control pins, without index_1, index_2 and tables; tests/test_kitmedian.py fills them from tests/cases/kitmedian/gpio_standin_kit.lib
 generator = "tests/test_kitmedian.py stand-in record"
 run_id = "r20261221-0900-cd34ef"
 kit = "stand-in"
@@ -14,6 +14,13 @@ stress_temp_k = 298.15
 
 [age_point]
 lifetime_s = 0.0
+
+# the mode's static control pins, which its when names, as characterise records them
+[static]
+"DM[2]" = 1
+"DM[1]" = 1
+"DM[0]" = 0
+SLOW = 0
 
 [supplies]
 vdd = 1.8

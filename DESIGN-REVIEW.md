@@ -4,8 +4,8 @@ One row per finding of the plan's design review (*duty-drift: design review of t
 architecture*, its table R1-R14, and its section *Review of the leakage and disable-arc plan*,
 L1-L5), naming the test or run that shows its fix holds, or "not built yet" with the pending
 row that keeps it open. The cases of the second review of the plan stand in
-`doc/design_review.rst`; the repairs of the reviews of main at a53f344 (issue 16) and at c3cbb5f
-(issue 21), and of the review of a gpiov2 transient's cost, stand in the last three tables.
+`doc/design_review.rst`; the repairs of the later reviews of main, and the faults found in
+committed files, stand in the tables after it.
 
 | id | finding | status | shown by |
 |---|---|---|---|
@@ -70,3 +70,9 @@ row that keeps it open. The cases of the second review of the plan stand in
 | 1 | make deleted the committed sample files at the end of a run: it took them for intermediate files of the chain from a pad's fresh fragment to its aged ones | built: the Makefile declares `.NOTINTERMEDIATE:` with no prerequisites (no target is intermediate) and names the samples in a target of their own, `make samples`. The other chains name every file they make in a target list: netlists (`netlists`), duty tables (`duty`), the gpiov2's part fragments (`sky130`), the regression files (`regression`) and every fragment (`ihp-sg13g2`) | `tests/test_make_keeps.py::test_the_main_job_keeps_every_committed_file` (make on a copy of the tree whose sources are newer than every output, with `characterise samples regression netlists duty` and duty-drift's commands stood in by `tests/standin_make.py`: every committed file is there afterwards, and the files that changed are exactly those the stand-in wrote, among them all four sample files); `::test_a_makefile_that_deletes_the_samples_is_caught` (the planted patch `tests/cases/make/deletes_samples.patch` removes both lines: the four sample files are gone) |
 | 2 | five jobs took 1.92 times CPU / jobs: sg13g2_IOPadInOut30mA's fresh fragment and then its samples ran on one and two workers while the other slots had nothing left to do | built: a target runs its first ngspice session on its own job slot and each further one side by side on a slot taken from make's jobserver while one is free (`duty_drift/jobslots.py`; GNU make 4.4's named pipe). An ihp-sg13g2 target cuts each refinement pass into WORKERS shares (default 8) and runs a pad's sample sessions up to WORKERS side by side; the gpiov2's targets run their SKY_WORKERS shares the same way, within make's slots where before they came on top. make starts the longest chains first (COST_ORDER). The same sixteen fragment targets and four sample targets with `make -j5`, an empty run cache, measured by `python -m duty_drift.mainjob`: 1447.6 s of wall time against 7047.5 s user and 106.9 s system, 1.012 times CPU / jobs (goal 1.1, met); all five slots ran an ngspice until 1418 s. Every fragment came out equal to the committed one and every sample file equal except for its run ids and timings; so did an earlier run of the same targets, timed by `/usr/bin/time` (1399.6 s of wall time, 6850.9 s user, 107.8 s system, 1.006; its twenty outputs' runs r20261221T0245Z-04a5f9 to r20261221T0308Z-d21272, sg13g2_IOPadInOut30mA's samples run r20261221T0302Z-59f8e7). The ngspice sessions' own user seconds in the run's records sum to 6859 s (3647 s in arcs, 3213 s in samples) of the 7047.5 s | `reports/cost.md`, section Main job (from the run's record `reports/main-job.toml`, with the run ids of all twenty outputs); `tests/test_jobslots.py` (two free slots give three sessions side by side and no more, more free slots than workers give the workers, none gives one at a time; every token back after a failure; results in the jobs' order; another kind of jobserver keeps to the own slot; a missing one is an error); `tests/test_mainjob.py` (the ngspice count under make from a process table, the samples' summary in both orders, a make run of two stand-in targets timed and sampled); `tests/test_cost.py` (the section's figures by hand, the goal just either side, garbled records, the committed section is the record's) |
 | 3 | `duty-drift sample` printed nothing for 35 minutes | built: a line as each session ends, with the vectors and grid points done of the plan's totals and the ngspice CPU seconds of the sessions ended (`progress.SampleProgress`), and a line a point from each session while ngspice runs, as characterise's passes print | `tests/test_progress.py::test_a_sample_session_prints_its_points_as_they_end` (the stand-in ngspice waits after each point until the test has read its line), `::test_sample_progress_counts_vectors_points_and_cpu`, `::test_sample_progress_past_the_plan_is_an_error` (one vector and one point past the plan), `::test_sample_progress_of_an_empty_plan_is_refused`; `tests/test_sampling.py::test_sample_prints_a_line_as_each_session_ends` |
+
+## Faults found in committed files
+
+| item | finding | status | shown by |
+|---|---|---|---|
+| issue 38 | OpenSTA crashed reading the gpiov2's PAD -> IN fragment alone: PAD's function named OUT, undeclared in that part | built: a part declares every pad pin its logic names; the writer refuses a record lacking one | `tests/test_fragments_alone.py`, `tests/test_liberty_parts.py` |

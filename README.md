@@ -76,7 +76,11 @@ does not run (too slow for it, design review R8; `signoff/pending` gives the mea
 The gpiov2's arcs are one make target each, `liberty/sky130/ref/<cell>/<arc>.lib`
 (`duty-drift characterise ... --arc OUT-PAD --workers N`): the points of each refinement pass
 are shared among SKY_WORKERS ngspice sessions (default 2, a count; `make SKY_WORKERS=4`), each
-in its own run folder, and `make merge` joins a cell's arc fragments into one cell. Every characterisation session goes through the ngspice run cache
+in its own run folder, and `make merge` joins a cell's arc fragments into one cell. A part's
+fragment declares the pins of its arc and every pin of the pad that their function,
+three_state or when names (PAD -> IN declares OUT and OE_N, which PAD's function and
+three_state name), so that OpenSTA reads each fragment alone; the writer refuses a record that
+lacks such a pin. Every characterisation session goes through the ngspice run cache
 (`build/cache`): its key is the deck, every file it names, the start-up file, ngspice's
 version and the code that measures the waveforms, and a hit returns the stored measurements
 without running ngspice. No run id or time stamp goes into a deck or a file that a deck names
@@ -86,8 +90,7 @@ sets PMOS shifts by `alter` of their sources with no reset when it is given shif
 (`characterise.sweep`), and prints ngspice's transient seconds after each transient;
 `python -m duty_drift.cost RECORD...` writes `reports/cost.md` from the characterisation
 records. `duty-drift fragment --record FILE` writes a record's fragment again with the present
-writer (no simulation; the pins' logic from the pad file), as was done for the gpiov2's PAD ->
-IN fragment (`reports/sky130-gpiov2.md`).
+writer (no simulation; the pins' logic from the pad file).
 
 The aged ihp-sg13g2 corners come from the surrogate. `duty-drift sample --kit K --cell C
 --workers N` runs a pad's sampling plan (counts and seeds in `kits/ihp-sg13g2.toml`,

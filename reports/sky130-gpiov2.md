@@ -1,7 +1,7 @@
 # sky130_fd_io__top_gpiov2 at the kit's corner
 
 Written from the runs it names: the characterisation records of runs r20261220T1410Z-06070d
-(OUT -> PAD) and r20261220T1534Z-f7d547 (PAD -> IN) in `build/char` (not committed), their
+(OUT -> PAD) and r20261221T1139Z-75185b (PAD -> IN) in `build/char` (not committed), their
 committed fragments in `liberty/sky130/ref/sky130_fd_io__top_gpiov2/`, the output of
 `make kit-median` on them, `reports/cost.md` and `make signoff-full`. Not run: the arcs
 OE_N -> PAD and PAD -> IN_H, and any aged corner of this pad (signoff/pending).
@@ -24,15 +24,15 @@ OE_N -> PAD and PAD -> IN_H, and any aged corner of this pad (signoff/pending).
 | arc | run | workers | final grid (slews x loads) | refinement passes | worst midpoint of the final grid | ngspice user s |
 |---|---|---|---|---|---|---|
 | OUT -> PAD | r20261220T1410Z-06070d | 4 | 7 x 13 (loads 6.49, 9.52, 12.55, 34.26, 52.94, 320.71 pF added) | 2 | 0.817 of signoff's bound (fall_transition at 0.385 ns, 24.92 pF) | 18102 |
-| PAD -> IN | r20261220T1534Z-f7d547 | 8 | 14 x 7 (slews 1.05, 2.09 ns added) | 2 | 0.334 of signoff's bound (fall_transition at 975 ns, 0.0374 pF) | 13457 |
+| PAD -> IN | r20261221T1139Z-75185b | 6 | 14 x 7 (slews 1.05, 2.09 ns added) | 2 | 0.334 of signoff's bound (fall_transition at 975 ns, 0.0374 pF) | 9568 |
 
-The PAD -> IN fragment was written again from its record by `duty-drift fragment` after IN's
-function in the pad file became `(PAD)` (the kit's `(PAD&!INP_DIS)` with INP_DIS static at 0,
-a pin the written cell does not have); its tables, capacitances and run are the record's.
+IN's function is `(PAD)`: the kit's `(PAD&!INP_DIS)` with INP_DIS static at 0, a pin the
+written cell does not have. The PAD -> IN part declares OUT and OE_N as well, which PAD's
+function and three_state name.
 
 ## Pin capacitance (charge over swing, the driver off)
 
-| pin | ours rise / fall pF (run r20261220T1410Z-06070d) | kit's capacitance pF |
+| pin | ours rise / fall pF (runs r20261220T1410Z-06070d and r20261221T1139Z-75185b, equal in every written digit) | kit's capacitance pF |
 |---|---|---|
 | OUT | 0.01111 / 0.01122 | 0.03679 |
 | OE_N | 0.00879 / 0.00888 | 0.02490 |
@@ -69,38 +69,41 @@ arc misses), so `make kit-median` passes with no sky130 table in the library.
 
 ## Cost
 
-The runs above, without jemalloc: set-up about 3 s (OUT -> PAD) and 7 s (PAD -> IN) a session
-beside 81 s and 66 s of transient a point; ratio of all ngspice user seconds to transient
-seconds 1.003 and 1.020 (compass goal at most 1.2: met); OUT -> PAD took 5.03 CPU-hours, over
-the plan's budget of 2 hours on 2 cores.
+OUT -> PAD's run above, without jemalloc: set-up about 3 s a session beside 81 s of transient
+a point; ratio of all ngspice user seconds to transient seconds 1.003 (compass goal at most
+1.2: met); it took 5.03 CPU-hours, over the plan's budget of 2 hours on 2 cores. PAD -> IN's
+run above, with jemalloc, on 6 workers beside two ihp-sg13g2 characterisations on the
+machine's 8 cores: 30 sessions, 200 points, 9568 s of user time and 47.9 s of transient a point,
+ratio 0.998 (met).
 
-Both arcs characterised again with jemalloc preloaded gave the committed fragments in every
-value (`reports/cost.md`): OUT -> PAD's make target on two cores in 1 h 05 min of wall time,
-7072 s of ngspice user time and 31.6 s of transient a point (run r20261221T0103Z-4bdadf),
-within the budget; PAD -> IN on 4 workers in 4933 s of user time, 25.9 s a point (run
-r20261221T0020Z-4483c4). The fragments in the tree stay those of the runs above.
+Both arcs characterised again with jemalloc preloaded gave the committed fragments' tables,
+and the capacitances of the pins that they measured, in every value (`reports/cost.md`): OUT -> PAD's make target on two cores
+in 1 h 05 min of wall time, 7072 s of ngspice user time and 31.6 s of transient a point (run
+r20261221T0103Z-4bdadf), within the budget; PAD -> IN on 4 workers in 4933 s of user time,
+25.9 s a point (run r20261221T0020Z-4483c4). The fragments in the tree are those of the runs
+above.
 
 ## Sign-off (`make signoff-full`, `signoff run signoff/sky130_pads.toml`)
 
-Run of 2026-12-20, 16:27-16:32 UTC (signoff 1.6c, `make signoff-full` on the fragments of runs
-r20261220T1410Z-06070d and r20261220T1534Z-f7d547; its report.json names as inputs the merged
-library, sha256 9de50992..., and the netlist build/netlists/ref, sha256 ff3a0570...). Last
+Run of 2026-12-21, 12:21-12:24 UTC (signoff 1.6c, `make signoff-full` on the fragments of runs
+r20261220T1410Z-06070d and r20261221T1139Z-75185b; its report.json names as inputs the merged
+library, sha256 eb9c0d6d..., and the netlist build/netlists/ref, sha256 eb814be8...). Last
 line:
 
     SIGNOFF OPEN sky130_pads (not signed off): 3 passed; open: logic; not applicable: reference, spec, rebuilt, goals, faults
 
 - lock PASS; liberty PASS (7 of 7; OpenSTA reads the library; it notes the arcs that the
-  library leaves out, both of them); arcs PASS (1 of 1, 229 s: with both arcs left out only
+  library leaves out, both of them); arcs PASS (1 of 1, 191 s: with both arcs left out only
   the pin capacitances are compared, roughly; OE_N's is not simulated, as no allowed input
   sequence shows it).
-- logic OPEN (1 of 2, 232 s): the disabled pad follows signoff's pull to 0.496 V and 0.330 V
+- logic OPEN (1 of 2, 193 s): the disabled pad follows signoff's pull to 0.496 V and 0.330 V
   only in the 18 ns of a step, short of its 10% bound (row
   `sky130_pads:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD`, `tool:`); its enabled pad and IN
   follow OUT and PAD. `step_ns = 20` in `signoff/sky130_pads.toml`: at signoff's default
   step of 1.8 ns the pad had not settled (its delay is 2.3 ns at its least load).
 - reference N/A (the kit ships no cell at tt, 1.8 V, 25 C); the kit-median gate of
   `make kit-median` stands in, in CI.
-- Not run in CI (design review R8): the run took about 5 minutes of wall time here with no arc
+- Not run in CI (design review R8): the run took 3 min 43 s of wall time here with no arc
   in the library; with arcs it simulates each table's grid point and midpoint on the gpiov2
   (one transient 26-32 s of ngspice with jemalloc, `reports/cost.md`). CI runs the kit-median gate on the
   committed fragments.
