@@ -77,7 +77,7 @@ The gpiov2's arcs are one make target each, `liberty/sky130/ref/<cell>/<arc>.lib
 (`duty-drift characterise ... --arc OUT-PAD --workers N`): the points of each refinement pass
 are shared among SKY_WORKERS ngspice sessions (default 2, a count; `make SKY_WORKERS=4`), each
 in its own run folder, and `make merge` joins a cell's arc fragments into one cell. A part's
-fragment declares the pins of its arc and every pin of the pad that their function,
+fragment declares the pins of its arc and every pin of the pad that a written function,
 three_state or when names (PAD -> IN declares OUT and OE_N, which PAD's function and
 three_state name), so that OpenSTA reads each fragment alone; the writer refuses a record that
 lacks such a pin. Every characterisation session goes through the ngspice run cache
