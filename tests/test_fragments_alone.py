@@ -1,14 +1,12 @@
 """Each committed sky130 arc fragment read alone by OpenSTA."""
 import re
-from pathlib import Path
 
 import pytest
 
 from duty_drift.kit import load_pad
+from tests.test_committed import SKY_PARTS
 from tests.test_liberty import sta_read
 
-ROOT = Path(__file__).resolve().parent.parent
-SKY_PARTS = sorted((ROOT / "liberty" / "sky130").glob("*/*/*.lib"))
 # the listed when miss (signoff/pending, duty-drift:when:sky130_fd_io__top_gpiov2): a when that
 # names one of the mode's static control pins
 WHEN_RE = re.compile(r"^Warning 1130: .* line \d+, when references unknown port (\S+)\.$")

@@ -77,11 +77,11 @@ machine's 8 cores: 30 sessions, 200 points, 9568 s of user time and 47.9 s of tr
 ratio 0.998 (met).
 
 Both arcs characterised again with jemalloc preloaded gave the committed fragments' tables,
-and the capacitances of the pins that they measured, in every value (`reports/cost.md`): OUT -> PAD's make target on two cores
-in 1 h 05 min of wall time, 7072 s of ngspice user time and 31.6 s of transient a point (run
-r20261221T0103Z-4bdadf), within the budget; PAD -> IN on 4 workers in 4933 s of user time,
-25.9 s a point (run r20261221T0020Z-4483c4). The fragments in the tree are those of the runs
-above.
+and the capacitances of the pins that they measured, in every value (`reports/cost.md`):
+OUT -> PAD's make target on two cores in 1 h 05 min of wall time, 7072 s of ngspice user time
+and 31.6 s of transient a point (run r20261221T0103Z-4bdadf), within the budget; PAD -> IN on
+4 workers in 4933 s of user time, 25.9 s a point (run r20261221T0020Z-4483c4). The fragments
+in the tree are those of the runs above.
 
 ## Sign-off (`make signoff-full`, `signoff run signoff/sky130_pads.toml`)
 
